@@ -1,0 +1,23 @@
+* fbi_bias supply rejection of VREF at 1 MHz
+
+VDD vdd 0 dc {vdd} ac 1 sin({vdd} 50m 1meg)
+
+XPOTA ota ota vdd vdd sg13_hv_pmos w=8u l=2u ng=2
+XPSH sh sh vdd vdd sg13_hv_pmos w=2u l=2u ng=1
+XCREF vref 0 cap_cmim w=150u l=150u
+
+XBIAS ota sh vref vdd 0 fbi_bias
+
+.control
+ac lin 1 1meg 1meg
+let x = -db(v(vref))
+echo "psrr_1meg_db = $&x"
+
+* 50 mV of ripple, peak over the last two periods
+tran 5n 12u 0 5n
+meas tran vmax max v(vref) from=10u to=12u
+meas tran vmin min v(vref) from=10u to=12u
+let x = (vmax - vmin)/2*1e3
+echo "vref_ripple_mv = $&x"
+.endc
+.end

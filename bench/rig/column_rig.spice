@@ -1,0 +1,180 @@
+* Column bench rig: supplies, clock and sequencer, row driver, scheduled bolometer and the column
+* A deck sets nline and, for each line k up to 10, the range rk (0 for 4 pF, 1 for 12 pF), the net current
+* fk as a fraction of that range's I_FS, and optionally supply ripple (rak volts, rfk hertz, rpk degrees
+* against the line's start of integration).
+
+* bench settings
+.param tclk=250n t0=16.375u tline={155*tclk} tend={34.375u+tshift} tpix_us=32 tshift=0
+.param vpulse=1.0 rdrv=100 rdrv_meg={rdrv*1e-6}
+.param mimk={cap_carea/1.5e-15}
+.param nline=1
+.param r1=0 r2=0 r3=0 r4=0 r5=0 r6=0 r7=0 r8=0 r9=0 r10=0
+.param f1=0 f2=0 f3=0 f4=0 f5=0 f6=0 f7=0 f8=0 f9=0 f10=0
+.param ra1=0 ra2=0 ra3=0 ra4=0 ra5=0 ra6=0 ra7=0 ra8=0 ra9=0 ra10=0
+.param rf1=1meg rf2=1meg rf3=1meg rf4=1meg rf5=1meg rf6=1meg rf7=1meg rf8=1meg rf9=1meg rf10=1meg
+.param rp1=0 rp2=0 rp3=0 rp4=0 rp5=0 rp6=0 rp7=0 rp8=0 rp9=0 rp10=0
+
+* line schedule, net current in uA
+.param trs1={t0+0*tline} a1={vpulse*(1<=nline)} in1={f1*1.5*(4+8*r1)*mimk/tpix_us}
+.param trs2={t0+1*tline} a2={vpulse*(2<=nline)} in2={f2*1.5*(4+8*r2)*mimk/tpix_us}
+.param trs3={t0+2*tline} a3={vpulse*(3<=nline)} in3={f3*1.5*(4+8*r3)*mimk/tpix_us}
+.param trs4={t0+3*tline} a4={vpulse*(4<=nline)} in4={f4*1.5*(4+8*r4)*mimk/tpix_us}
+.param trs5={t0+4*tline} a5={vpulse*(5<=nline)} in5={f5*1.5*(4+8*r5)*mimk/tpix_us}
+.param trs6={t0+5*tline} a6={vpulse*(6<=nline)} in6={f6*1.5*(4+8*r6)*mimk/tpix_us}
+.param trs7={t0+6*tline} a7={vpulse*(7<=nline)} in7={f7*1.5*(4+8*r7)*mimk/tpix_us}
+.param trs8={t0+7*tline} a8={vpulse*(8<=nline)} in8={f8*1.5*(4+8*r8)*mimk/tpix_us}
+.param trs9={t0+8*tline} a9={vpulse*(9<=nline)} in9={f9*1.5*(4+8*r9)*mimk/tpix_us}
+.param trs10={t0+9*tline} a10={vpulse*(10<=nline)} in10={f10*1.5*(4+8*r10)*mimk/tpix_us}
+
+* supply with the logic's ripple, switched per line during auto-zero, after the last line is read
+BVDD vdd_s 0 V = {vdd} + V(ripple_amp) * sin(6.283185307 * V(ripple_freq) * (time - V(ripple_t0)) + V(ripple_phase) * 0.017453293)
+VIDD vdd_s vdd_m 0
+RVDD vdd_m vdd 0.5
+VRA ripple_amp 0 PWL(
++ 0 {ra1}
++ {trs2-3u} {ra1} {trs2-3u+2n} {ra2}
++ {trs3-3u} {ra2} {trs3-3u+2n} {ra3}
++ {trs4-3u} {ra3} {trs4-3u+2n} {ra4}
++ {trs5-3u} {ra4} {trs5-3u+2n} {ra5}
++ {trs6-3u} {ra5} {trs6-3u+2n} {ra6}
++ {trs7-3u} {ra6} {trs7-3u+2n} {ra7}
++ {trs8-3u} {ra7} {trs8-3u+2n} {ra8}
++ {trs9-3u} {ra8} {trs9-3u+2n} {ra9}
++ {trs10-3u} {ra9} {trs10-3u+2n} {ra10})
+VRF ripple_freq 0 PWL(
++ 0 {rf1}
++ {trs2-3u} {rf1} {trs2-3u+2n} {rf2}
++ {trs3-3u} {rf2} {trs3-3u+2n} {rf3}
++ {trs4-3u} {rf3} {trs4-3u+2n} {rf4}
++ {trs5-3u} {rf4} {trs5-3u+2n} {rf5}
++ {trs6-3u} {rf5} {trs6-3u+2n} {rf6}
++ {trs7-3u} {rf6} {trs7-3u+2n} {rf7}
++ {trs8-3u} {rf7} {trs8-3u+2n} {rf8}
++ {trs9-3u} {rf8} {trs9-3u+2n} {rf9}
++ {trs10-3u} {rf9} {trs10-3u+2n} {rf10})
+VRP ripple_phase 0 PWL(
++ 0 {rp1}
++ {trs2-3u} {rp1} {trs2-3u+2n} {rp2}
++ {trs3-3u} {rp2} {trs3-3u+2n} {rp3}
++ {trs4-3u} {rp3} {trs4-3u+2n} {rp4}
++ {trs5-3u} {rp4} {trs5-3u+2n} {rp5}
++ {trs6-3u} {rp5} {trs6-3u+2n} {rp6}
++ {trs7-3u} {rp6} {trs7-3u+2n} {rp7}
++ {trs8-3u} {rp7} {trs8-3u+2n} {rp8}
++ {trs9-3u} {rp8} {trs9-3u+2n} {rp9}
++ {trs10-3u} {rp9} {trs10-3u+2n} {rp10})
+VRT ripple_t0 0 PWL(
++ 0 {trs1+8*tclk}
++ {trs2-3u} {trs1+8*tclk} {trs2-3u+2n} {trs2+8*tclk}
++ {trs3-3u} {trs2+8*tclk} {trs3-3u+2n} {trs3+8*tclk}
++ {trs4-3u} {trs3+8*tclk} {trs4-3u+2n} {trs4+8*tclk}
++ {trs5-3u} {trs4+8*tclk} {trs5-3u+2n} {trs5+8*tclk}
++ {trs6-3u} {trs5+8*tclk} {trs6-3u+2n} {trs6+8*tclk}
++ {trs7-3u} {trs6+8*tclk} {trs7-3u+2n} {trs7+8*tclk}
++ {trs8-3u} {trs7+8*tclk} {trs8-3u+2n} {trs8+8*tclk}
++ {trs9-3u} {trs8+8*tclk} {trs9-3u+2n} {trs9+8*tclk}
++ {trs10-3u} {trs9+8*tclk} {trs10-3u+2n} {trs10+8*tclk})
+VDDL vddl 0 {vddl}
+VSS vss 0 0
+
+* clock and reset, 4 MHz
+VCLK clk 0 PULSE(0 {vddl} 125n 2n 2n 123n {tclk})
+VRSTN rstn 0 PWL(0 0 200n 0 202n {vddl})
+VRNG rng_s 0 PWL(
++ 0 {r1*vddl}
++ {trs2-10u} {r1*vddl} {trs2-10u+2n} {r2*vddl}
++ {trs3-10u} {r2*vddl} {trs3-10u+2n} {r3*vddl}
++ {trs4-10u} {r3*vddl} {trs4-10u+2n} {r4*vddl}
++ {trs5-10u} {r4*vddl} {trs5-10u+2n} {r5*vddl}
++ {trs6-10u} {r5*vddl} {trs6-10u+2n} {r6*vddl}
++ {trs7-10u} {r6*vddl} {trs7-10u+2n} {r7*vddl}
++ {trs8-10u} {r7*vddl} {trs8-10u+2n} {r8*vddl}
++ {trs9-10u} {r8*vddl} {trs9-10u+2n} {r9*vddl}
++ {trs10-10u} {r9*vddl} {trs10-10u+2n} {r10*vddl})
+RRNG rng_s rng_in 1k
+
+* sequencer, Icarus through d_cosim, driving the column through 1.2 V kit buffers
+ain [clk rstn rng_in] [d_clk d_rstn d_rng] seq_in
+.model seq_in adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=50p fall_delay=50p
+aseq [d_clk d_rstn d_rng] [d_cref d_az d_rst d_sel d_trk d_rngo d_valid d_sync] seq_rtl
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fbi_seq.vvp"]
+aout [d_cref d_az d_rst d_sel d_trk d_rngo d_valid d_sync] [s_cref s_az s_rst s_sel s_trk s_rng valid sync] seq_out
+.model seq_out dac_bridge out_low=0 out_high={vddl} t_rise=200p t_fall=200p
+XBCREF cref s_cref_por vddl vss sg13g2_buf_2
+XBAZ   az   s_az_por   vddl vss sg13g2_buf_2
+XBRST  rst  s_rst  vddl vss sg13g2_buf_2
+XBSEL  sel  s_sel  vddl vss sg13g2_buf_2
+XBTRK  trk  s_trk  vddl vss sg13g2_buf_2
+XBRNG  rng  s_rng  vddl vss sg13g2_buf_2
+
+* XSPICE gives d_cosim's outputs as 0 at the operating point, before Icarus has applied the reset. The
+* sequencer's reset state (auto-zero) is forced here until its first clock edge has set it, so that the
+* operating point solves the auto-zero loop.
+VPOR por 0 PWL(0 {vddl} 300n {vddl} 302n 0)
+BPORC s_cref_por 0 V = max(V(s_cref), V(por))
+BPORA s_az_por 0 V = max(V(s_az), V(por))
+
+* reference current and skim dump, held at VREF through the ammeter
+IREF iref vss 30u
+RIREF iref vss 100meg
+EDUMP dump_s vss vref vss 1
+VAMM dump_s isk_dump 0
+
+* The skim current is read at ISK_DUMP during the first auto-zero, where the column still sits at its
+* operating point, and held for the bolometer schedule. A transient cannot be restarted with d_cosim.
+HSKIM isk_sense 0 VAMM -1e6
+SHOLD isk_sense isk_held hold_read 0 skim_hold
+.model skim_hold sw vt=0.5 vh=0.1 ron=1 roff=1e16
+VHOLD hold_read 0 PWL(0 1 10u 1 10.01u 0)
+CHOLD isk_held 0 1n
+
+* row driver, VDET = VREF - vpulse, 20 ns edges through its output resistance
+VP vp 0 PWL(0 0
++ {trs1+250n} 0 {trs1+270n} {a1} {trs1+tend} {a1} {trs1+tend+20n} 0
++ {trs2+250n} 0 {trs2+270n} {a2} {trs2+tend} {a2} {trs2+tend+20n} 0
++ {trs3+250n} 0 {trs3+270n} {a3} {trs3+tend} {a3} {trs3+tend+20n} 0
++ {trs4+250n} 0 {trs4+270n} {a4} {trs4+tend} {a4} {trs4+tend+20n} 0
++ {trs5+250n} 0 {trs5+270n} {a5} {trs5+tend} {a5} {trs5+tend+20n} 0
++ {trs6+250n} 0 {trs6+270n} {a6} {trs6+tend} {a6} {trs6+tend+20n} 0
++ {trs7+250n} 0 {trs7+270n} {a7} {trs7+tend} {a7} {trs7+tend+20n} 0
++ {trs8+250n} 0 {trs8+270n} {a8} {trs8+tend} {a8} {trs8+tend+20n} 0
++ {trs9+250n} 0 {trs9+270n} {a9} {trs9+tend} {a9} {trs9+tend+20n} 0
++ {trs10+250n} 0 {trs10+270n} {a10} {trs10+tend} {a10} {trs10+tend+20n} 0)
+BDET vdet_s 0 V = V(vref) - V(vp)
+RDRV vdet_s vdet {rdrv}
+
+* bench bolometer, conductance in uS for the line's net current with a 1.0 V pulse
+VIN inet 0 PWL(
++ 0 {in1}
++ {trs2-2u} {in1} {trs2-2u+2n} {in2}
++ {trs3-2u} {in2} {trs3-2u+2n} {in3}
++ {trs4-2u} {in3} {trs4-2u+2n} {in4}
++ {trs5-2u} {in4} {trs5-2u+2n} {in5}
++ {trs6-2u} {in5} {trs6-2u+2n} {in6}
++ {trs7-2u} {in6} {trs7-2u+2n} {in7}
++ {trs8-2u} {in7} {trs8-2u+2n} {in8}
++ {trs9-2u} {in8} {trs9-2u+2n} {in9}
++ {trs10-2u} {in9} {trs10-2u+2n} {in10})
+BGS gsch 0 V = 1 / (1 / min(max(V(isk_held) + V(inet), 0.1), 1000) - rdrv_meg)
+BBOLO col vdet I = V(col,vdet) * V(gsch) * 1e-6
+
+* targets for the post-processing: net current fraction and MIM factor
+VF fsch 0 PWL(
++ 0 {f1}
++ {trs2-2u} {f1} {trs2-2u+2n} {f2}
++ {trs3-2u} {f2} {trs3-2u+2n} {f3}
++ {trs4-2u} {f3} {trs4-2u+2n} {f4}
++ {trs5-2u} {f4} {trs5-2u+2n} {f5}
++ {trs6-2u} {f5} {trs6-2u+2n} {f6}
++ {trs7-2u} {f6} {trs7-2u+2n} {f7}
++ {trs8-2u} {f7} {trs8-2u+2n} {f8}
++ {trs9-2u} {f8} {trs9-2u+2n} {f9}
++ {trs10-2u} {f9} {trs10-2u+2n} {f10})
+VMIM mimk 0 {mimk}
+
+* column line, 2 pF
+XLINE col vss cparasitic c=2p
+
+* the column and its next stage
+XCOL col out_h vref iref isk_dump cref az rst sel trk rng vddl vdd vss fbi_column
+XNEXT out_h vss cap_cmim w=25.765u l=25.765u

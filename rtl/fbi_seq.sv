@@ -1,0 +1,124 @@
+// Line sequencer of the column readout. A line runs idle, auto-zero, gap, reset and integrate, and the
+// held sample stays valid from the end of integration until the next reset. Every phase boundary is a
+// clock edge on which outputs only close or only open, so level-shifter skew cannot overlap two phases.
+// The reset state is auto-zero, and the first line after reset auto-zeroes for 64 cycles instead of 16.
+`timescale 1ns / 1ps
+
+module fbi_seq #(
+    parameter int unsigned AZ_FIRST_CYCLES = 64,
+    parameter int unsigned AZ_CYCLES       = 16,
+    parameter int unsigned RESET_CYCLES    = 8,
+    parameter int unsigned INT_CYCLES      = 128
+) (
+    input  logic clk_i,
+    input  logic rst_ni,
+    input  logic range_i,
+    output logic cref_o,
+    output logic az_o,
+    output logic rst_o,
+    output logic sel_o,
+    output logic trk_o,
+    output logic rng_o,
+    output logic valid_o,
+    output logic sync_o
+);
+
+  typedef enum logic [2:0] {
+    IDLE_TRACK = 3'd0,  // TRK open, currents still on
+    IDLE_STOP  = 3'd1,  // SEL low, the row driver ends its pulse
+    AUTOZERO   = 3'd2,
+    GAP        = 3'd3,
+    RESET      = 3'd4,
+    INTEGRATE  = 3'd5
+  } phase_t;
+
+  phase_t phase_q, phase_d;
+  logic [7:0] count_q, count_d;
+  logic first_q, first_d;
+  logic have_sample_q, have_sample_d;
+  logic rng_q, rng_d;
+
+  // phase counter
+  always_comb begin
+    phase_d       = phase_q;
+    count_d       = count_q + 8'd1;
+    first_d       = first_q;
+    have_sample_d = have_sample_q;
+    rng_d         = rng_q;
+
+    case (phase_q)
+      IDLE_TRACK: begin
+        phase_d = IDLE_STOP;
+        count_d = '0;
+      end
+      IDLE_STOP: begin
+        phase_d = AUTOZERO;
+        count_d = '0;
+      end
+      AUTOZERO: begin
+        // The range moves one cycle after CREF has closed, on an edge of its own.
+        if (count_q == 8'd0) rng_d = range_i;
+        if (count_q == 8'((first_q ? AZ_FIRST_CYCLES : AZ_CYCLES) - 1)) begin
+          phase_d = GAP;
+          count_d = '0;
+          first_d = 1'b0;
+        end
+      end
+      GAP: begin
+        phase_d = RESET;
+        count_d = '0;
+      end
+      RESET: begin
+        if (count_q == 8'(RESET_CYCLES - 1)) begin
+          phase_d = INTEGRATE;
+          count_d = '0;
+        end
+      end
+      INTEGRATE: begin
+        if (count_q == 8'(INT_CYCLES - 1)) begin
+          phase_d       = IDLE_TRACK;
+          count_d       = '0;
+          have_sample_d = 1'b1;
+        end
+      end
+      default: begin
+        phase_d = AUTOZERO;
+        count_d = '0;
+      end
+    endcase
+  end
+
+  // Outputs come straight from flops, so no decode glitch can reach a switch.
+  always_ff @(posedge clk_i or negedge rst_ni) begin
+    if (!rst_ni) begin
+      phase_q       <= AUTOZERO;
+      count_q       <= '0;
+      first_q       <= 1'b1;
+      have_sample_q <= 1'b0;
+      rng_q         <= 1'b0;
+      cref_o        <= 1'b1;
+      az_o          <= 1'b1;
+      rst_o         <= 1'b0;
+      trk_o         <= 1'b0;
+      sel_o         <= 1'b0;
+      valid_o       <= 1'b0;
+      sync_o        <= 1'b0;
+    end else begin
+      phase_q       <= phase_d;
+      count_q       <= count_d;
+      first_q       <= first_d;
+      have_sample_q <= have_sample_d;
+      rng_q         <= rng_d;
+      cref_o        <= (phase_d == AUTOZERO);
+      az_o          <= (phase_d == AUTOZERO);
+      rst_o         <= (phase_d == RESET);
+      trk_o         <= (phase_d == RESET) || (phase_d == INTEGRATE);
+      sel_o         <= (phase_d == RESET) || (phase_d == INTEGRATE) || (phase_d == IDLE_TRACK);
+      valid_o       <= have_sample_d && (phase_d == IDLE_STOP || phase_d == AUTOZERO || phase_d == GAP);
+      sync_o        <= (phase_d == RESET) && (count_d == 8'd0);
+    end
+  end
+
+  assign rng_o = rng_q;
+
+endmodule

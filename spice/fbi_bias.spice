@@ -1,0 +1,67 @@
+* fbi_bias: beta multiplier with start-up, bias sinks and 1.2 V reference
+.subckt fbi_bias IB_OTA IB_SH VREF VDD VSS
+
+* core mirror, degenerated against its own noise
+XRPA VDD srca VSS rhigh w=1u l=220u b=0 ; 0.3 V at 1 uA
+XRPB VDD srcb VSS rhigh w=1u l=220u b=0 ; matches XRPA
+XMPA ngate pgate srca VDD sg13_hv_pmos w=4u l=4u ng=1 ; 1 uA unit, long L for matching
+XMPB pgate pgate srcb VDD sg13_hv_pmos w=4u l=4u ng=1 ; 1 uA unit
+
+* core pair, 8:1 in weak inversion
+XMN1 ngate ngate VSS VSS sg13_hv_nmos w=20u l=2u ng=2 ; 1 uA unit, weak inversion
+XMN2A pgate ngate core VSS sg13_hv_nmos w=20u l=2u ng=2 ; unit of the 8x device
+XMN2B pgate ngate core VSS sg13_hv_nmos w=20u l=2u ng=2 ; unit
+XMN2C pgate ngate core VSS sg13_hv_nmos w=20u l=2u ng=2 ; unit
+XMN2D pgate ngate core VSS sg13_hv_nmos w=20u l=2u ng=2 ; unit
+XMN2E pgate ngate core VSS sg13_hv_nmos w=20u l=2u ng=2 ; unit
+XMN2F pgate ngate core VSS sg13_hv_nmos w=20u l=2u ng=2 ; unit
+XMN2G pgate ngate core VSS sg13_hv_nmos w=20u l=2u ng=2 ; unit
+XMN2H pgate ngate core VSS sg13_hv_nmos w=20u l=2u ng=2 ; unit
+XR1 core VSS VSS rppd w=1u l=246u b=0 ; 64 k sets 1.1 uA from n VT ln 8
+
+* start-up
+XMSP sense VSS VDD VDD sg13_hv_pmos w=0.3u l=100u ng=1 ; weak pull-up, about 0.3 uA
+XMSN sense ngate VSS VSS sg13_hv_nmos w=80u l=2u ng=8 ; four units, overpowers XMSP once the core runs
+XMSI pgate sense ngate VSS sg13_hv_nmos w=1u l=1u ng=1 ; kicks the core when sense is high
+
+* reference branch, 2 uA: VBE plus PTAT drop, then a replica of the follower VGS
+XRPC1 VDD srcc VSS rhigh w=1u l=220u b=0 ; matches XRPA
+XRPC2 VDD srcc VSS rhigh w=1u l=220u b=0 ; matches XRPA
+XMPC1 fgate pgate srcc VDD sg13_hv_pmos w=4u l=4u ng=1 ; unit
+XMPC2 fgate pgate srcc VDD sg13_hv_pmos w=4u l=4u ng=1 ; unit
+XMRA fgate fgate ptat VSS sg13_hv_nmos w=4u l=2u ng=1 ; follower replica, same density as XMF
+XMRB fgate fgate ptat VSS sg13_hv_nmos w=4u l=2u ng=1 ; follower replica
+XR2 ptat vbe VSS rppd w=1u l=975u b=0 ; PTAT drop, about 0.5 V
+XQ1 vbe vbe VSS VSS npn13G2 Nx=1 ; VBE at 2 uA
+
+* follower gate filter
+XRF fgate ffilt VSS rhigh w=0.5u l=6760u b=0 ; 20 M, 1.6 kHz with XCF
+XCF1 ffilt VSS cap_cmim w=40u l=40u ; 2.4 pF
+XCF2 ffilt VSS cap_cmim w=40u l=40u ; 2.4 pF
+
+* The filter would take 100 us to charge, so a comparator shorts XRF while
+* ffilt is more than about 8 mV below fgate (power-up and supply steps).
+XMCT ctail ngate VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; 0.1 uA tail
+XMCA cleft fgate ctail VSS sg13_hv_nmos w=4u l=2u ng=1 ; input pair
+XMCB cright ffilt ctail VSS sg13_hv_nmos w=5u l=2u ng=1 ; 1.25 times wider, 8 mV offset
+XMCL cleft cleft VDD VDD sg13_hv_pmos w=2u l=2u ng=1 ; mirror load
+XMCR cright cleft VDD VDD sg13_hv_pmos w=2u l=2u ng=1 ; mirror load
+XMCO bypass cright VDD VDD sg13_hv_pmos w=2u l=2u ng=1 ; output stage
+XMCS bypass ngate VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; 0.1 uA pull-down
+XMSW ffilt bypass fgate VDD sg13_hv_pmos w=2u l=0.5u ng=1 ; bypass switch, a few k when on
+
+* follower
+XMF VDD ffilt VREF VSS sg13_hv_nmos w=4u l=2u ng=1 ; 1 uA, about 35 k output resistance
+XMC VREF ngate VSS VSS sg13_hv_nmos w=20u l=2u ng=2 ; 1 uA unit
+XCD VREF VSS cap_cmim w=40u l=40u ; 2.4 pF local decoupling
+
+* outputs, cascoded from VREF
+XMO1 cota ngate VSS VSS sg13_hv_nmos w=20u l=2u ng=2 ; 1 uA unit
+XMO2 cota ngate VSS VSS sg13_hv_nmos w=20u l=2u ng=2 ; 1 uA unit
+XMO3 cota ngate VSS VSS sg13_hv_nmos w=20u l=2u ng=2 ; 1 uA unit
+XMO4 cota ngate VSS VSS sg13_hv_nmos w=20u l=2u ng=2 ; 1 uA unit
+XMO5 cota ngate VSS VSS sg13_hv_nmos w=20u l=2u ng=2 ; 1 uA unit
+XMO6 csh ngate VSS VSS sg13_hv_nmos w=20u l=2u ng=2 ; 1 uA unit
+XMKO IB_OTA VREF cota VSS sg13_hv_nmos w=20u l=1u ng=2 ; cascode, keeps 0.4 V on the mirror
+XMKS IB_SH VREF csh VSS sg13_hv_nmos w=4u l=1u ng=1 ; cascode, same density as XMKO
+.ends fbi_bias

@@ -1,0 +1,190 @@
+"""Tests of the column bench post-processing on synthetic waveforms with known answers."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench" / "post"))
+import column  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+STEP = 20e-9
+VDDL = 1.2
+SKIM_UA = 10.0
+
+
+def build(lines, supply_ua=50.0, gain_error=0.0, offset=0.0, swap_edges=False):
+    """Waves of consecutive lines. Each line is (range_index, fraction); the held output is
+    fraction * 1.5 V * (1 - gain_error) + offset, so the answers are known in closed form."""
+    t_line, t_reset, t_int, t_autozero = 38.75e-6, 2e-6, 32e-6, 4e-6
+    first = 5e-6
+    total = first + len(lines) * t_line + 5e-6
+    time = np.arange(0, total, STEP)
+    wave = {name: np.zeros_like(time) for name in column.COLUMNS}
+    wave["v(vref)"][:] = 1.2
+    wave["v(vdet_s)"][:] = 1.2
+    wave["v(mimk)"][:] = 1.0
+    wave["i(vidd)"][:] = supply_ua * 1e-6
+    wave["v(isk_held)"][:] = SKIM_UA
+    wave["v(gsch)"][:] = SKIM_UA
+    wave["v(out_h)"][:] = 1.2
+    for number, (range_index, fraction) in enumerate(lines):
+        reset = first + number * t_line
+        start, end = reset + t_reset, reset + t_reset + t_int
+        autozero = reset - 1.25e-6 - t_autozero
+        full_scale = 1.5 * column.C_RANGE[range_index] / column.T_PIX
+        bolometer = SKIM_UA * 1e-6 + fraction * full_scale
+        # conductance that gives this current with 1.0 V across bolometer and driver
+        conductance = 1.0 / (1.0 / bolometer - column.R_DRIVER)
+        window = (time > reset - 2e-6) & (time < reset + t_line - 2e-6)
+        wave["v(gsch)"][window] = conductance * 1e6
+        wave["v(fsch)"][window] = fraction
+        wave["v(rng)"][window] = VDDL * range_index
+        pulse = (time > reset + 0.25e-6) & (time < end + 0.4e-6)
+        wave["v(vdet_s)"][pulse] = 0.2
+        wave["v(rst)"][(time >= reset) & (time < start)] = VDDL
+        wave["v(trk)"][(time >= reset) & (time < end)] = VDDL
+        wave["v(cref)"][(time >= autozero) & (time < autozero + t_autozero)] = VDDL
+        held = fraction * 1.5 * (1 - gain_error) + offset
+        ramp = (time >= start) & (time < end)
+        wave["v(out_h)"][ramp] = 1.2 + held * (time[ramp] - start) / t_int
+        wave["v(out_h)"][(time >= end) & (time < end + 4e-6)] = 1.2 + held
+    if swap_edges:
+        wave["v(rst)"], wave["v(trk)"] = wave["v(trk)"].copy(), wave["v(rst)"].copy()
+    return time, wave
+
+
+def write(folder, time, wave, name="waves.txt"):
+    names = ["time", *column.COLUMNS]
+    rows = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row)
+                                for row in zip(time, *(wave[name] for name in column.COLUMNS))]
+    (folder / name).write_text("\n".join(rows) + "\n")
+
+
+def test_func_exact_lines_have_zero_error(tmp_path):
+    write(tmp_path, *build([(0, 0.5), (1, -0.5), (0, 0.0)]))
+    figures = column.func(tmp_path)
+    assert figures["err_pct"] == pytest.approx(0.0, abs=0.05)
+    assert figures["idd_ua"] == pytest.approx(50.0, rel=1e-3)
+    assert figures["reset_az_us"] == pytest.approx(4.0 + 1.25 + 2.0, abs=0.05)
+
+
+def test_func_gain_error_reads_as_percent(tmp_path):
+    write(tmp_path, *build([(0, 0.5), (1, -0.5), (0, 0.0)], gain_error=0.04))
+    assert column.func(tmp_path)["err_pct"] == pytest.approx(4.0, abs=0.05)
+
+
+def test_func_offset_on_zero_line_counts_against_half_scale(tmp_path):
+    write(tmp_path, *build([(0, 0.5), (1, -0.5), (0, 0.0)], offset=0.015))
+    assert column.func(tmp_path)["err_pct"] == pytest.approx(2.0, abs=0.05)
+
+
+def test_worst_line_is_picked_in_either_order():
+    def line(held, fraction):
+        return column.Line(0, 1, 0, fraction, 1.0, held, 0)
+    small, large = line(0.75 * 1.01, 0.5), line(-0.75 * 1.03, -0.5)
+    assert column.error_pct([small, large]) == pytest.approx(3.0)
+    assert column.error_pct([large, small]) == pytest.approx(3.0)
+
+
+def test_swapped_reset_and_track_edges_fail(tmp_path):
+    write(tmp_path, *build([(0, 0.5), (1, -0.5), (0, 0.0)], swap_edges=True))
+    with pytest.raises(column.BenchError):
+        column.func(tmp_path)
+
+
+def test_wrong_net_current_fails(tmp_path):
+    time, wave = build([(0, 0.5), (1, -0.5), (0, 0.0)])
+    wave["v(gsch)"] *= 1.002
+    write(tmp_path, time, wave)
+    with pytest.raises(column.BenchError, match="received"):
+        column.func(tmp_path)
+
+
+def test_implausible_skim_reading_fails(tmp_path):
+    time, wave = build([(0, 0.5), (1, -0.5), (0, 0.0)])
+    wave["v(isk_held)"][:] = 0.0
+    write(tmp_path, time, wave)
+    with pytest.raises(column.BenchError, match="plausible"):
+        column.func(tmp_path)
+
+
+def test_inl_of_a_bowed_transfer(tmp_path):
+    fractions = [-0.5, -0.25, 0.0, 0.25, 0.5]
+    time, wave = build([(0, f) for f in fractions] + [(1, f) for f in fractions])
+    write(tmp_path, time, wave)
+    figures = column.inl(tmp_path)
+    assert figures["inl_4p_pct"] == pytest.approx(0.0, abs=0.01)
+    # gain: 1.5 V over I_FS, in mV/nA
+    assert figures["gain_4p_mv_na"] == pytest.approx(1.5e3 / 187.5, rel=2e-3)
+    assert figures["gain_12p_mv_na"] == pytest.approx(1.5e3 / 562.5, rel=2e-3)
+
+
+def test_fit_residual_of_a_known_bow():
+    currents = np.array([-2.0, -1.0, 0.0, 1.0, 2.0])
+    volts = currents + 0.01 * currents**2
+    slope, worst = column.fit(currents, volts)
+    # best-fit line of x + 0.01 x^2 over these points is x + 0.02; residual at x = 0 is 0.02
+    assert slope == pytest.approx(1.0)
+    assert worst == pytest.approx(0.02)
+
+
+def test_ratio_of_the_two_ranges(tmp_path):
+    write(tmp_path, *build([(0, 0.5), (0, -0.5), (1, 0.5), (1, -0.5)]))
+    assert column.ratio(tmp_path)["gain_ratio"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_ratio_with_a_gain_error_in_one_range(tmp_path):
+    time, wave = build([(0, 0.5), (0, -0.5)], gain_error=0.02)
+    time2, wave2 = build([(1, 0.5), (1, -0.5)])
+    lines = column.lines(wave | {"time": time}) + column.lines(wave2 | {"time": time2})
+    assert column.range_gain(lines, 0) / column.range_gain(lines, 1) == pytest.approx(3.0 * 0.98, rel=1e-3)
+
+
+def test_offset_reads_the_last_zero_line(tmp_path):
+    write(tmp_path, *build([(0, 0.0), (0, 0.0)], offset=-0.004))
+    assert column.offset(tmp_path)["offset_mv"] == pytest.approx(-4.0, abs=0.01)
+
+
+def test_ripple_peak_from_quadrature_phases_in_either_order():
+    held = {"none": 0.1, "f1_p0": 0.1 + 0.003, "f1_p90": 0.1 - 0.004, "f2_p0": 0.1 + 0.001, "f2_p90": 0.1}
+    assert column.ripple_shift(held) == pytest.approx(0.005)
+    swapped = held | {"f1_p0": 0.101, "f1_p90": 0.1, "f2_p0": 0.103, "f2_p90": 0.096}
+    assert column.ripple_shift(swapped) == pytest.approx(0.005)
+
+
+def test_ripple_needs_every_run():
+    with pytest.raises(column.BenchError, match="f2_p90"):
+        column.ripple_shift({"none": 0, "f1_p0": 0, "f1_p90": 0, "f2_p0": 0})
+
+
+def test_missing_waveform_fails(tmp_path):
+    with pytest.raises(column.BenchError, match="no waveform"):
+        column.func(tmp_path)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    with pytest.raises(column.BenchError, match="not a row of numbers"):
+        column.read_waves(CASES / "waves_garbled.txt")
+
+
+def test_missing_column_fails(tmp_path):
+    time, wave = build([(0, 0.5)])
+    del wave["v(vref)"]
+    names = ["time", *wave]
+    rows = [" ".join(names)] + [" ".join(f"{v:.6e}" for v in row) for row in zip(time, *wave.values())]
+    (tmp_path / "waves.txt").write_text("\n".join(rows))
+    with pytest.raises(column.BenchError, match="v\\(vref\\)"):
+        column.read_waves(tmp_path / "waves.txt")
+
+
+def test_ripple_bench_reads_six_lines(tmp_path):
+    write(tmp_path, *build([(0, 0.25)] * 6))
+    assert column.ripple(tmp_path)["shift_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_wrong_line_count_fails(tmp_path):
+    write(tmp_path, *build([(0, 0.5), (1, -0.5)]))
+    with pytest.raises(column.BenchError, match="3 expected"):
+        column.func(tmp_path)

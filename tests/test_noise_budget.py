@@ -1,0 +1,111 @@
+"""Tests of the readout noise budget against spectra with closed-form answers."""
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "budget"))
+import noise  # noqa: E402
+
+K = noise.BOLTZMANN
+T = noise.T_PIX
+C = 4e-12
+R = 100e3
+FREQ = np.geomspace(0.1, 1e9, 2001)
+
+
+def white_integrated(resistance=R, kelvin=300.0, c_int=C):
+    """Output of an ideal integrator fed by a resistor's current noise."""
+    return (4 * K * kelvin / resistance) / (2 * math.pi * FREQ * c_int) ** 2
+
+
+def test_white_current_gives_2kT_t_over_R_C2():
+    power = noise.windowed_power(FREQ, white_integrated())
+    assert power == pytest.approx(2 * K * 300 * T / (R * C**2), rel=0.01)
+
+
+def test_white_answer_is_not_off_by_two_in_either_direction():
+    power = noise.windowed_power(FREQ, white_integrated())
+    answer = 2 * K * 300 * T / (R * C**2)
+    assert abs(power / answer - 1) < 0.02
+
+
+def test_scaling_with_c_int_and_temperature():
+    base = math.sqrt(noise.windowed_power(FREQ, white_integrated()))
+    assert math.sqrt(noise.windowed_power(FREQ, white_integrated(c_int=12e-12))) == pytest.approx(base / 3, rel=0.01)
+    hot = math.sqrt(noise.windowed_power(FREQ, white_integrated(kelvin=358.15)))
+    assert hot == pytest.approx(base * math.sqrt(358.15 / 300), rel=0.01)
+
+
+def test_one_pole_autozero_loop_gives_nf_kT_over_N_C():
+    n_f, null_ratio, c_az, g_m, kelvin = 1.6, 64.0, 32e-12, 600e-6, 300.0
+    corner = g_m / (2 * math.pi * null_ratio * c_az)
+    level = null_ratio**2 * 4 * K * kelvin * n_f / g_m
+    spectrum = level / (1 + (FREQ / corner) ** 2)
+    referred = noise.autozero_power(FREQ, spectrum, null_ratio)
+    assert referred == pytest.approx(n_f * K * kelvin / (null_ratio * c_az), rel=0.01)
+
+
+def test_flicker_current_from_f1():
+    # S_i = K_f / f integrated: K_f (T/C)^2 (ln(1 / (2 pi f1 T)) + 3/2 - Euler's gamma)
+    k_flicker = 1e-24
+    spectrum = (k_flicker / FREQ) / (2 * math.pi * FREQ * C) ** 2
+    power = noise.windowed_power(FREQ, spectrum, f_low=noise.F1)
+    answer = k_flicker * (T / C) ** 2 * (math.log(1 / (2 * math.pi * noise.F1 * T)) + 1.5 - np.euler_gamma)
+    assert power == pytest.approx(answer, rel=0.01)
+
+
+def test_anchor_correction_restores_the_ideal_integrator():
+    r_anchor = 1e9
+    leaky = (4 * K * 300 / R) * (r_anchor / (1 + 2j * math.pi * FREQ * r_anchor * C)).__abs__() ** 2
+    corrected = noise.windowed_power(FREQ, leaky, weight=noise.anchor_correction(C, r_anchor))
+    assert corrected == pytest.approx(noise.windowed_power(FREQ, white_integrated()), rel=0.01)
+
+
+def test_autozero_highpass_removes_low_frequency_flicker():
+    spectrum = (1e-24 / FREQ) / (2 * math.pi * FREQ * C) ** 2
+    plain = noise.windowed_power(FREQ, spectrum)
+    passed = noise.windowed_power(FREQ, spectrum, weight=noise.autozero_highpass(34.25e-6))
+    assert passed < 0.5 * plain
+
+
+def test_estimate_adds_terms_in_quadrature():
+    groups = {"skim": white_integrated(), "ota": white_integrated(resistance=4 * R)}
+    spectrum = np.full_like(FREQ, 1e-30)
+    terms = noise.estimate(FREQ, groups, FREQ, spectrum, 64.0, 27.0, C, 34.25e-6)
+    named = [value for name, value in terms.items() if name != "total"]
+    assert terms["total"] == pytest.approx(math.sqrt(sum(v**2 for v in named)))
+    assert terms["reset"] == pytest.approx(math.sqrt(K * 300.15 / C))
+    assert terms["skim"] > terms["ota"]
+
+
+def test_groups_must_add_up():
+    spectra = {"onoise_total": np.ones(5) * 2, "onoise_xcol.xskim.xm1": np.ones(5), "onoise_xcol.xota.xm1": np.ones(5)}
+    groups = noise.group_spectra(spectra)
+    assert set(groups) == {"skim", "ota"}
+    spectra["onoise_xcol.xota.xm1"] = np.ones(5) * 0.5
+    with pytest.raises(noise.BudgetError, match="add up"):
+        noise.group_spectra(spectra)
+
+
+def test_short_spectrum_fails():
+    with pytest.raises(noise.BudgetError, match="spans"):
+        noise.windowed_power(np.geomspace(1, 1e5, 50), np.ones(50))
+
+
+def test_missing_and_garbled_spectra_fail(tmp_path):
+    with pytest.raises(noise.BudgetError, match="no spectrum"):
+        noise.read_spectra(tmp_path / "absent.txt")
+    cases = Path(__file__).resolve().parent / "cases"
+    with pytest.raises(noise.BudgetError, match="not numbers"):
+        noise.read_spectra(cases / "spectrum_garbled.txt")
+    with pytest.raises(noise.BudgetError, match="negative"):
+        noise.read_spectra(cases / "spectrum_negative.txt")
+
+
+def test_missing_settings_fail(tmp_path):
+    (tmp_path / "run.log").write_text("null_ratio = 64\nmimk = 1\n")
+    with pytest.raises(noise.BudgetError, match="r_anchor"):
+        noise.read_settings(tmp_path / "run.log")

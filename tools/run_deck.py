@@ -1,0 +1,63 @@
+#!/usr/bin/env python3
+"""Run one ngspice deck outside signoff, at one corner, with every leaf block included."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+ERRORS = re.compile(r"(?im)^(error|.*fatal|.*could not find|.*simulation interrupted|.*timestep too small)")
+
+
+def flatten(path, seen=()):
+    """The deck with the project's own .include files read in and $ROOT replaced, as signoff does."""
+    text = re.sub(r"\$ROOT\b|\$\{ROOT\}", str(ROOT), path.read_text())
+    for line in text.split("\n"):
+        match = re.match(r"""\.inc\w*\s+['"]?([^'"\s]+)""", line, re.I)
+        if match:
+            name = Path(match[1])
+            found = path.parent / name if (path.parent / name).exists() else ROOT / name
+            if not found.exists():
+                raise SystemExit(f"run_deck: {path}: no file {name}")
+            if found.resolve() not in seen:
+                yield from flatten(found, (*seen, found.resolve()))
+            continue
+        yield line
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("corner", nargs="?", default="tt_3v3_27")
+    parser.add_argument("outdir", nargs="?", type=Path)
+    parser.add_argument("--include", action="append", default=[], help="one more file to include after the leaves")
+    arguments = parser.parse_args()
+    header = ROOT / "bench" / "corner" / f"{arguments.corner}.spice"
+    if not header.is_file():
+        raise SystemExit(f"run_deck: no corner {arguments.corner}")
+    if not os.environ.get("PDK_ROOT"):
+        raise SystemExit("run_deck: PDK_ROOT is not set")
+    out = arguments.outdir or ROOT / "build" / "run" / f"{arguments.deck.stem}_{arguments.corner}"
+    out.mkdir(parents=True, exist_ok=True)
+    (out / ".spiceinit").write_text((ROOT / "bench" / "spiceinit").read_text().replace("@ROOT@", str(ROOT)))
+    leaves = [leaf for leaf in sorted((ROOT / "spice").glob("fbi_*.spice")) if leaf.name != "fbi_column.spice"]
+    leaves.append(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+    body = list(flatten(arguments.deck.resolve()))
+    deck = [body[0], header.read_text(), *(f".include {leaf}" for leaf in leaves),
+            *(f".include {Path(extra).resolve()}" for extra in arguments.include), *body[1:]]
+    (out / "run.sp").write_text("\n".join(deck) + "\n")
+    with open(out / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT,
+                              env=os.environ | {"SIGNOFF_DIR": str(out)})
+    text = (out / "run.log").read_text()
+    print(text)
+    if done.returncode or ERRORS.search(text):
+        print(f"run_deck: ngspice failed on {arguments.deck} at {arguments.corner} (see {out}/run.log)", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
