@@ -49,8 +49,10 @@ xlinez colz vss cparasitic c=2p
 rcref colz vref 2k
 rfloat outz vref 1e9
 
-* The floating stores start at VREF, because the operating point fails at ss_3v0_m40 without a hint.
+* The operating point fails at ss_3v0_m40 without help, so the floating stores start at VREF and every
+* node gets 1 TOhm to ground, far above any impedance in these loops.
 .nodeset v(azn4)=1.2 v(azn12)=1.2 v(aznz)=1.2 v(outz)=1.2
+.options rshunt=1e12
 
 .control
 save v(drive4) v(out4) i(vbreak4) v(drive12) v(out12) i(vbreak12) v(aznz) i(vdrivez) i(vstorez)

@@ -22,8 +22,8 @@ set failed = 0
 foreach ramp 10u 1m
   alterparam tramp=$ramp
   reset
-  let tend = $ramp + 100u
-  tran 20n $&tend 0 100n
+  let tend = $ramp + 500u
+  tran 20n $&tend 0 200n
   let n = length(time) - 1
   let vfinal = v(vref)[n]
   let ifinal = i(vmota)[n]

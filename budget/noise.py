@@ -63,32 +63,53 @@ def anchor_correction(c_int, r_anchor):
     return lambda grid: 1 + (corner / grid) ** 2
 
 
-def autozero_power(frequency, spectrum, null_ratio):
-    """Noise left on the auto-zero store, referred to the column line: integral of S_AZN over N^2, in V^2."""
+def autozero_power(frequency, spectrum, null_ratio, weight=None):
+    """Noise left on the auto-zero store (AZN against VREF), referred to the column line through N, in V^2."""
     if null_ratio <= 1:
         raise BudgetError(f"nulling ratio {null_ratio} is not above 1")
-    return np.trapezoid(np.asarray(spectrum, float), np.asarray(frequency, float)) / null_ratio**2
+    frequency, spectrum = np.asarray(frequency, float), np.asarray(spectrum, float)
+    if weight is not None:
+        spectrum = spectrum * weight(frequency)
+    return np.trapezoid(spectrum, frequency) / null_ratio**2
 
 
-def read_spectra(path):
+def read_raw(path):
+    """Spectra of an ngspice binary raw file of a .noise run: frequency, and each vector in V^2/Hz."""
     path = Path(path)
     if not path.is_file():
         raise BudgetError(f"no spectrum file {path}")
-    rows = [row.split() for row in path.read_text().split("\n") if row.strip()]
-    if len(rows) < 20:
-        raise BudgetError(f"{path}: only {len(rows)} rows")
-    names = [name.lower() for name in rows[0]]
-    if names[0] != "frequency":
-        raise BudgetError(f"{path}: the first column is not frequency")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise BudgetError(f"{path}: not an ngspice binary raw file")
+    header = data[:marker].decode(errors="replace").split("\n")
+    fields = dict(line.split(":", 1) for line in header if ":" in line and not line.startswith("\t"))
+    if "Noise Spectral Density" not in fields.get("Plotname", "") or fields.get("Flags", "").strip() != "real":
+        raise BudgetError(f"{path}: not a real noise spectrum")
     try:
-        data = np.array([[float(word) for word in row] for row in rows[1:]])
-    except ValueError:
-        raise BudgetError(f"{path}: a row is not numbers") from None
-    if data.ndim != 2 or data.shape[1] != len(names):
-        raise BudgetError(f"{path}: rows and columns disagree")
-    if not np.all(np.isfinite(data)) or np.any(data[:, 1:] < 0) or np.any(np.diff(data[:, 0]) <= 0):
-        raise BudgetError(f"{path}: a value is negative or not finite, or frequency does not increase")
-    return data[:, 0], {name: data[:, index] for index, name in enumerate(names) if index}
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise BudgetError(f"{path}: no variable or point count") from None
+    names = [line.split("\t")[2].lower() for line in header if line.startswith("\t")]
+    body = data[marker + len(b"Binary:\n"):]
+    if len(names) != count or len(body) != 8 * count * points or points < 20:
+        raise BudgetError(f"{path}: {len(names)} names and {len(body)} bytes for {count} variables of {points} points")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if names[0] != "frequency" or not np.all(np.isfinite(values)) or np.any(np.diff(values[:, 0]) <= 0):
+        raise BudgetError(f"{path}: frequency does not increase or a value is not finite")
+    return values[:, 0], {name: values[:, index] ** 2 for index, name in enumerate(names) if index}
+
+
+def device_spectra(spectra):
+    """The output power of each device and the total. ngspice lists each device's total and then its parts
+    (the same name with a suffix), so a name that another extends is a total and its parts are dropped."""
+    if "onoise_spectrum" not in spectra:
+        raise BudgetError("no onoise_spectrum")
+    names = [name for name in spectra if name.startswith("onoise_") and name != "onoise_spectrum"]
+    totals = {name for name in names if any(other.startswith(name + "_") for other in names)}
+    kept = {name: spectra[name] for name in names
+            if name in totals or not any(name.startswith(total + "_") for total in totals)}
+    return {"onoise_total": spectra["onoise_spectrum"]} | kept
 
 
 def group_spectra(spectra, total_name="onoise_total"):
@@ -124,7 +145,9 @@ def estimate(frequency, groups, az_frequency, az_spectrum, null_ratio, temp_c, c
             weight = anchor
         terms[group] = math.sqrt(windowed_power(frequency, spectrum, t_pix, F1, weight))
     gain = t_pix / (R_BOLOMETER * c_int)
-    terms["autozero"] = gain * math.sqrt(autozero_power(az_frequency, az_spectrum, null_ratio))
+    # The store's slow part is the OTA's own low-frequency noise, which it cancels, so it takes the same
+    # high-pass as the OTA's flicker.
+    terms["autozero"] = gain * math.sqrt(autozero_power(az_frequency, az_spectrum, null_ratio, highpass))
     terms["reset"] = math.sqrt(BOLTZMANN * kelvin / c_int)
     terms["total"] = math.sqrt(sum(value**2 for value in terms.values()))
     return terms
@@ -141,12 +164,12 @@ def main(argv=None):
     folder = Path(arguments.folder)
     try:
         settings = read_settings(folder / "run.log")
-        frequency, spectra = read_spectra(folder / "noise_integrate.txt")
-        az_frequency, az_spectra = read_spectra(folder / "noise_autozero.txt")
-        if "onoise_total" not in az_spectra:
-            raise BudgetError("the auto-zero spectrum has no onoise_total column")
+        frequency, spectra = read_raw(folder / "noise_integrate.raw")
+        az_frequency, az_spectra = read_raw(folder / "noise_autozero.raw")
+        if "onoise_spectrum" not in az_spectra:
+            raise BudgetError("the auto-zero spectrum has no onoise_spectrum")
         c_int = 4e-12 * settings["mimk"]
-        terms = estimate(frequency, group_spectra(spectra), az_frequency, az_spectra["onoise_total"],
+        terms = estimate(frequency, group_spectra(device_spectra(spectra)), az_frequency, az_spectra["onoise_spectrum"],
                          settings["null_ratio"], arguments.temp, c_int, arguments.autozero_interval,
                          settings["r_anchor"])
     except BudgetError as error:

@@ -27,32 +27,32 @@ XMSI pgate sense ngate VSS sg13_hv_nmos w=1u l=1u ng=1 ; kicks the core when sen
 * reference branch, 2 uA: VBE plus PTAT drop, then a replica of the follower VGS
 XRPC1 VDD srcc VSS rhigh w=1u l=220u b=0 ; matches XRPA
 XRPC2 VDD srcc VSS rhigh w=1u l=220u b=0 ; matches XRPA
-XMPC1 fgate pgate srcc VDD sg13_hv_pmos w=4u l=4u ng=1 ; unit
-XMPC2 fgate pgate srcc VDD sg13_hv_pmos w=4u l=4u ng=1 ; unit
-XMRA fgate fgate ptat VSS sg13_hv_nmos w=4u l=2u ng=1 ; follower replica, same density as XMF
-XMRB fgate fgate ptat VSS sg13_hv_nmos w=4u l=2u ng=1 ; follower replica
-XR2 ptat vbe VSS rppd w=1u l=975u b=0 ; PTAT drop, about 0.5 V
+XMPC1 replica pgate srcc VDD sg13_hv_pmos w=4u l=4u ng=1 ; unit
+XMPC2 replica pgate srcc VDD sg13_hv_pmos w=4u l=4u ng=1 ; unit
+XMRA replica replica ptat VSS sg13_hv_nmos w=8u l=4u ng=2 ; follower replica, same density as XMF, area for 1/f
+XMRB replica replica ptat VSS sg13_hv_nmos w=8u l=4u ng=2 ; follower replica
+XR2 ptat vbe VSS rppd w=1u l=985u b=0 ; PTAT drop, about 0.5 V
 XQ1 vbe vbe VSS VSS npn13G2 Nx=1 ; VBE at 2 uA
 
 * follower gate filter
-XRF fgate ffilt VSS rhigh w=0.5u l=6760u b=0 ; 20 M, 1.6 kHz with XCF
-XCF1 ffilt VSS cap_cmim w=40u l=40u ; 2.4 pF
-XCF2 ffilt VSS cap_cmim w=40u l=40u ; 2.4 pF
+XRF replica filtered VSS rhigh w=0.5u l=6760u b=0 ; 20 M, 1.6 kHz with XCF
+XCF1 filtered VSS cap_cmim w=40u l=40u ; 2.4 pF
+XCF2 filtered VSS cap_cmim w=40u l=40u ; 2.4 pF
 
 * The filter would take 100 us to charge, so a comparator shorts XRF while
-* ffilt is more than about 8 mV below fgate (power-up and supply steps).
+* filtered is more than about 8 mV below replica (power-up and supply steps).
 XMCT ctail ngate VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; 0.1 uA tail
-XMCA cleft fgate ctail VSS sg13_hv_nmos w=4u l=2u ng=1 ; input pair
-XMCB cright ffilt ctail VSS sg13_hv_nmos w=5u l=2u ng=1 ; 1.25 times wider, 8 mV offset
+XMCA cleft replica ctail VSS sg13_hv_nmos w=4u l=2u ng=1 ; input pair
+XMCB cright filtered ctail VSS sg13_hv_nmos w=5u l=2u ng=1 ; 1.25 times wider, 8 mV offset
 XMCL cleft cleft VDD VDD sg13_hv_pmos w=2u l=2u ng=1 ; mirror load
 XMCR cright cleft VDD VDD sg13_hv_pmos w=2u l=2u ng=1 ; mirror load
 XMCO bypass cright VDD VDD sg13_hv_pmos w=2u l=2u ng=1 ; output stage
 XMCS bypass ngate VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; 0.1 uA pull-down
-XMSW ffilt bypass fgate VDD sg13_hv_pmos w=2u l=0.5u ng=1 ; bypass switch, a few k when on
+XMSW filtered bypass replica VDD sg13_hv_pmos w=2u l=0.5u ng=1 ; bypass switch, a few k when on
 
 * follower
-XMF VDD ffilt VREF VSS sg13_hv_nmos w=4u l=2u ng=1 ; 1 uA, about 35 k output resistance
-XMC VREF ngate VSS VSS sg13_hv_nmos w=20u l=2u ng=2 ; 1 uA unit
+XMF VDD filtered VREF VSS sg13_hv_nmos w=8u l=4u ng=2 ; 1.1 uA, area for 1/f
+XRS VREF VSS VSS rhigh w=1u l=770u b=0 ; 1.1 uA follower load, quieter than a mirror
 XCD VREF VSS cap_cmim w=40u l=40u ; 2.4 pF local decoupling
 
 * outputs, cascoded from VREF

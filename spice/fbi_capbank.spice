@@ -1,6 +1,10 @@
 * fbi_capbank: integration and auto-zero capacitors
 .subckt fbi_capbank COL OUT CB AZN VREF
 
+* Top plates go on the summing nodes and the store, bottom plates on OUT and VREF. The bottom plate has
+* the larger parasitic to the substrate, and the driven nodes absorb it without adding to C_p or picking
+* up substrate noise.
+
 * C_A, 4 pF, top plate on COL
 XCA1 COL OUT cap_cmim w=25.765u l=25.765u  ; 1.00 pF unit at 1.5 fF/um2 and 40 aF/um
 XCA2 COL OUT cap_cmim w=25.765u l=25.765u  ; unit

@@ -31,7 +31,7 @@ XWOUT  out    VSS cparasitic c=60f   ; OTA output to capacitor bank and track sw
 XWAZN  azn    VSS cparasitic c=20f   ; short, inside the OTA's corner of the array
 XWVREF VREF   VSS cparasitic c=150f  ; reference across the column
 XWIREF IREF   VSS cparasitic c=500f  ; reference current line from the bench edge
-XWCB   cb     VSS cparasitic c=30f   * C_B common plate to the range switches
+XWCB   cb     VSS cparasitic c=30f   ; C_B common plate to the range switches
 XWOH   OUT_H  VSS cparasitic c=50f   ; held output to the column edge
 XWCR   cref_h VSS cparasitic c=15f   ; shifted controls, one per switch pair
 XWAZ   az_h   VSS cparasitic c=15f

@@ -25,6 +25,8 @@ let x = -i(vdd)*1e6
 echo "idd_ua = $&x"
 let x = v(xbias.sense)
 echo "startup_sense_v = $&x"
+let x = v(vdd) - v(xbias.bypass)
+echo "bypass_off_margin_v = $&x"
 
 * compliance from 1.5 V to VDD - 0.3 V, both pins together
 let vtop = v(vdd) - 0.3

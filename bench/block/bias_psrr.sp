@@ -8,6 +8,9 @@ XCREF vref 0 cap_cmim w=150u l=150u
 
 XBIAS ota sh vref vdd 0 fbi_bias
 
+* test current for the output resistance, off during the other runs
+IPROBE 0 vref dc 0 ac 0
+
 .control
 ac lin 1 1meg 1meg
 let x = -db(v(vref))
@@ -19,5 +22,12 @@ meas tran vmax max v(vref) from=10u to=12u
 meas tran vmin min v(vref) from=10u to=12u
 let x = (vmax - vmin)/2*1e3
 echo "vref_ripple_mv = $&x"
+
+* output impedance at 10 kHz with the load in place
+alter VDD ac=0
+alter IPROBE ac=1
+ac lin 1 10k 10k
+let x = abs(v(vref))/1e3
+echo "vref_zout_10k_kohm = $&x"
 .endc
 .end

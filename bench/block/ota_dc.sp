@@ -34,13 +34,14 @@ let gm = (i(vout) - dc1.base)/1m
 let rout = -1/deriv(i(vout))
 let a0 = 20*log10(abs(gm*rout))
 
-* indices 2, 42 and 82 are 0.4 V, 1.2 V and 2.0 V
+* indices 2, 42 and 82 are 0.4 V, 1.2 V and 2.0 V, and 5 to 79 span the nominal swing VREF +- 0.74 V
 let gm_us = 1e6*gm[42]
 let loop_gain_4p = gm[42]*100k*4/(4 + 1.5)
 let a0_vref_db = a0[42]
 let a0_low_db = a0[2]
 let a0_high_db = a0[82]
 let a0_min_db = vecmin(a0[2,82])
+let a0_swing_db = vecmin(a0[5,79])
 
 echo "gm_us = $&gm_us"
 echo "loop_gain_4p = $&loop_gain_4p"
@@ -48,5 +49,6 @@ echo "a0_vref_db = $&a0_vref_db"
 echo "a0_low_db = $&a0_low_db"
 echo "a0_high_db = $&a0_high_db"
 echo "a0_min_db = $&a0_min_db"
+echo "a0_swing_db = $&a0_swing_db"
 .endc
 .end

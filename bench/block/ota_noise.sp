@@ -23,11 +23,11 @@ setplot noise1
 let f = frequency
 let density = inoise_spectrum
 
-* white level between 100 kHz and 1 MHz, above the 1/f region and below the poles
-let band = density[80,100]
+* white level from 1 MHz to 3 MHz, above the 1/f region and below the poles
+let band = density[100,110]
 let white_nv = 1e9*mean(band)
 let corner_khz = -1
-let k = 80
+let k = 100
 while k > 0
   if density[k] > sqrt(2)*mean(band)
     let corner_khz = f[k]/1e3
@@ -40,9 +40,11 @@ if corner_khz < 0
   quit 1
 end
 let at_1k_nv = 1e9*density[40]
+let at_100k_nv = 1e9*density[80]
 
 echo "noise_white_nv = $&white_nv"
 echo "noise_1khz_nv = $&at_1k_nv"
+echo "noise_100khz_nv = $&at_100k_nv"
 echo "noise_corner_khz = $&corner_khz"
 .endc
 .end

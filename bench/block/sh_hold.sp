@@ -26,7 +26,6 @@ IBIAS ibias 0 1u
 XCL out 0 cparasitic c=1p
 
 .options method=gear reltol=1e-4
-.tran 2n 56u
 
 .control
 set levels = ( 0.45 0.7 0.95 1.2 1.45 1.7 1.95 )
@@ -35,6 +34,7 @@ let ped = vector(7)
 let droop = vector(7)
 let held = vector(7)
 let tracked = vector(7)
+let supply = vector(7)
 foreach ramp 0 1
   let i = 0
   foreach lev $levels
@@ -45,10 +45,12 @@ foreach ramp 0 1
     let vtrk = 1e30
     let vhold = 1e30
     let vlate = 1e30
+    let isup = 1e30
     meas tran vtrk find v(out) at=33.99u
     meas tran vhold find v(out) at=36u
     meas tran vlate find v(out) at=54u
-    if vtrk > 1e20 | vhold > 1e20 | vlate > 1e20
+    meas tran isup avg i(VSH) from=40u to=50u
+    if vtrk > 1e20 | vhold > 1e20 | vlate > 1e20 | isup > 1e20
       echo "error: sh_hold transient measure failed at $lev V"
     end
     let x[i] = $lev
@@ -56,6 +58,7 @@ foreach ramp 0 1
       let ped[i] = vhold - vtrk
       let tracked[i] = vtrk
       let droop[i] = vlate - vhold
+      let supply[i] = -isup
     else
       let held[i] = vhold
     end
@@ -76,7 +79,6 @@ let fdev = vsg - mean(vsg) - fslope*fx
 let follower_nl_mv = 1e3*vecmax(abs(fdev))
 let follower_gain = 1 + fslope
 let headroom_v = vecmin(v(vdd) - v(out))
-let idd_ua = -1e6*i(VSH)[length(i(VSH))-1]
 
 * pedestal offset and nonlinearity
 let px = x - mean(x)
@@ -85,6 +87,7 @@ let pdev = ped - mean(ped) - pslope*px
 let pedestal_mv = 1e3*vecmax(abs(ped))
 let pedestal_nl_mv = 1e3*vecmax(abs(pdev))
 let droop_mv = 1e3*vecmax(abs(droop))
+let idd_ua = 1e6*vecmax(supply)
 
 * held output after a full-scale ramp against the static follower
 let ramp_err = held - tracked

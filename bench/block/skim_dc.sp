@@ -40,8 +40,8 @@ meas dc i_low find i(vout) at=1.1
 meas dc i_high find i(vout) at=1.3
 let x = rout_min/1e9
 echo "rout_min_gohm = $&x"
-let x = (i_low - i_high)*1e9
-echo "i_span_na = $&x"
+let x = (i_low - i_high)*1e12
+echo "i_span_pa = $&x"
 
 * deselected, the current moves to DUMP
 alter VSEL dc=0

@@ -39,12 +39,12 @@ VDET vdet vref 0
 * blocks under test and the next stage
 XSW out col vref cb rst rstb cref crefb rng rngb vdd 0 fbi_switches
 XCAP col out cb azn vref fbi_capbank
+RAZN azn vref 1g
 XSH out outh trk trkb ibias vdd 0 fbi_sh
 IBIAS ibias 0 1u
 
 .ic v(out)={vstart}
 .options method=gear reltol=1e-4
-.tran 1n 8u
 
 .control
 let settle = vector(4)

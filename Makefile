@@ -1,0 +1,31 @@
+# fagbolo-integrator column readout
+
+CORNER ?= tt_3v3_27
+CONFIG := signoff/fbi_column.toml
+PYTHON ?= python3
+
+.PHONY: all rtl func test signoff sim clean
+
+all: rtl
+
+rtl: build/rtl/fbi_seq.vvp
+
+build/rtl/fbi_seq.vvp: rtl/fbi_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# whole column with its sequencer at one corner, held outputs printed
+func: rtl
+	$(PYTHON) tools/run_deck.py bench/func.sp $(CORNER) build/run/func_$(CORNER) > build/run/func_$(CORNER).log
+	cd build/run/func_$(CORNER) && SIGNOFF_DIR=. $(PYTHON) ../../../bench/post/column.py func
+
+# one bench at one corner through signoff, as CI judges it: make sim BENCH=noise CORNER=ff_3v6_85
+sim: rtl
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+test: rtl
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
