@@ -4,7 +4,7 @@ CORNER ?= tt_3v3_27
 CONFIG := signoff/fbi_column.toml
 PYTHON ?= python3
 
-.PHONY: all rtl func test signoff sim clean
+.PHONY: all rtl func test sim seq-check clean
 
 all: rtl
 
@@ -29,3 +29,9 @@ test: rtl
 
 clean:
 	rm -rf build
+
+# sequencer bench, failing on any failed check
+seq-check:
+	mkdir -p build
+	bash tb/run.sh seq > build/seq_check.log
+	grep -q '^failures = 0$$' build/seq_check.log || { grep FAIL build/seq_check.log; exit 1; }

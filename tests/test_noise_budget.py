@@ -95,14 +95,50 @@ def test_short_spectrum_fails():
         noise.windowed_power(np.geomspace(1, 1e5, 50), np.ones(50))
 
 
+def write_raw(path, names, values, plotname="Noise Spectral Density Curves"):
+    """A binary raw file as ngspice writes it: the values are densities, in V/rtHz."""
+    header = [f"Title: test", f"Plotname: {plotname}", "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {len(values)}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.asarray(values, "<f8").tobytes())
+
+
+def test_raw_spectra_are_read_as_power(tmp_path):
+    frequency = np.geomspace(1, 1e6, 30)
+    write_raw(tmp_path / "n.raw", ["frequency", "onoise_spectrum"], np.column_stack([frequency, 3e-9 * np.ones(30)]))
+    read_frequency, spectra = noise.read_raw(tmp_path / "n.raw")
+    assert read_frequency == pytest.approx(frequency)
+    assert spectra["onoise_spectrum"] == pytest.approx(np.full(30, 9e-18))
+
+
+def test_device_totals_are_kept_and_their_parts_dropped():
+    ones = np.ones(3)
+    spectra = {"onoise_spectrum": 3 * ones, "onoise_n.x.m1": ones, "onoise_n.x.m1_flicker": 0.5 * ones,
+               "onoise_n.x.m1_idid": 0.5 * ones, "onoise_r.x.r1": 2 * ones}
+    kept = noise.device_spectra(spectra)
+    assert set(kept) == {"onoise_total", "onoise_n.x.m1", "onoise_r.x.r1"}
+    assert sum(value for name, value in kept.items() if name != "onoise_total") == pytest.approx(3 * ones)
+
+
 def test_missing_and_garbled_spectra_fail(tmp_path):
     with pytest.raises(noise.BudgetError, match="no spectrum"):
-        noise.read_spectra(tmp_path / "absent.txt")
-    cases = Path(__file__).resolve().parent / "cases"
-    with pytest.raises(noise.BudgetError, match="not numbers"):
-        noise.read_spectra(cases / "spectrum_garbled.txt")
-    with pytest.raises(noise.BudgetError, match="negative"):
-        noise.read_spectra(cases / "spectrum_negative.txt")
+        noise.read_raw(tmp_path / "absent.raw")
+    frequency = np.geomspace(1, 1e6, 30)
+    values = np.column_stack([frequency, np.ones(30)])
+    write_raw(tmp_path / "short.raw", ["frequency", "onoise_spectrum"], values)
+    (tmp_path / "short.raw").write_bytes((tmp_path / "short.raw").read_bytes()[:-8])
+    with pytest.raises(noise.BudgetError, match="bytes"):
+        noise.read_raw(tmp_path / "short.raw")
+    write_raw(tmp_path / "integrated.raw", ["frequency", "onoise_spectrum"], values, plotname="Integrated Noise")
+    with pytest.raises(noise.BudgetError, match="not a real noise spectrum"):
+        noise.read_raw(tmp_path / "integrated.raw")
+    values[5, 1] = np.nan
+    write_raw(tmp_path / "nan.raw", ["frequency", "onoise_spectrum"], values)
+    with pytest.raises(noise.BudgetError, match="finite"):
+        noise.read_raw(tmp_path / "nan.raw")
+    (tmp_path / "text.raw").write_text("frequency onoise\n1 2\n")
+    with pytest.raises(noise.BudgetError, match="binary raw"):
+        noise.read_raw(tmp_path / "text.raw")
 
 
 def test_missing_settings_fail(tmp_path):

@@ -20,7 +20,9 @@ op
 let idd_ua = -1e6*i(vdd)
 let branch_ua = 1e6*@n.xota.xn6.nsg13_hv_nmos[ids]
 let fold_v = v(xota.fold_right)
+let ibias_v = v(ib)
 echo "idd_ua = $&idd_ua"
+echo "ibias_v = $&ibias_v"
 echo "branch_ua = $&branch_ua"
 echo "fold_v = $&fold_v"
 
