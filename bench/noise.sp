@@ -2,8 +2,8 @@
 .include ../spice/fbi_column.spice
 
 * phase and bench settings; the bolometer makes no noise of its own here
-.param mimk={cap_carea/1.5e-15} ranchor=1meg gbolo=10u
-.param autozero=0 vpulse=1.0
+.param mimk={cap_carea/1.5e-15} gbolo=10u
+.param autozero=0 vpulse=1.0 range12=0
 
 VDD vdd 0 DC {vdd} AC 1
 VDDL vddl 0 {vddl}
@@ -12,7 +12,7 @@ VAZ az 0 {autozero*vddl}
 VRST rst 0 0
 VSEL sel 0 {(1-autozero)*vddl}
 VTRK trk 0 {(1-autozero)*vddl}
-VRNG rng 0 0
+VRNG rng 0 {range12*vddl}
 VMIM mimk 0 {mimk}
 
 * reference current, skim dump at VREF
@@ -27,8 +27,14 @@ RDRV vdet_p vdet 100 noisy=0
 RBOLO col vdet {1/gbolo} noisy=0
 XLINE col 0 cparasitic c=2p
 
-* DC anchor for the frozen integrator: OUT_H back to COL, far below the band of interest
-RANCHOR out_h col {ranchor} noisy=0
+* test current for the virtual ground's impedance, no DC
+IZCOL 0 col DC 0 AC 1
+
+* DC servo for the frozen integrator: an integrator of OUT - VREF with a time constant of years feeds COL
+* the current that holds OUT at VREF. It solves the operating point and is gone from .noise and .ac.
+BSERVO servo 0 I = (1 - autozero) * 1e-6 * (V(xcol.out) - V(vref))
+CSERVO servo 0 1e6
+BHOLD col 0 I = (1 - autozero) * 1e-9 * V(servo)
 
 XCOL col out_h vref iref isk_dump cref az rst sel trk rng vddl vdd 0 fbi_column
 XNEXT out_h 0 cap_cmim w=25.765u l=25.765u
@@ -47,34 +53,11 @@ IN2B n2ib 0 5u
 .options sparse rshunt=1e12 itl1=1000
 
 .control
-* frozen integrate: set the bolometer so that OUT sits at VREF, first through 1 MOhm, then 1 GOhm
-let gbolo = 10u
-op
-let now = (v(out_h) - v(col)) / 1e6
-let wanted = (v(out_h) - v(xcol.out) + v(vref) - v(col)) / 1e9
-let gbolo = gbolo + (wanted - now) / (v(col) - v(vdet))
-set gnext = "$&gbolo"
-echo "anchor step: OUT - VREF $&v(xcol.out) $&v(vref) next conductance $gnext"
-alterparam gbolo = $gnext
-alterparam ranchor = 1g
-reset
-op
-let gbolo = $gnext - (v(xcol.out) - v(vref)) / (1e9 * (v(col) - v(vdet)))
-set gnext = "$&gbolo"
-echo "anchor step: OUT - VREF $&v(xcol.out) $&v(vref) next conductance $gnext"
-alterparam gbolo = $gnext
-reset
-op
-let gbolo = $gnext - (v(xcol.out) - v(vref)) / (1e9 * (v(col) - v(vdet)))
-set gnext = "$&gbolo"
-echo "anchor step: OUT - VREF $&v(xcol.out) $&v(vref) next conductance $gnext"
-alterparam gbolo = $gnext
-reset
+* frozen integrate
 op
 let out_error_mv = 1e3 * (v(xcol.out) - v(vref))
 echo "frozen integrate: OUT - VREF = $&out_error_mv mV"
 echo "mimk = $&v(mimk)"
-echo "r_anchor = 1e9"
 noise v(out_h) vdd dec 20 0.1 1g 1
 setplot previous
 set filetype=binary
@@ -86,6 +69,18 @@ reset
 noise v(xcol.azn,vref) vdd dec 20 0.1 1g 1
 setplot previous
 write noise_autozero.raw onoise_spectrum
+
+* virtual ground: COL's impedance while integrating, both ranges
+alterparam autozero = 0
+reset
+ac dec 10 10k 100k
+meas ac z_col_4p_10k_ohm find vm(col) at=10k
+meas ac z_col_4p_100k_ohm find vm(col) at=100k
+alterparam range12 = 1
+reset
+ac dec 10 10k 100k
+meas ac z_col_12p_10k_ohm find vm(col) at=10k
+meas ac z_col_12p_100k_ohm find vm(col) at=100k
 
 * nulling ratio from the two open-loop copies
 ac dec 1 10 10

@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -54,13 +55,6 @@ def autozero_highpass(interval):
     high-pass at 1 / (2 pi interval) stands in for the exact |1 - exp(-s interval)|^2 below that corner."""
     corner = 1 / (2 * math.pi * interval)
     return lambda grid: (grid / corner) ** 2 / (1 + (grid / corner) ** 2)
-
-
-def anchor_correction(c_int, r_anchor):
-    """The frozen integrate deck holds OUT's DC level with r_anchor across C_int, which turns the integrator
-    into a low-pass at 1 / (2 pi r_anchor C_int); this weight restores the ideal integrator's spectrum."""
-    corner = 1 / (2 * math.pi * r_anchor * c_int)
-    return lambda grid: 1 + (corner / grid) ** 2
 
 
 def autozero_power(frequency, spectrum, null_ratio, weight=None):
@@ -132,18 +126,13 @@ def group_spectra(spectra, total_name="onoise_total"):
 
 
 def estimate(frequency, groups, az_frequency, az_spectrum, null_ratio, temp_c, c_int, autozero_interval,
-             r_anchor=None, t_pix=T_PIX):
+             t_pix=T_PIX):
     """Output noise terms in V rms, each named, and their root-sum-square."""
     kelvin = temp_c + 273.15
-    anchor = anchor_correction(c_int, r_anchor) if r_anchor else None
     highpass = autozero_highpass(autozero_interval)
     terms = {}
     for group, spectrum in groups.items():
-        if group == "ota":
-            weight = (lambda grid: highpass(grid) * anchor(grid)) if anchor else highpass
-        else:
-            weight = anchor
-        terms[group] = math.sqrt(windowed_power(frequency, spectrum, t_pix, F1, weight))
+        terms[group] = math.sqrt(windowed_power(frequency, spectrum, t_pix, F1, highpass if group == "ota" else None))
     gain = t_pix / (R_BOLOMETER * c_int)
     # The store's slow part is the OTA's own low-frequency noise, which it cancels, so it takes the same
     # high-pass as the OTA's flicker.
@@ -170,8 +159,7 @@ def main(argv=None):
             raise BudgetError("the auto-zero spectrum has no onoise_spectrum")
         c_int = 4e-12 * settings["mimk"]
         terms = estimate(frequency, group_spectra(device_spectra(spectra)), az_frequency, az_spectra["onoise_spectrum"],
-                         settings["null_ratio"], arguments.temp, c_int, arguments.autozero_interval,
-                         settings["r_anchor"])
+                         settings["null_ratio"], arguments.temp, c_int, arguments.autozero_interval)
     except BudgetError as error:
         print(f"noise.py: {error}", file=sys.stderr)
         return 1
@@ -184,11 +172,11 @@ def main(argv=None):
 
 
 def read_settings(log):
-    """The deck prints the nulling ratio, the MIM factor and the DC anchor as name = value lines."""
-    text = Path(log).read_text() if Path(log).is_file() else ""
+    """The deck prints the nulling ratio and the MIM factor as name = value lines."""
+    text = Path(log).read_text(errors="replace") if Path(log).is_file() else ""
     settings = {}
-    for name in ("null_ratio", "mimk", "r_anchor"):
-        found = [line.split("=", 1)[1] for line in text.split("\n") if line.strip().startswith(name + " ")]
+    for name in ("null_ratio", "mimk"):
+        found = re.findall(rf"(?m)^{name}\s*=\s*(\S*)\s*$", text)
         if len(found) != 1:
             raise BudgetError(f"{log}: no single {name} line")
         try:

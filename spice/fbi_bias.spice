@@ -2,10 +2,13 @@
 .subckt fbi_bias IB_OTA IB_SH VREF VDD VSS
 
 * core mirror, degenerated against its own noise
-XRPA VDD srca VSS rhigh w=1u l=220u b=0 ; 0.3 V at 1 uA
-XRPB VDD srcb VSS rhigh w=1u l=220u b=0 ; matches XRPA
+* The resistor wells and the gate capacitor go to VDD, so 1 MHz ripple on VDD moves the
+* whole PMOS side together and leaves the core current alone.
+XRPA VDD srca VDD rhigh w=1u l=220u b=0 ; 0.3 V at 1 uA
+XRPB VDD srcb VDD rhigh w=1u l=220u b=0 ; matches XRPA
 XMPA ngate pgate srca VDD sg13_hv_pmos w=4u l=4u ng=1 ; 1 uA unit, long L for matching
 XMPB pgate pgate srcb VDD sg13_hv_pmos w=4u l=4u ng=1 ; 1 uA unit
+XCPG pgate VDD cap_cmim w=20u l=20u ; 0.6 pF, a larger one slows the start-up at ss
 
 * core pair, 8:1 in weak inversion
 XMN1 ngate ngate VSS VSS sg13_hv_nmos w=20u l=2u ng=2 ; 1 uA unit, weak inversion
@@ -25,8 +28,8 @@ XMSN sense ngate VSS VSS sg13_hv_nmos w=80u l=2u ng=8 ; four units, overpowers X
 XMSI pgate sense ngate VSS sg13_hv_nmos w=1u l=1u ng=1 ; kicks the core when sense is high
 
 * reference branch, 2 uA: VBE plus PTAT drop, then a replica of the follower VGS
-XRPC1 VDD srcc VSS rhigh w=1u l=220u b=0 ; matches XRPA
-XRPC2 VDD srcc VSS rhigh w=1u l=220u b=0 ; matches XRPA
+XRPC1 VDD srcc VDD rhigh w=1u l=220u b=0 ; matches XRPA
+XRPC2 VDD srcc VDD rhigh w=1u l=220u b=0 ; matches XRPA
 XMPC1 replica pgate srcc VDD sg13_hv_pmos w=4u l=4u ng=1 ; unit
 XMPC2 replica pgate srcc VDD sg13_hv_pmos w=4u l=4u ng=1 ; unit
 XMRA replica replica ptat VSS sg13_hv_nmos w=8u l=4u ng=2 ; follower replica, same density as XMF, area for 1/f
@@ -53,7 +56,9 @@ XMSW filtered bypass replica VDD sg13_hv_pmos w=2u l=0.5u ng=1 ; bypass switch, 
 * follower
 XMF VDD filtered VREF VSS sg13_hv_nmos w=8u l=4u ng=2 ; 1.1 uA, area for 1/f
 XRS VREF VSS VSS rhigh w=1u l=770u b=0 ; 1.1 uA follower load, quieter than a mirror
-XCD VREF VSS cap_cmim w=40u l=40u ; 2.4 pF local decoupling
+XCD1 VREF VSS cap_cmim w=40u l=40u ; 2.4 pF unit, three narrow the follower's noise band
+XCD2 VREF VSS cap_cmim w=40u l=40u ; unit
+XCD3 VREF VSS cap_cmim w=40u l=40u ; unit
 
 * outputs, cascoded from VREF
 XMO1 cota ngate VSS VSS sg13_hv_nmos w=20u l=2u ng=2 ; 1 uA unit

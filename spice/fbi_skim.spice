@@ -5,9 +5,9 @@
 * substrate capacitance would otherwise draw about 90 nA of 1 MHz ripple.
 
 * reference degeneration
-XRR1 VDD ref1 VDD rppd w=4u l=188u b=0 ; 12.2 k unit, 1.1 V at 30 uA over three, W for 1/f
-XRR2 ref1 ref2 VDD rppd w=4u l=188u b=0 ; 12.2 k unit
-XRR3 ref2 sref VDD rppd w=4u l=188u b=0 ; 12.2 k unit
+XRR1 VDD ref1 VDD rppd w=8u l=375.7u b=0 ; 12.2 k unit, 1.1 V at 30 uA over three, four times the output unit area for 1/f
+XRR2 ref1 ref2 VDD rppd w=8u l=375.7u b=0 ; 12.2 k unit
+XRR3 ref2 sref VDD rppd w=8u l=375.7u b=0 ; 12.2 k unit
 
 * reference diode
 XM1A dref gate sref VDD sg13_hv_pmos w=320u l=8u ng=32 ; one output unit, gate area for 1/f

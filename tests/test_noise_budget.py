@@ -57,13 +57,6 @@ def test_flicker_current_from_f1():
     assert power == pytest.approx(answer, rel=0.01)
 
 
-def test_anchor_correction_restores_the_ideal_integrator():
-    r_anchor = 1e9
-    leaky = (4 * K * 300 / R) * (r_anchor / (1 + 2j * math.pi * FREQ * r_anchor * C)).__abs__() ** 2
-    corrected = noise.windowed_power(FREQ, leaky, weight=noise.anchor_correction(C, r_anchor))
-    assert corrected == pytest.approx(noise.windowed_power(FREQ, white_integrated()), rel=0.01)
-
-
 def test_autozero_highpass_removes_low_frequency_flicker():
     spectrum = (1e-24 / FREQ) / (2 * math.pi * FREQ * C) ** 2
     plain = noise.windowed_power(FREQ, spectrum)
@@ -141,7 +134,13 @@ def test_missing_and_garbled_spectra_fail(tmp_path):
         noise.read_raw(tmp_path / "text.raw")
 
 
+def test_empty_setting_fails(tmp_path):
+    (tmp_path / "run.log").write_text("null_ratio = 64\nmimk = \n")
+    with pytest.raises(noise.BudgetError, match="mimk is not a number"):
+        noise.read_settings(tmp_path / "run.log")
+
+
 def test_missing_settings_fail(tmp_path):
-    (tmp_path / "run.log").write_text("null_ratio = 64\nmimk = 1\n")
-    with pytest.raises(noise.BudgetError, match="r_anchor"):
+    (tmp_path / "run.log").write_text("null_ratio = 64\n")
+    with pytest.raises(noise.BudgetError, match="mimk"):
         noise.read_settings(tmp_path / "run.log")

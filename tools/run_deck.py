@@ -33,6 +33,7 @@ def main():
     parser.add_argument("corner", nargs="?", default="tt_3v3_27")
     parser.add_argument("outdir", nargs="?", type=Path)
     parser.add_argument("--include", action="append", default=[], help="one more file to include after the leaves")
+    parser.add_argument("--param", action="append", default=[], help="NAME=VALUE, set after the deck's own")
     arguments = parser.parse_args()
     header = ROOT / "bench" / "corner" / f"{arguments.corner}.spice"
     if not header.is_file():
@@ -47,6 +48,9 @@ def main():
     body = list(flatten(arguments.deck.resolve()))
     deck = [body[0], header.read_text(), *(f".include {leaf}" for leaf in leaves),
             *(f".include {Path(extra).resolve()}" for extra in arguments.include), *body[1:]]
+    # ngspice takes the last .param, so these go after the deck, ahead of its .end
+    end = max((index for index, line in enumerate(deck) if line.strip().lower() == ".end"), default=len(deck))
+    deck[end:end] = [f".param {setting}" for setting in arguments.param]
     (out / "run.sp").write_text("\n".join(deck) + "\n")
     with open(out / "run.log", "w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT,

@@ -2,8 +2,10 @@
 
 VDD vdd 0 dc {vdd} ac 1 sin({vdd} 50m 1meg)
 
-XPOTA ota ota vdd vdd sg13_hv_pmos w=8u l=2u ng=2
-XPSH sh sh vdd vdd sg13_hv_pmos w=2u l=2u ng=1
+VMOTA ota_diode ota 0
+VMSH sh_diode sh 0
+XPOTA ota_diode ota_diode vdd vdd sg13_hv_pmos w=8u l=2u ng=2
+XPSH sh_diode sh_diode vdd vdd sg13_hv_pmos w=2u l=2u ng=1
 XCREF vref 0 cap_cmim w=150u l=150u
 
 XBIAS ota sh vref vdd 0 fbi_bias
@@ -12,9 +14,22 @@ XBIAS ota sh vref vdd 0 fbi_bias
 IPROBE 0 vref dc 0 ac 0
 
 .control
+op
+let iota = i(vmota)
+let ish = i(vmsh)
+set iota = "$&iota"
+set ish = "$&ish"
 ac lin 1 1meg 1meg
 let x = -db(v(vref))
 echo "psrr_1meg_db = $&x"
+
+* output current ripple for 50 mV at 1 MHz, in percent of the DC current
+let x = -1
+let x = abs(i(vmota))*50m/$iota*100
+echo "ib_ota_ripple_pct = $&x"
+let x = -1
+let x = abs(i(vmsh))*50m/$ish*100
+echo "ib_sh_ripple_pct = $&x"
 
 * 50 mV of ripple, peak over the last two periods
 tran 5n 12u 0 5n

@@ -1,0 +1,68 @@
+# fagbolo-integrator
+
+A column readout IP for an uncooled microbolometer imager on IHP SG13G2. Each column integrates the bolometer
+current, less a skimming current, for a fixed time on a switched MIM capacitor, and hands the result to the next
+stage through a sample-and-hold. The amplifier is auto-zeroed through a second, weaker input pair whose store
+never touches the integrator's output. Two ranges (4 pF and 12 pF) differ by the capacitor ratio alone. The
+analog part runs from 3.0 to 3.6 V on sg13_hv devices, and a small SystemVerilog sequencer runs from 1.2 V.
+Its main figure is its own output noise.
+
+```
+ row driver: VDET = VREF - 1.0 V pulse          fbi_skim: 30 uA reference, 3:1 degenerated PMOS mirror,
+   |                                                      SEL steers 10 uA to COL or to ISK_DUMP
+ R_bolo 100 k                                           |
+   |                                                    |
+   +---- COL (2 pF line) ------+------------------------+---- C_A 4 pF ------------------+
+          |                    |                        +---- RST ------------------------+
+  VREF -- CREF                 |                        +---- RNG -- CB -- C_B 8 pF ------+
+                               |                                   (PARK ties CB to OUT)  |
+                               +-- INN  fbi_ota  OUT ---------------------------------+---+-- TRK -- C_h 1 pF
+                      VREF ------- INP       AZN --- C_az 32 pF to VREF                        |
+                                     (nulling pair reads AZN against VREF)           PMOS follower -- OUT_H
+ fbi_bias: beta multiplier, start-up, OTA and follower bias, VREF 1.20 V
+ fbi_seq (4 MHz, 1.2 V) drives CREF, AZ, RST, SEL, TRK and RNG through six fbi_lvlshift to 3.3 V
+```
+
+The held output is V(OUT_H) in hold minus V(OUT_H) just before RST opens, and equals
+(I_bolo - I_skim) t_pix / C_int with t_pix = 32 us. A line takes 155 clock cycles at 4 MHz.
+
+## Results
+
+RESULTS_TABLE
+
+Noise is an estimate from .noise of the frozen integrate and auto-zero phases (budget/noise.py), because
+ngspice's transient carries no device noise. Rows not met are listed, with their measured values, in
+`signoff/pending`, which CI prints.
+
+## Use
+
+A new user needs the machine's EDA tools (ngspice 45 with the kit's OSDI models, Icarus Verilog) and the IHP
+SG13G2 kit under `$PDK_ROOT`. The sign-off tool `signoff` is required: it runs the benches at the corners of the
+specification and judges every figure, and only a run whose last line is `SIGNOFF PASS` is signed off.
+
+Run the whole column with its sequencer at the typical corner and print the held outputs (about 2 minutes):
+
+    make func
+
+Run the tests and the sign-off, as CI does (Python with numpy and pytest, see requirements.txt):
+
+    make test
+
+`make func CORNER=ss_3v0_m40` and `make sim BENCH=noise CORNER=ff_3v6_85` run one bench at another corner.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one hand-written subcircuit per block, and the top level fbi_column |
+| bench/ | ngspice decks of the column (bench/rig holds their common set-up), block decks in bench/block, post-processing in bench/post |
+| rtl/, tb/ | the sequencer and its Icarus benches |
+| budget/ | the readout noise budget |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | Python tests, their cases and the planted faults |
+| doc/ | datasheet, design notes and the design review table |
+| tools/ | the script that runs a deck outside signoff |
+
+The references are cited by title: D. Würfel, D. Weiler, B. J. Hosticka, H. Vogt, "Noise of short-time
+integrators for readout of uncooled infrared bolometer arrays", Advances in Radio Science 8, 2010; and
+M. Denoual et al., "Noise Study of a Heat Balanced Sigma-Delta Bolometer", ICNF 2013.
