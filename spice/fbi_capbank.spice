@@ -21,8 +21,10 @@ XCB6 CB OUT cap_cmim w=25.765u l=25.765u  ; unit
 XCB7 CB OUT cap_cmim w=25.765u l=25.765u  ; unit
 XCB8 CB OUT cap_cmim w=25.765u l=25.765u  ; unit
 
-* C_az, 32 pF, top plate on AZN
-XCZ1 AZN VREF cap_cmim w=51.585u l=51.585u  ; 4.00 pF unit, sets N C_az with the nulling pair
+* C_az, 48 pF, top plate on AZN
+* With N it sets the auto-zero loop's bandwidth, and so how much OTA flicker the store keeps. The twelve
+* units take about 32,000 um2.
+XCZ1 AZN VREF cap_cmim w=51.585u l=51.585u  ; 4.00 pF unit
 XCZ2 AZN VREF cap_cmim w=51.585u l=51.585u  ; unit
 XCZ3 AZN VREF cap_cmim w=51.585u l=51.585u  ; unit
 XCZ4 AZN VREF cap_cmim w=51.585u l=51.585u  ; unit
@@ -30,5 +32,9 @@ XCZ5 AZN VREF cap_cmim w=51.585u l=51.585u  ; unit
 XCZ6 AZN VREF cap_cmim w=51.585u l=51.585u  ; unit
 XCZ7 AZN VREF cap_cmim w=51.585u l=51.585u  ; unit
 XCZ8 AZN VREF cap_cmim w=51.585u l=51.585u  ; unit
+XCZ9 AZN VREF cap_cmim w=51.585u l=51.585u  ; unit
+XCZ10 AZN VREF cap_cmim w=51.585u l=51.585u  ; unit
+XCZ11 AZN VREF cap_cmim w=51.585u l=51.585u  ; unit
+XCZ12 AZN VREF cap_cmim w=51.585u l=51.585u  ; unit
 
 .ends fbi_capbank

@@ -9,11 +9,12 @@ XMTP IN TRKB HOLD VDD sg13_hv_pmos w=1u l=0.4u ng=1     ; twice the NMOS width s
 XCH HOLD VSS cap_cmim w=25.765u l=25.765u               ; 1 pF, top plate on the hold node
 
 * bias mirror, 1 uA in
-* Each device sits on 150 mV of rhigh, which divides the bias line's noise and ripple by about five.
+* Each device sits on 75 mV of rhigh, which divides the bias line's noise and ripple by about three.
+* More drop starves the copies at the top of the swing at ss.
 * The resistor wells go to VDD so their substrate capacitance carries no ripple into the sources.
-XRB VDD srcb VDD rhigh w=1u l=110u b=0                   ; 150 k, 0.15 V at 1 uA
-XRS1 VDD src1 VDD rhigh w=1u l=110u b=0                  ; matches XRB
-XRS2 VDD src2 VDD rhigh w=1u l=110u b=0                  ; matches XRB
+XRB VDD srcb VDD rhigh w=1u l=55u b=0                    ; 75 k
+XRS1 VDD src1 VDD rhigh w=1u l=55u b=0                   ; matches XRB
+XRS2 VDD src2 VDD rhigh w=1u l=55u b=0                   ; matches XRB
 XMB IBIAS IBIAS srcb VDD sg13_hv_pmos w=10u l=2u ng=1    ; wide, so the copies need only 0.1 V above their resistors
 XMS1 OUT gate src1 VDD sg13_hv_pmos w=10u l=2u ng=1      ; 1 uA each, two make the 2 uA follower current
 XMS2 OUT gate src2 VDD sg13_hv_pmos w=10u l=2u ng=1      ; copy

@@ -7,8 +7,9 @@ XMRP COL RSTB OUT VDD sg13_hv_pmos w=2u l=0.4u ng=1    ; trims the NMOS charge, 
 XMRD COL RSTB COL VSS sg13_hv_nmos w=1.5u l=0.45u ng=1  ; dummy a bit under half size, takes back the NMOS charge left on COL
 
 * auto-zero, COL to VREF
-XMCN COL CREF VREF VSS sg13_hv_nmos w=0.5u l=0.45u ng=1  ; only ties COL to VREF, minimum size for a low kick
-XMCP COL CREFB VREF VDD sg13_hv_pmos w=0.5u l=0.4u ng=1  ; narrow for leakage, trims the NMOS charge
+* Its resistance is in series with the input during auto-zero, so its noise lands on the store.
+XMCN COL CREF VREF VSS sg13_hv_nmos w=2u l=0.45u ng=1    ; 2 um keeps its noise well under the OTA's
+XMCP COL CREFB VREF VDD sg13_hv_pmos w=6u l=0.4u ng=1    ; three times the NMOS so their charges cancel, kick 0.3 mV
 
 * range, CB to COL
 XMGN COL RNG CB VSS sg13_hv_nmos w=10u l=0.45u ng=4    ; 0.25 kOhm puts the C_B zero past 80 MHz, edges fall in auto-zero

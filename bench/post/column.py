@@ -14,7 +14,7 @@ FULL_SCALE = 1.5
 C_RANGE = {0: 4e-12, 1: 12e-12}
 R_DRIVER = 100.0
 READ_BEFORE_RESET = 20e-9
-READ_AFTER_HOLD = 1.5e-6
+READ_AFTER_HOLD = 0.5e-6
 APPLIED_TOLERANCE = 0.005
 COLUMNS = ("v(out_h)", "v(rst)", "v(trk)", "v(cref)", "v(vref)", "v(vdet_s)", "v(gsch)", "v(fsch)",
            "v(mimk)", "v(rng)", "v(isk_held)", "i(vidd)")

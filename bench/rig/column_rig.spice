@@ -26,54 +26,55 @@
 .param trs9={t0+8*tline} a9={vpulse*(9<=nline)} in9={f9*1.5*(4+8*r9)*mimk/tpix_us}
 .param trs10={t0+9*tline} a10={vpulse*(10<=nline)} in10={f10*1.5*(4+8*r10)*mimk/tpix_us}
 
-* supply with the logic's ripple, switched per line during auto-zero, after the last line is read
+* supply with the logic's ripple, set per line: the envelope ramps down after the last line is read and up
+* again within 1 us each, during auto-zero, so the supply never steps
 BVDD vdd_s 0 V = {vdd} + V(ripple_amp) * sin(6.283185307 * V(ripple_freq) * (time - V(ripple_t0)) + V(ripple_phase) * 0.017453293)
 VIDD vdd_s vdd_m 0
 RVDD vdd_m vdd 0.5
 VRA ripple_amp 0 PWL(
 + 0 {ra1}
-+ {trs2-3u} {ra1} {trs2-3u+2n} {ra2}
-+ {trs3-3u} {ra2} {trs3-3u+2n} {ra3}
-+ {trs4-3u} {ra3} {trs4-3u+2n} {ra4}
-+ {trs5-3u} {ra4} {trs5-3u+2n} {ra5}
-+ {trs6-3u} {ra5} {trs6-3u+2n} {ra6}
-+ {trs7-3u} {ra6} {trs7-3u+2n} {ra7}
-+ {trs8-3u} {ra7} {trs8-3u+2n} {ra8}
-+ {trs9-3u} {ra8} {trs9-3u+2n} {ra9}
-+ {trs10-3u} {ra9} {trs10-3u+2n} {ra10})
++ {trs2-4.2u} {ra1} {trs2-3.2u} 0 {trs2-2.2u} {ra2}
++ {trs3-4.2u} {ra2} {trs3-3.2u} 0 {trs3-2.2u} {ra3}
++ {trs4-4.2u} {ra3} {trs4-3.2u} 0 {trs4-2.2u} {ra4}
++ {trs5-4.2u} {ra4} {trs5-3.2u} 0 {trs5-2.2u} {ra5}
++ {trs6-4.2u} {ra5} {trs6-3.2u} 0 {trs6-2.2u} {ra6}
++ {trs7-4.2u} {ra6} {trs7-3.2u} 0 {trs7-2.2u} {ra7}
++ {trs8-4.2u} {ra7} {trs8-3.2u} 0 {trs8-2.2u} {ra8}
++ {trs9-4.2u} {ra8} {trs9-3.2u} 0 {trs9-2.2u} {ra9}
++ {trs10-4.2u} {ra9} {trs10-3.2u} 0 {trs10-2.2u} {ra10})
 VRF ripple_freq 0 PWL(
 + 0 {rf1}
-+ {trs2-3u} {rf1} {trs2-3u+2n} {rf2}
-+ {trs3-3u} {rf2} {trs3-3u+2n} {rf3}
-+ {trs4-3u} {rf3} {trs4-3u+2n} {rf4}
-+ {trs5-3u} {rf4} {trs5-3u+2n} {rf5}
-+ {trs6-3u} {rf5} {trs6-3u+2n} {rf6}
-+ {trs7-3u} {rf6} {trs7-3u+2n} {rf7}
-+ {trs8-3u} {rf7} {trs8-3u+2n} {rf8}
-+ {trs9-3u} {rf8} {trs9-3u+2n} {rf9}
-+ {trs10-3u} {rf9} {trs10-3u+2n} {rf10})
++ {trs2-3.2u} {rf1} {trs2-3.2u+2n} {rf2}
++ {trs3-3.2u} {rf2} {trs3-3.2u+2n} {rf3}
++ {trs4-3.2u} {rf3} {trs4-3.2u+2n} {rf4}
++ {trs5-3.2u} {rf4} {trs5-3.2u+2n} {rf5}
++ {trs6-3.2u} {rf5} {trs6-3.2u+2n} {rf6}
++ {trs7-3.2u} {rf6} {trs7-3.2u+2n} {rf7}
++ {trs8-3.2u} {rf7} {trs8-3.2u+2n} {rf8}
++ {trs9-3.2u} {rf8} {trs9-3.2u+2n} {rf9}
++ {trs10-3.2u} {rf9} {trs10-3.2u+2n} {rf10})
 VRP ripple_phase 0 PWL(
 + 0 {rp1}
-+ {trs2-3u} {rp1} {trs2-3u+2n} {rp2}
-+ {trs3-3u} {rp2} {trs3-3u+2n} {rp3}
-+ {trs4-3u} {rp3} {trs4-3u+2n} {rp4}
-+ {trs5-3u} {rp4} {trs5-3u+2n} {rp5}
-+ {trs6-3u} {rp5} {trs6-3u+2n} {rp6}
-+ {trs7-3u} {rp6} {trs7-3u+2n} {rp7}
-+ {trs8-3u} {rp7} {trs8-3u+2n} {rp8}
-+ {trs9-3u} {rp8} {trs9-3u+2n} {rp9}
-+ {trs10-3u} {rp9} {trs10-3u+2n} {rp10})
++ {trs2-3.2u} {rp1} {trs2-3.2u+2n} {rp2}
++ {trs3-3.2u} {rp2} {trs3-3.2u+2n} {rp3}
++ {trs4-3.2u} {rp3} {trs4-3.2u+2n} {rp4}
++ {trs5-3.2u} {rp4} {trs5-3.2u+2n} {rp5}
++ {trs6-3.2u} {rp5} {trs6-3.2u+2n} {rp6}
++ {trs7-3.2u} {rp6} {trs7-3.2u+2n} {rp7}
++ {trs8-3.2u} {rp7} {trs8-3.2u+2n} {rp8}
++ {trs9-3.2u} {rp8} {trs9-3.2u+2n} {rp9}
++ {trs10-3.2u} {rp9} {trs10-3.2u+2n} {rp10})
 VRT ripple_t0 0 PWL(
 + 0 {trs1+8*tclk}
-+ {trs2-3u} {trs1+8*tclk} {trs2-3u+2n} {trs2+8*tclk}
-+ {trs3-3u} {trs2+8*tclk} {trs3-3u+2n} {trs3+8*tclk}
-+ {trs4-3u} {trs3+8*tclk} {trs4-3u+2n} {trs4+8*tclk}
-+ {trs5-3u} {trs4+8*tclk} {trs5-3u+2n} {trs5+8*tclk}
-+ {trs6-3u} {trs5+8*tclk} {trs6-3u+2n} {trs6+8*tclk}
-+ {trs7-3u} {trs6+8*tclk} {trs7-3u+2n} {trs7+8*tclk}
-+ {trs8-3u} {trs7+8*tclk} {trs8-3u+2n} {trs8+8*tclk}
-+ {trs9-3u} {trs8+8*tclk} {trs9-3u+2n} {trs9+8*tclk}
-+ {trs10-3u} {trs9+8*tclk} {trs10-3u+2n} {trs10+8*tclk})
++ {trs2-3.2u} {trs1+8*tclk} {trs2-3.2u+2n} {trs2+8*tclk}
++ {trs3-3.2u} {trs2+8*tclk} {trs3-3.2u+2n} {trs3+8*tclk}
++ {trs4-3.2u} {trs3+8*tclk} {trs4-3.2u+2n} {trs4+8*tclk}
++ {trs5-3.2u} {trs4+8*tclk} {trs5-3.2u+2n} {trs5+8*tclk}
++ {trs6-3.2u} {trs5+8*tclk} {trs6-3.2u+2n} {trs6+8*tclk}
++ {trs7-3.2u} {trs6+8*tclk} {trs7-3.2u+2n} {trs7+8*tclk}
++ {trs8-3.2u} {trs7+8*tclk} {trs8-3.2u+2n} {trs8+8*tclk}
++ {trs9-3.2u} {trs8+8*tclk} {trs9-3.2u+2n} {trs9+8*tclk}
++ {trs10-3.2u} {trs9+8*tclk} {trs10-3.2u+2n} {trs10+8*tclk})
 VDDL vddl 0 {vddl}
 VSS vss 0 0
 
