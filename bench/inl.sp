@@ -5,7 +5,7 @@
 * lines: -1/2, -1/4, 0, +1/4 and +1/2 of I_FS at 4 pF, then the same at 12 pF
 .param nline=10 r1=0 f1=-0.5 r2=0 f2=-0.25 r3=0 f3=0 r4=0 f4=0.25 r5=0 f5=0.5
 .param r6=1 f6=-0.5 r7=1 f7=-0.25 r8=1 f8=0 r9=1 f9=0.25 r10=1 f10=0.5
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 rshunt=1e11
 
 .control
 save v(out_h) v(rst) v(trk) v(cref) v(vref) v(vdet_s) v(gsch) v(fsch) v(mimk) v(rng) v(isk_held) i(vidd)

@@ -30,6 +30,9 @@ XLINE col 0 cparasitic c=2p
 * test current for the virtual ground's impedance, no DC
 IZCOL 0 col DC 0 AC 1
 
+* Start Newton at the integrator's working point; at -40 C it otherwise settles with OUT railed.
+.nodeset v(xcol.out)=1.2 v(col)=1.2 v(vref)=1.2
+
 * DC servo for the frozen integrator: an integrator of OUT - VREF with a time constant of years feeds COL
 * the current that holds OUT at VREF. It solves the operating point and is gone from .noise and .ac.
 BSERVO servo 0 I = (1 - autozero) * 1e-6 * (V(xcol.out) - V(vref))
@@ -50,7 +53,7 @@ XN2 n2out n2azn nref nref 0 nazb n2ib vdd 0 fbi_ota
 VN2OUT n2out 0 1.2
 VN2AZ n2azn 0 DC 1.2 AC 1
 IN2B n2ib 0 5u
-.options sparse rshunt=1e12 itl1=1000
+.options sparse rshunt=1e11 itl1=1000
 
 .control
 * frozen integrate

@@ -35,7 +35,7 @@ XMPC2 replica pgate srcc VDD sg13_hv_pmos w=4u l=4u ng=1 ; unit
 XMRA replica replica ptat VSS sg13_hv_nmos w=8u l=4u ng=2 ; follower replica, same density as XMF, area for 1/f
 XMRB replica replica ptat VSS sg13_hv_nmos w=8u l=4u ng=2 ; follower replica
 XR2 ptat vbe VSS rppd w=1u l=985u b=0 ; PTAT drop, about 0.5 V
-XQ1 vbe vbe VSS VSS npn13G2 Nx=1 ; VBE at 2 uA
+XQ1 vbe vbe VSS VSS npn13G2 Nx=1 selft=0 ; VBE at 2 uA; self-heating off, 5 mK here, and its thermal node stalls the operating point at -40 C
 
 * follower gate filter
 XRF replica filtered VSS rhigh w=0.5u l=6760u b=0 ; 20 M, 1.6 kHz with XCF

@@ -42,3 +42,48 @@ of phase margin, and the column's supply row (90 uA) leaves the OTA about 40 uA.
 at 4 pF instead of 40, so the gain error is about 4 % at 4 pF and 3 % at 12 pF. func_typ (5 %) holds with little
 margin. The 1:3 mirror gave 14 % more g_m but more noise (14.2 against 12.5 nV/rtHz) and 5 dB less gain at the
 low end of the swing, so 1:2 was kept.
+
+## Readout noise
+
+The first whole-column estimate was 690 uV at tt and 910 uV at ff
+(`tools/run_deck.sh bench/noise.sp CORNER`, then `budget/noise.py`), against 650 uV at every corner. Its largest
+terms at tt were the skim source (421 uV), the auto-zero store (413 uV, budgeted at 150) and the OTA (274 uV,
+budgeted at 180). A per-device breakdown of the frozen auto-zero phase put 32 % in the OTA's recycling mirror
+inputs, 18 % in the recycled input devices, 16 % in the NMOS mirrors, 13 % in the PMOS loads and 12 % in the CREF
+switch; the nulling pair itself was negligible. The OTA's excess noise factor is about 3.5 rather than the 1.6 of
+the plan, so n_f kT / (N C_az) came out more than twice the budget.
+
+Attempts on the auto-zero and OTA terms, each at tt unless named, on one snapshot of the other blocks:
+
+| Attempt | Change | Total (uV) | Outcome |
+|---|---|---|---|
+| 1 | nulling pair degeneration 100 k to 200 k | 655 | N 65 to 97; kept and taken further |
+| 2 | NMOS mirrors four times the area | 628 | phase margin 55 degrees; rejected |
+| 3 | mirrors w 4u l 4u | 620 | phase margin 57 degrees, A0 72.5 dB; rejected |
+| 4 | mirrors w 6u l 3u | 644 | phase margin 57 to 60 degrees; needs compensation |
+| 5 | PMOS loads w 6u l 1.5u | 667 | worse; rejected |
+| 6 | CREF switch 2u/2u | 674 | kick 0.92 mV on a 1 mV budget; with a 6u PMOS the kick is 0.28 mV; kept |
+| 7 | narrower NMOS cascodes | | A0 73 to 77 dB; rejected |
+| 8 | extra capacitance at OUT | 602 | phase margin 61 degrees with 0.3 pF |
+| 9 | nulling degeneration 300 k | 587 (ff 791) | N 129 |
+| 10 | nulling degeneration 430 k | 573 (ff 770) | N 178, phase margin 61 to 63 degrees |
+| 11 | input pair L 0.5 to 1 um | (ff 784) | g_m 349 uS; rejected |
+| 12 | PMOS loads w 4u l 1u | 555 (ff 737) | phase margin 59.4 degrees at ss |
+| 13 | C_az 32 to 48 pF (32,000 um2 of MIM) | 543 (ff 711) | kept |
+| 14 | 1.0 pF from OUT to VSS | 542 (ff 710) | phase margin 61.6 / 63.5 / 63.7 degrees at ss / tt / ff; kept |
+
+With the other blocks as they stood afterwards, the estimate was 506 uV at tt, which meets the stretch row, and
+670 uV at ff, where the skim source alone gives 530 uV. The auto-zero and OTA terms at ff (306 and 242 uV) are now
+about 90 % OTA flicker below 100 kHz, and more gate area there costs phase margin, which is 1.6 degrees above its
+limit at ss. N is now 178 at tt (113 at ff, 288 at ss), so the auto-zero loop's time constant is 23 us at tt and
+33 us at ss. Each 16-cycle auto-zero therefore only tracks drift, as intended; the operating point solves the
+loop at t = 0. Note that the frozen auto-zero .noise treats the loop as closed all the time, while it is closed
+for 16 of every 155 cycles, so this term is a conservative estimate.
+
+## Supply ripple
+
+The first ripple bench gave 3.7 to 4.3 mV at tt (`bench/ripple.sp`), and most of it came from the bench: the
+ripple was switched on per line with a step, and at 90 degrees the supply stepped by 50 mV during auto-zero. The
+rig now ramps the ripple envelope down after the previous line is read and up again within 1 us each, during
+auto-zero, and the held output is read 0.5 us after TRK falls (VALID rises after 0.25 us). The same column then
+gave 1.15 mV at tt.
