@@ -1,18 +1,19 @@
 * noise: readout noise estimate from .noise of the frozen integrate and auto-zero phases
 .include ../spice/fbi_column.spice
 
-* phase and bench settings; the bolometer makes no noise of its own here
-.param mimk={cap_carea/1.5e-15} gbolo=10u
-.param autozero=0 vpulse=1.0 range12=0
+* phase and bench settings; the bolometer makes no noise of its own here. The phase sources start in the
+* integrate phase, and the control section moves them with alter, so that each operating point starts from
+* the last one.
+.param mimk={cap_carea/1.5e-15} gbolo=10u vpulse=1.0
 
 VDD vdd 0 DC {vdd} AC 1
 VDDL vddl 0 {vddl}
-VCREF cref 0 {autozero*vddl}
-VAZ az 0 {autozero*vddl}
+VCREF cref 0 0
+VAZ az 0 0
 VRST rst 0 0
-VSEL sel 0 {(1-autozero)*vddl}
-VTRK trk 0 {(1-autozero)*vddl}
-VRNG rng 0 {range12*vddl}
+VSEL sel 0 {vddl}
+VTRK trk 0 {vddl}
+VRNG rng 0 0
 VMIM mimk 0 {mimk}
 
 * reference current, skim dump at VREF
@@ -22,7 +23,7 @@ VAMM dump_s isk_dump 0
 
 * row driver and bolometer
 EDET vdet_s 0 vref 0 1
-VPULSE vdet_s vdet_p {(1-autozero)*vpulse}
+VPULSE vdet_s vdet_p {vpulse}
 RDRV vdet_p vdet 100 noisy=0
 RBOLO col vdet {1/gbolo} noisy=0
 XLINE col 0 cparasitic c=2p
@@ -35,9 +36,11 @@ IZCOL 0 col DC 0 AC 1
 
 * DC servo for the frozen integrator: an integrator of OUT - VREF with a time constant of years feeds COL
 * the current that holds OUT at VREF. It solves the operating point and is gone from .noise and .ac.
-BSERVO servo 0 I = (1 - autozero) * 1e-6 * (V(xcol.out) - V(vref))
+* VSERVO turns it off for the auto-zero phase, where OUT floats.
+VSERVO servo_on 0 1
+BSERVO servo 0 I = V(servo_on) * 1e-6 * (V(xcol.out) - V(vref))
 CSERVO servo 0 1e6
-BHOLD col 0 I = (1 - autozero) * 1e-9 * V(servo)
+BHOLD col 0 I = V(servo_on) * 1e-9 * V(servo)
 
 XCOL col out_h vref iref isk_dump cref az rst sel trk rng vddl vdd 0 fbi_column
 XNEXT out_h 0 cap_cmim w=25.765u l=25.765u
@@ -56,34 +59,39 @@ IN2B n2ib 0 5u
 .options sparse rshunt=1e11 itl1=1000
 
 .control
-* frozen integrate
 op
+let logic = v(vddl)
+set logic_high = "$&logic"
 let out_error_mv = 1e3 * (v(xcol.out) - v(vref))
 echo "frozen integrate: OUT - VREF = $&out_error_mv mV"
 echo "mimk = $&v(mimk)"
+
+* frozen integrate, 4 pF
 noise v(out_h) vdd dec 20 0.1 1g 1
 setplot previous
 set filetype=binary
 write noise_integrate.raw
 
-* frozen auto-zero
-alterparam autozero = 1
-reset
-noise v(xcol.azn,vref) vdd dec 20 0.1 1g 1
-setplot previous
-write noise_autozero.raw onoise_spectrum
-
 * virtual ground: COL's impedance while integrating, both ranges
-alterparam autozero = 0
-reset
 ac dec 10 10k 100k
 meas ac z_col_4p_10k_ohm find vm(col) at=10k
 meas ac z_col_4p_100k_ohm find vm(col) at=100k
-alterparam range12 = 1
-reset
+alter vrng dc = $logic_high
 ac dec 10 10k 100k
 meas ac z_col_12p_10k_ohm find vm(col) at=10k
 meas ac z_col_12p_100k_ohm find vm(col) at=100k
+alter vrng dc = 0
+
+* frozen auto-zero: CREF and the AZN cascodes, SEL and TRK low, no pulse, servo off
+alter vservo dc = 0
+alter vpulse dc = 0
+alter vsel dc = 0
+alter vtrk dc = 0
+alter vcref dc = $logic_high
+alter vaz dc = $logic_high
+noise v(xcol.azn,vref) vdd dec 20 0.1 1g 1
+setplot previous
+write noise_autozero.raw onoise_spectrum
 
 * nulling ratio from the two open-loop copies
 ac dec 1 10 10

@@ -26,7 +26,7 @@ def build(lines, supply_ua=50.0, gain_error=0.0, offset=0.0, swap_edges=False):
     wave["v(vdet_s)"][:] = 1.2
     wave["v(mimk)"][:] = 1.0
     wave["i(vidd)"][:] = supply_ua * 1e-6
-    wave["v(isk_held)"][:] = SKIM_UA
+    wave["v(isk_held)"][:] = SKIM_UA * 1e-6 / column.SKIM_SCALE
     wave["v(gsch)"][:] = SKIM_UA
     wave["v(out_h)"][:] = 1.2
     for number, (range_index, fraction) in enumerate(lines):

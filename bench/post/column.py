@@ -15,6 +15,7 @@ C_RANGE = {0: 4e-12, 1: 12e-12}
 R_DRIVER = 100.0
 READ_BEFORE_RESET = 20e-9
 READ_AFTER_HOLD = 0.5e-6
+SKIM_SCALE = 100e-6
 APPLIED_TOLERANCE = 0.005
 COLUMNS = ("v(out_h)", "v(rst)", "v(trk)", "v(cref)", "v(vref)", "v(vdet_s)", "v(gsch)", "v(fsch)",
            "v(mimk)", "v(rng)", "v(isk_held)", "i(vidd)")
@@ -121,7 +122,7 @@ def lines(waves):
         found.append(Line(start=start, end=end, range_index=int(range_level > 0.5 * logic_high),
                           fraction=average(time, waves["v(fsch)"], start, end),
                           mim_factor=average(time, waves["v(mimk)"], start, end), held=held,
-                          applied=average(time, bolometer - waves["v(isk_held)"] * 1e-6, start, end)))
+                          applied=average(time, bolometer - waves["v(isk_held)"] * SKIM_SCALE, start, end)))
     return found
 
 
@@ -183,7 +184,7 @@ def range_gain(found, range_index):
 
 def check_skim(waves):
     """The bench holds the skim current read at ISK_DUMP; a reading far from 10 uA means the rig is wrong."""
-    held = waves["v(isk_held)"][-1]
+    held = waves["v(isk_held)"][-1] * SKIM_SCALE * 1e6
     if not 1 <= held <= 100:
         raise BenchError(f"skim current {held:g} uA is not a plausible reading")
     print(f"skim current read at ISK_DUMP: {held:.4f} uA")

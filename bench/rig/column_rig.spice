@@ -122,10 +122,11 @@ EDUMP dump_s vss vref vss 1
 VAMM dump_s isk_dump 0
 
 * The skim current is read at ISK_DUMP during the first auto-zero, where the column still sits at its
-* operating point, and held for the bolometer schedule. A transient cannot be restarted with d_cosim.
-HSKIM isk_sense 0 VAMM -1e6
+* operating point, and held for the bolometer schedule (isk_held in units of 100 uA per volt, filtered by
+* 1 us while it tracks). A transient cannot be restarted with d_cosim.
+HSKIM isk_sense 0 VAMM -1e4
 SHOLD isk_sense isk_held hold_read 0 skim_hold
-.model skim_hold sw vt=0.5 vh=0.1 ron=1 roff=1e16
+.model skim_hold sw vt=0.5 vh=0.1 ron=1k roff=1e16
 VHOLD hold_read 0 PWL(0 1 10u 1 10.01u 0)
 CHOLD isk_held 0 1n
 
@@ -156,7 +157,7 @@ VIN inet 0 PWL(
 + {trs8-2u} {in7} {trs8-2u+2n} {in8}
 + {trs9-2u} {in8} {trs9-2u+2n} {in9}
 + {trs10-2u} {in9} {trs10-2u+2n} {in10})
-BGS gsch 0 V = 1 / (1 / min(max(V(isk_held) + V(inet), 0.1), 1000) - rdrv_meg)
+BGS gsch 0 V = 1 / (1 / min(max(100 * V(isk_held) + V(inet), 0.1), 1000) - rdrv_meg)
 BBOLO col vdet I = V(col,vdet) * V(gsch) * 1e-6
 
 * targets for the post-processing: net current fraction and MIM factor
@@ -172,6 +173,9 @@ VF fsch 0 PWL(
 + {trs9-2u} {f8} {trs9-2u+2n} {f9}
 + {trs10-2u} {f9} {trs10-2u+2n} {f10})
 VMIM mimk 0 {mimk}
+
+* Start Newton at the integrator's working point; at -40 C it can otherwise settle with OUT railed.
+.nodeset v(xcol.out)=1.2 v(col)=1.2 v(vref)=1.2
 
 * column line, 2 pF
 XLINE col vss cparasitic c=2p

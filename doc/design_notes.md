@@ -78,7 +78,8 @@ about 90 % OTA flicker below 100 kHz, and more gate area there costs phase margi
 limit at ss. N is now 178 at tt (113 at ff, 288 at ss), so the auto-zero loop's time constant is 23 us at tt and
 33 us at ss. Each 16-cycle auto-zero therefore only tracks drift, as intended; the operating point solves the
 loop at t = 0. Note that the frozen auto-zero .noise treats the loop as closed all the time, while it is closed
-for 16 of every 155 cycles, so this term is a conservative estimate.
+for 16 of every 155 cycles. For white noise the time-sliced loop settles to the same variance, because it both
+gathers and forgets noise only while closed, so the term stands as estimated.
 
 ## Supply ripple
 
