@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+"""Markdown table of a signoff run's figures (spec/values.csv) by row and corner, for the README."""
+import csv
+import sys
+from pathlib import Path
+
+CORNERS = ("tt_3v3_27", "ss_3v0_m40", "ff_3v6_85")
+
+
+def main(argv):
+    folder = Path(argv[1] if len(argv) > 1 else "build/signoff/fbi_column/spec")
+    values = folder / "values.csv"
+    if not values.is_file():
+        print(f"results_table.py: no {values}", file=sys.stderr)
+        return 1
+    rows = {}
+    for record in csv.DictReader(values.open()):
+        corner = next((name for name in CORNERS if record["where"].startswith(name)), record["where"])
+        cell = rows.setdefault(record["row"], {"unit": record["unit"], "netlist": record["netlist"]})
+        # mismatch rows give several samples at one corner: keep the range
+        low, high = cell.get(corner, (None, None))
+        value = float(record["value"])
+        cell[corner] = (value if low is None else min(low, value), value if high is None else max(high, value))
+    print("| Row | Unit | " + " | ".join(CORNERS) + " | Netlist |")
+    print("|---|---|" + "---|" * len(CORNERS) + "---|")
+    for name, cell in rows.items():
+        shown = []
+        for corner in CORNERS:
+            if corner not in cell:
+                shown.append("")
+            elif cell[corner][0] == cell[corner][1]:
+                shown.append(f"{cell[corner][0]:.4g}")
+            else:
+                shown.append(f"{cell[corner][0]:.4g} to {cell[corner][1]:.4g}")
+        print(f"| {name} | {cell['unit']} | " + " | ".join(shown) + f" | {cell['netlist']} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -28,7 +28,13 @@ The held output is V(OUT_H) in hold minus V(OUT_H) just before RST opens, and eq
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is on the schematic, with every block as transistors and the sequencer acting in the run,
+from `signoff run signoff/fbi_column.toml` at the three corners of the specification (tt_3v3_27, ss_3v0_m40,
+ff_3v6_85); mismatch rows give the range of 20 samples at tt. The table is made by
+`python3 tools/results_table.py` from that run. Nothing is extracted yet, and the real-number model is not
+built.
+
+RUN_TABLE
 
 Noise is an estimate from .noise of the frozen integrate and auto-zero phases (budget/noise.py), because
 ngspice's transient carries no device noise. Rows not met are listed, with their measured values, in

@@ -125,3 +125,22 @@ adopted.
 
 **A0 at the low end of the swing** is 71 dB at ff (80 dB over the nominal 0.46 to 1.94 V swing), where the
 architecture asked for 80 dB from VREF - 0.8 V. INL at ff is 0.02 %, so the shortfall does not show in a row.
+
+## Range ratio and the load on OUT
+
+After the noise work the range ratio fell from 2.980 to 2.984 (20 mismatch samples at tt) to 2.968 to 2.973, and
+8 samples missed the 2.97 limit (`signoff run signoff/fbi_column.toml`, ratio bench). Cause: the 1.0 pF added
+from OUT to VSS for phase margin raised C_L, and the ratio error of the finite loop gain is about
+C_L / (6 pF g_m R_bolo), 1 % for C_L of 2.2 pF at g_m of 373 uS.
+
+## Bench run times
+
+Wall time of one run at tt in a whole `signoff run` with 8 jobs: func 200 s, inl about 220 s, ratio 156 s a
+sample, offset 85 s a sample, noise 22 s, ripple 217 s, pm 1 s, startup 3 s, seq_reset under 1 s. The whole run
+took 22 minutes on 8 cores, 148 minutes of CPU.
+
+## Pulse end moved by 60 ns
+
+`make overlap` (func and offset at tt with the bolometer pulse ending 60 ns early and late, one nominal sample)
+gave err_pct 3.447 and 3.447 and offsets of -0.25 and -0.04 mV, with the blocks as they stood before the noise
+work. The sequencer's idle cycle keeps the pulse end away from every switch edge.
