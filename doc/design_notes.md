@@ -70,7 +70,7 @@ Attempts on the auto-zero and OTA terms, each at tt unless named, on one snapsho
 | 11 | input pair L 0.5 to 1 um | (ff 784) | g_m 349 uS; rejected |
 | 12 | PMOS loads w 4u l 1u | 555 (ff 737) | phase margin 59.4 degrees at ss |
 | 13 | C_az 32 to 48 pF (32,000 um2 of MIM) | 543 (ff 711) | kept |
-| 14 | 1.0 pF from OUT to VSS | 542 (ff 710) | phase margin 61.6 / 63.5 / 63.7 degrees at ss / tt / ff; kept |
+| 14 | 1.0 pF from OUT to VSS | 542 (ff 710) | phase margin 61.6 / 63.5 / 63.7 degrees at ss / tt / ff; later replaced (see the range ratio) |
 
 With the other blocks as they stood afterwards, the estimate was 506 uV at tt, which meets the stretch row, and
 670 uV at ff, where the skim source alone gives 530 uV. The auto-zero and OTA terms at ff (306 and 242 uV) are now
@@ -131,7 +131,26 @@ architecture asked for 80 dB from VREF - 0.8 V. INL at ff is 0.02 %, so the shor
 After the noise work the range ratio fell from 2.980 to 2.984 (20 mismatch samples at tt) to 2.968 to 2.973, and
 8 samples missed the 2.97 limit (`signoff run signoff/fbi_column.toml`, ratio bench). Cause: the 1.0 pF added
 from OUT to VSS for phase margin raised C_L, and the ratio error of the finite loop gain is about
-C_L / (6 pF g_m R_bolo), 1 % for C_L of 2.2 pF at g_m of 373 uS.
+C_L / (6 pF g_m R_bolo), 1 % for C_L of 2.2 pF at g_m of 373 uS. Taking the capacitor out gave a nominal ratio of
+2.983 (`tools/run_deck.sh bench/ratio.sp tt_3v3_27`) but phase margins of 57.6, 55.5 and 57.8 degrees at tt, ss
+and ff (`bench/pm.sp`). Attempts to win the margin back at ss:
+
+| Attempt | Change | Outcome |
+|---|---|---|
+| 1 | NMOS cascodes in two fingers | +0.8 degrees |
+| 2 | cascodes 20u/1u, 30u/1.5u, 40u/1.5u | 64.8, 61.0 and 59.9 degrees for 6, 2.5 and 1 dB less A0 |
+| 3 | cascodes 20u/2u | g_m 6 % lower, A0 4.7 dB lower |
+| 4 | 2.6 uA more in the output branches | 58.1 degrees, A0 4.5 dB lower |
+| 5 | 20 fF on each inner node in turn, to find the limiting pole | the load mirror's cascode source raises the margin |
+| 6 | 50 to 400 fF at that node | 59.7 to 68.7 degrees up to 200 fF, 21 degrees at 400 fF |
+| 7 | that capacitor with a series resistor | no better trade |
+
+The OTA now carries 88 fF from the load mirror's cascode source to VDD in place of the 1 pF on OUT. No transistor
+changed, so its operating point, g_m and A0 are as before. Phase margin is 61.6, 63.1 and 62.7 degrees at ss, tt
+and ff, the nominal ratio 2.983 and func's error 3.3 % at tt. The gain margin fell to 9.9 dB at ss in
+`bench/pm.sp` (8.4 dB with the column's real loads in a check deck outside the project), against about 15 dB
+before. The noise estimate rose by about 3 uV at every corner, exactly as the signal gain did, so noise against
+signal is unchanged. COL's impedance fell to 3.3 and 2.8 kOhm at tt in the two ranges.
 
 ## Bench run times
 
