@@ -35,9 +35,10 @@ run exists but the row is not met yet, and the row stands in ``signoff/pending``
    * - R4
      - A soft virtual ground: the gain error is 1 / (1 + L) with L = g_m R C_int / (C_int + C_L).
      - serious
-     - g_m of at least 600 uS and C_L at most 2 pF were planned. The OTA reaches 373 uS within its current, so L
-       is 27 at 4 pF (see the design notes).
-     - ``func_typ`` and ``ratio``. The .ac check of COL's impedance is not built yet (pending).
+     - g_m of at least 600 uS and C_L at most 2 pF were planned. The OTA reaches 373 uS within its current, so
+       COL's impedance is 3.3 kOhm at 4 pF and 2.8 kOhm at 12 pF at tt, above R/40 (see the design notes).
+     - ``func_typ`` and ``ratio``; the ``noise`` bench's .ac of COL's impedance at 10 and 100 kHz in both ranges
+       (rows ``zcol_*``, pending).
    * - R5
      - The noise row fails at ff_3v6_85 with 0.8 V of skim degeneration.
      - serious
@@ -53,8 +54,8 @@ run exists but the row is not met yet, and the row stands in ``signoff/pending``
      - No non-overlap cycle at the line boundary, and SEL high into auto-zero.
      - serious
      - An idle phase after the hold with every switch open, and a cycle between every pair of phases.
-     - ``tests/test_sequencer.py`` (no switch closes on an edge where another opens); the rig's ``tshift``
-       parameter moves the pulse end (the +-60 ns runs are not in CI yet).
+     - ``tests/test_sequencer.py`` (no switch closes on an edge where another opens); ``make overlap`` runs
+       func and offset with the pulse end moved by -60 and +60 ns (outside CI, results in the design notes).
    * - R8
      - One alterparam value of R_bolo cannot give two lines different net currents.
      - minor

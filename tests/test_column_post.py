@@ -112,7 +112,7 @@ def test_implausible_skim_reading_fails(tmp_path):
 
 def test_inl_of_a_bowed_transfer(tmp_path):
     fractions = [-0.5, -0.25, 0.0, 0.25, 0.5]
-    time, wave = build([(0, f) for f in fractions] + [(1, f) for f in fractions])
+    time, wave = build([(0, 0.0)] + [(0, f) for f in fractions] + [(1, f) for f in fractions])
     write(tmp_path, time, wave)
     figures = column.inl(tmp_path)
     assert figures["inl_4p_pct"] == pytest.approx(0.0, abs=0.01)

@@ -215,7 +215,7 @@ def func(folder):
 
 def inl(folder):
     waves = read_waves(folder / "waves.txt")
-    found = expect(waves, 10)
+    found = expect(waves, 11)[1:]
     figures = {}
     for range_index, tag in ((0, "4p"), (1, "12p")):
         chosen = [line for line in found if line.range_index == range_index]

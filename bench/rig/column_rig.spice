@@ -1,5 +1,5 @@
 * Column bench rig: supplies, clock and sequencer, row driver, scheduled bolometer and the column
-* A deck sets nline and, for each line k up to 10, the range rk (0 for 4 pF, 1 for 12 pF), the net current
+* A deck sets nline and, for each line k up to 12, the range rk (0 for 4 pF, 1 for 12 pF), the net current
 * fk as a fraction of that range's I_FS, and optionally supply ripple (rak volts, rfk hertz, rpk degrees
 * against the line's start of integration).
 
@@ -8,11 +8,11 @@
 .param vpulse=1.0 rdrv=100 rdrv_meg={rdrv*1e-6}
 .param mimk={cap_carea/1.5e-15}
 .param nline=1
-.param r1=0 r2=0 r3=0 r4=0 r5=0 r6=0 r7=0 r8=0 r9=0 r10=0
-.param f1=0 f2=0 f3=0 f4=0 f5=0 f6=0 f7=0 f8=0 f9=0 f10=0
-.param ra1=0 ra2=0 ra3=0 ra4=0 ra5=0 ra6=0 ra7=0 ra8=0 ra9=0 ra10=0
-.param rf1=1meg rf2=1meg rf3=1meg rf4=1meg rf5=1meg rf6=1meg rf7=1meg rf8=1meg rf9=1meg rf10=1meg
-.param rp1=0 rp2=0 rp3=0 rp4=0 rp5=0 rp6=0 rp7=0 rp8=0 rp9=0 rp10=0
+.param r1=0 r2=0 r3=0 r4=0 r5=0 r6=0 r7=0 r8=0 r9=0 r10=0 r11=0 r12=0
+.param f1=0 f2=0 f3=0 f4=0 f5=0 f6=0 f7=0 f8=0 f9=0 f10=0 f11=0 f12=0
+.param ra1=0 ra2=0 ra3=0 ra4=0 ra5=0 ra6=0 ra7=0 ra8=0 ra9=0 ra10=0 ra11=0 ra12=0
+.param rf1=1meg rf2=1meg rf3=1meg rf4=1meg rf5=1meg rf6=1meg rf7=1meg rf8=1meg rf9=1meg rf10=1meg rf11=1meg rf12=1meg
+.param rp1=0 rp2=0 rp3=0 rp4=0 rp5=0 rp6=0 rp7=0 rp8=0 rp9=0 rp10=0 rp11=0 rp12=0
 
 * line schedule, net current in uA
 .param trs1={t0+0*tline} a1={vpulse*(1<=nline)} in1={f1*1.5*(4+8*r1)*mimk/tpix_us}
@@ -25,6 +25,8 @@
 .param trs8={t0+7*tline} a8={vpulse*(8<=nline)} in8={f8*1.5*(4+8*r8)*mimk/tpix_us}
 .param trs9={t0+8*tline} a9={vpulse*(9<=nline)} in9={f9*1.5*(4+8*r9)*mimk/tpix_us}
 .param trs10={t0+9*tline} a10={vpulse*(10<=nline)} in10={f10*1.5*(4+8*r10)*mimk/tpix_us}
+.param trs11={t0+10*tline} a11={vpulse*(11<=nline)} in11={f11*1.5*(4+8*r11)*mimk/tpix_us}
+.param trs12={t0+11*tline} a12={vpulse*(12<=nline)} in12={f12*1.5*(4+8*r12)*mimk/tpix_us}
 
 * supply with the logic's ripple, set per line: the envelope ramps down after the last line is read and up
 * again within 1 us each, during auto-zero, so the supply never steps
@@ -41,7 +43,9 @@ VRA ripple_amp 0 PWL(
 + {trs7-4.2u} {ra6} {trs7-3.2u} 0 {trs7-2.2u} {ra7}
 + {trs8-4.2u} {ra7} {trs8-3.2u} 0 {trs8-2.2u} {ra8}
 + {trs9-4.2u} {ra8} {trs9-3.2u} 0 {trs9-2.2u} {ra9}
-+ {trs10-4.2u} {ra9} {trs10-3.2u} 0 {trs10-2.2u} {ra10})
++ {trs10-4.2u} {ra9} {trs10-3.2u} 0 {trs10-2.2u} {ra10}
++ {trs11-4.2u} {ra10} {trs11-3.2u} 0 {trs11-2.2u} {ra11}
++ {trs12-4.2u} {ra11} {trs12-3.2u} 0 {trs12-2.2u} {ra12})
 VRF ripple_freq 0 PWL(
 + 0 {rf1}
 + {trs2-3.2u} {rf1} {trs2-3.2u+2n} {rf2}
@@ -52,7 +56,9 @@ VRF ripple_freq 0 PWL(
 + {trs7-3.2u} {rf6} {trs7-3.2u+2n} {rf7}
 + {trs8-3.2u} {rf7} {trs8-3.2u+2n} {rf8}
 + {trs9-3.2u} {rf8} {trs9-3.2u+2n} {rf9}
-+ {trs10-3.2u} {rf9} {trs10-3.2u+2n} {rf10})
++ {trs10-3.2u} {rf9} {trs10-3.2u+2n} {rf10}
++ {trs11-3.2u} {rf10} {trs11-3.2u+2n} {rf11}
++ {trs12-3.2u} {rf11} {trs12-3.2u+2n} {rf12})
 VRP ripple_phase 0 PWL(
 + 0 {rp1}
 + {trs2-3.2u} {rp1} {trs2-3.2u+2n} {rp2}
@@ -63,7 +69,9 @@ VRP ripple_phase 0 PWL(
 + {trs7-3.2u} {rp6} {trs7-3.2u+2n} {rp7}
 + {trs8-3.2u} {rp7} {trs8-3.2u+2n} {rp8}
 + {trs9-3.2u} {rp8} {trs9-3.2u+2n} {rp9}
-+ {trs10-3.2u} {rp9} {trs10-3.2u+2n} {rp10})
++ {trs10-3.2u} {rp9} {trs10-3.2u+2n} {rp10}
++ {trs11-3.2u} {rp10} {trs11-3.2u+2n} {rp11}
++ {trs12-3.2u} {rp11} {trs12-3.2u+2n} {rp12})
 VRT ripple_t0 0 PWL(
 + 0 {trs1+8*tclk}
 + {trs2-3.2u} {trs1+8*tclk} {trs2-3.2u+2n} {trs2+8*tclk}
@@ -74,7 +82,9 @@ VRT ripple_t0 0 PWL(
 + {trs7-3.2u} {trs6+8*tclk} {trs7-3.2u+2n} {trs7+8*tclk}
 + {trs8-3.2u} {trs7+8*tclk} {trs8-3.2u+2n} {trs8+8*tclk}
 + {trs9-3.2u} {trs8+8*tclk} {trs9-3.2u+2n} {trs9+8*tclk}
-+ {trs10-3.2u} {trs9+8*tclk} {trs10-3.2u+2n} {trs10+8*tclk})
++ {trs10-3.2u} {trs9+8*tclk} {trs10-3.2u+2n} {trs10+8*tclk}
++ {trs11-3.2u} {trs10+8*tclk} {trs11-3.2u+2n} {trs11+8*tclk}
++ {trs12-3.2u} {trs11+8*tclk} {trs12-3.2u+2n} {trs12+8*tclk})
 VDDL vddl 0 {vddl}
 VSS vss 0 0
 
@@ -91,7 +101,9 @@ VRNG rng_s 0 PWL(
 + {trs7-10u} {r6*vddl} {trs7-10u+2n} {r7*vddl}
 + {trs8-10u} {r7*vddl} {trs8-10u+2n} {r8*vddl}
 + {trs9-10u} {r8*vddl} {trs9-10u+2n} {r9*vddl}
-+ {trs10-10u} {r9*vddl} {trs10-10u+2n} {r10*vddl})
++ {trs10-10u} {r9*vddl} {trs10-10u+2n} {r10*vddl}
++ {trs11-10u} {r10*vddl} {trs11-10u+2n} {r11*vddl}
++ {trs12-10u} {r11*vddl} {trs12-10u+2n} {r12*vddl})
 RRNG rng_s rng_in 1k
 
 * sequencer, Icarus through d_cosim, driving the column through 1.2 V kit buffers
@@ -141,7 +153,9 @@ VP vp 0 PWL(0 0
 + {trs7+250n} 0 {trs7+270n} {a7} {trs7+tend} {a7} {trs7+tend+20n} 0
 + {trs8+250n} 0 {trs8+270n} {a8} {trs8+tend} {a8} {trs8+tend+20n} 0
 + {trs9+250n} 0 {trs9+270n} {a9} {trs9+tend} {a9} {trs9+tend+20n} 0
-+ {trs10+250n} 0 {trs10+270n} {a10} {trs10+tend} {a10} {trs10+tend+20n} 0)
++ {trs10+250n} 0 {trs10+270n} {a10} {trs10+tend} {a10} {trs10+tend+20n} 0
++ {trs11+250n} 0 {trs11+270n} {a11} {trs11+tend} {a11} {trs11+tend+20n} 0
++ {trs12+250n} 0 {trs12+270n} {a12} {trs12+tend} {a12} {trs12+tend+20n} 0)
 BDET vdet_s 0 V = V(vref) - V(vp)
 RDRV vdet_s vdet {rdrv}
 
@@ -156,7 +170,9 @@ VIN inet 0 PWL(
 + {trs7-2u} {in6} {trs7-2u+2n} {in7}
 + {trs8-2u} {in7} {trs8-2u+2n} {in8}
 + {trs9-2u} {in8} {trs9-2u+2n} {in9}
-+ {trs10-2u} {in9} {trs10-2u+2n} {in10})
++ {trs10-2u} {in9} {trs10-2u+2n} {in10}
++ {trs11-2u} {in10} {trs11-2u+2n} {in11}
++ {trs12-2u} {in11} {trs12-2u+2n} {in12})
 BGS gsch 0 V = 1 / (1 / min(max(100 * V(isk_held) + V(inet), 0.1), 1000) - rdrv_meg)
 BBOLO col vdet I = V(col,vdet) * V(gsch) * 1e-6
 
@@ -171,7 +187,9 @@ VF fsch 0 PWL(
 + {trs7-2u} {f6} {trs7-2u+2n} {f7}
 + {trs8-2u} {f7} {trs8-2u+2n} {f8}
 + {trs9-2u} {f8} {trs9-2u+2n} {f9}
-+ {trs10-2u} {f9} {trs10-2u+2n} {f10})
++ {trs10-2u} {f9} {trs10-2u+2n} {f10}
++ {trs11-2u} {f10} {trs11-2u+2n} {f11}
++ {trs12-2u} {f11} {trs12-2u+2n} {f12})
 VMIM mimk 0 {mimk}
 
 * Start Newton at the integrator's working point; at -40 C it can otherwise settle with OUT railed.

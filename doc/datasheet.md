@@ -53,6 +53,8 @@ which SEL falls.
 - The row driver biases the bolometer at VREF - 1.0 V, so VREF's spread and noise cancel across the bolometer.
 - IREF must sink 30 uA at the pin's own level, which is 0.7 V at tt and as low as 0.14 V at ss_3v0_m40.
 - ISK_DUMP must be held at VREF, so the skim source sees the same voltage in and out of integration.
+- The first line after reset can read up to 8 mV off (ss, -40 C) and should be discarded; the lines after it
+  are in steady state.
 
 ## Characteristics
 

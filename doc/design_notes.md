@@ -163,3 +163,14 @@ took 22 minutes on 8 cores, 148 minutes of CPU.
 `make overlap` (func and offset at tt with the bolometer pulse ending 60 ns early and late, one nominal sample)
 gave err_pct 3.447 and 3.447 and offsets of -0.25 and -0.04 mV, with the blocks as they stood before the noise
 work. The sequencer's idle cycle keeps the pulse end away from every switch edge.
+
+## The first line after reset
+
+At ss_3v0_m40 the first line after the operating point read 8 mV at zero net current where the following lines
+read 0.2 to 0.4 mV, and it put the 4 pF INL at 0.196 % of its 0.2 % limit (`signoff run`, inl bench, whose
+first line was its -I_FS/2 point). The operating point leaves the auto-zero store at the loop's DC null, while in
+line-to-line operation each 16-cycle auto-zero only partly corrects what the steering kicks into the store; at
+-40 C the loop's time constant is 33 us. The inl bench now runs a first line at zero current and fits the five
+points of each range on the lines after it, which gave 0.005 % at 4 pF at ss (`tools/run_deck.sh bench/inl.sp
+ss_3v0_m40`). The offset bench already reads its second line. The datasheet asks the system to discard the
+first line after reset.
