@@ -2,9 +2,26 @@
 """Markdown table of a signoff run's figures (spec/values.csv) by row and corner, for the README."""
 import csv
 import sys
+import tomllib
 from pathlib import Path
 
 CORNERS = ("tt_3v3_27", "ss_3v0_m40", "ff_3v6_85")
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def limits():
+    """Each row's bound as written in the configuration and the locked limits it includes."""
+    found = {}
+    for name in ("signoff/fbi_column.limits.toml", "signoff/fbi_column.toml"):
+        for row in tomllib.loads((ROOT / name).read_text()).get("spec", []):
+            if row.get("stretch") and "max" not in row and "min" not in row:
+                bound = "reported"
+            else:
+                parts = [f"min {row['min']:g}"] if "min" in row else []
+                parts += [f"max {row['max']:g}"] if "max" in row else []
+                bound = ", ".join(parts) + (" (stretch)" if row.get("stretch") else "")
+            found[row["name"]] = bound
+    return found
 
 
 def main(argv):
@@ -21,8 +38,9 @@ def main(argv):
         low, high = cell.get(corner, (None, None))
         value = float(record["value"])
         cell[corner] = (value if low is None else min(low, value), value if high is None else max(high, value))
-    print("| Row | Unit | " + " | ".join(CORNERS) + " | Netlist |")
-    print("|---|---|" + "---|" * len(CORNERS) + "---|")
+    bounds = limits()
+    print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Netlist |")
+    print("|---|---|---|" + "---|" * len(CORNERS) + "---|")
     for name, cell in rows.items():
         shown = []
         for corner in CORNERS:
@@ -32,7 +50,7 @@ def main(argv):
                 shown.append(f"{cell[corner][0]:.4g}")
             else:
                 shown.append(f"{cell[corner][0]:.4g} to {cell[corner][1]:.4g}")
-        print(f"| {name} | {cell['unit']} | " + " | ".join(shown) + f" | {cell['netlist']} |")
+        print(f"| {name} | {bounds.get(name, '')} | {cell['unit']} | " + " | ".join(shown) + f" | {cell['netlist']} |")
     return 0
 
 

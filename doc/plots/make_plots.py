@@ -22,7 +22,7 @@ CORNERS = {"tt_3v3_27": 27, "ss_3v0_m40": -40, "ff_3v6_85": 85}
 
 def transfer(spec, out):
     waves = column.read_waves(spec / "inl" / "tt_3v3_27" / "waves.txt")
-    found = column.lines(waves)
+    found = column.lines(waves)[1:]  # the first line is the warm-up at zero
     figure, axis = plt.subplots(figsize=(5, 3.4), dpi=100)
     for range_index, label in ((0, "4 pF"), (1, "12 pF")):
         chosen = [line for line in found if line.range_index == range_index]

@@ -29,12 +29,41 @@ The held output is V(OUT_H) in hold minus V(OUT_H) just before RST opens, and eq
 ## Results
 
 Every figure below is on the schematic, with every block as transistors and the sequencer acting in the run,
-from `signoff run signoff/fbi_column.toml` at the three corners of the specification (tt_3v3_27, ss_3v0_m40,
+from `signoff run signoff/fbi_column.toml` (as `.ci/run` calls it, on a clean clone, 9 minutes on 8 cores) at the three corners of the specification (tt_3v3_27, ss_3v0_m40,
 ff_3v6_85); mismatch rows give the range of 20 samples at tt. The table is made by
 `python3 tools/results_table.py` from that run. Nothing is extracted yet, and the real-number model is not
 built.
 
-RUN_TABLE
+| Row | Limit | Unit | tt_3v3_27 | ss_3v0_m40 | ff_3v6_85 | Netlist |
+|---|---|---|---|---|---|---|
+| func_typ | max 5 | % | 3.313 |  |  | schematic |
+| func | max 10 | % | 3.313 | 3.073 | 3.083 | schematic |
+| inl_4p | max 0.2 | % | 0.0052 | 0.005395 | 0.01115 | schematic |
+| inl_12p | max 0.2 | % | 0.01892 | 0.02425 | 0.01211 | schematic |
+| gain_4p | reported | mV/nA | 7.723 | 7.001 | 8.603 | schematic |
+| gain_12p | reported | mV/nA | 2.59 | 2.349 | 2.884 | schematic |
+| range_ratio | min 2.97, max 3.03 |  | 2.982 to 2.984 |  |  | schematic |
+| offset | min -10, max 10 | mV | -2.21 to 2.613 |  |  | schematic |
+| noise_4p | max 650 | uV | 509.8 | 384.1 | 673.3 | schematic |
+| noise_4p_typ_stretch | max 520 (stretch) | uV | 509.8 |  |  | schematic |
+| ripple | max 2 | mV | 1.142 | 1.02 | 1.312 | schematic |
+| supply | max 90 | uA | 84.96 |  |  | schematic |
+| pm_integrate | min 60 | deg | 63.09 | 61.6 | 62.72 | schematic |
+| pm_autozero | min 60 | deg | 90.02 | 90.03 | 90 | schematic |
+| startup | max 20 | us | 11.54 | 16.69 | 7.618 | schematic |
+| reset_az_stretch | max 2 (stretch) | us | 6.24 | 6.24 | 6.24 | schematic |
+| seq_reset | max 0 |  | 0 |  |  | configured |
+| zcol_4p_10k | max 2500 | ohm | 3304 | 3648 | 2982 | schematic |
+| zcol_4p_100k | max 2500 | ohm | 3315 | 3666 | 2987 | schematic |
+| zcol_12p_10k | max 2500 | ohm | 2821 | 3118 | 2542 | schematic |
+| zcol_12p_100k | max 2500 | ohm | 2831 | 3135 | 2547 | schematic |
+
+Rows with limits are the specification's (locked in `signoff/fbi_column.limits.toml`); `zcol_*` are the
+project's own check of the virtual ground (COL's impedance at most R_bolo / 40). Offset is shown as mean minus
+and plus 3 sigma. Rows missed, and rows of parts not built yet, stand in `signoff/pending`: readout noise at
+ff_3v6_85 (673 uV against 650), the virtual ground's impedance, the real-number model, the sequencer's bench
+around it, its OpenROAD flow, the layouts and two of the four planted faults. The transfer curve and the noise
+terms are plotted in `doc/plots` (made by `doc/plots/make_plots.py` from the same run).
 
 Noise is an estimate from .noise of the frozen integrate and auto-zero phases (budget/noise.py), because
 ngspice's transient carries no device noise. Rows not met are listed, with their measured values, in

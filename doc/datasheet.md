@@ -58,4 +58,30 @@ which SEL falls.
 
 ## Characteristics
 
-CHARACTERISTICS_TABLE
+Schematic figures, every block as transistors with the sequencer acting, from `signoff run
+signoff/fbi_column.toml` at tt_3v3_27, ss_3v0_m40 and ff_3v6_85 (mismatch: 20 samples at tt). Noise is an
+estimate from .noise of the frozen phases. The block figures (g_m, N) come from the block decks named.
+
+| Parameter | Condition | ss | tt | ff | Limit | Unit |
+|---|---|---|---|---|---|---|
+| Transfer error, held output against I_net t_pix / C_int | func lines, worst | 3.07 | 3.31 | 3.08 | 5 (tt), 10 | % |
+| Gain | 4 pF | 7.00 | 7.72 | 8.60 | reported | mV/nA |
+| Gain | 12 pF | 2.35 | 2.59 | 2.88 | reported | mV/nA |
+| INL of 1.5 V full scale | 4 pF / 12 pF | 0.005 / 0.024 | 0.005 / 0.019 | 0.011 / 0.012 | 0.2 | % |
+| Range gain ratio | 20 samples | | 2.982 to 2.984 | | 2.97 to 3.03 | |
+| Output offset, mean +- 3 sigma | zero net current, no trim | | -2.21 to 2.61 | | +-10 | mV |
+| Readout noise, bolometer excluded (estimate) | 4 pF | 384 | 510 | 673 | 650 (520 stretch at tt) | uV rms |
+| Held output shift under supply ripple | 50 mV peak, 1 and 1.0156 MHz | 1.02 | 1.14 | 1.31 | 2 | mV |
+| Supply current, skimming included | VDD, mean over a line | | 84.96 | | 90 | uA |
+| Phase margin, integrating | 2 pF line, worse range | 61.6 | 63.1 | 62.7 | 60 | deg |
+| Phase margin, auto-zero loop | | 90.0 | 90.0 | 90.0 | 60 | deg |
+| Bias and VREF start-up | supply ramps of 10 us and 1 ms | 16.7 | 11.5 | 7.6 | 20 | us |
+| Reset plus auto-zero time | | 6.24 | 6.24 | 6.24 | 2 (stretch) | us |
+| COL impedance while integrating | 4 pF / 12 pF, 10 kHz | 3648 / 3118 | 3304 / 2821 | 2982 / 2542 | 2500 (own check) | ohm |
+| OTA g_m | `bench/block/ota_dc.sp` | 465 | 374 | 317 | | uS |
+| Nulling ratio N | noise bench | 295 | 178 | 113 | | |
+| VREF | `bench/block/bias_dc.sp` | 1.179 | 1.203 | 1.220 | 1.20 +- 0.04 | V |
+
+![Transfer curve at tt](plots/transfer_tt.png)
+
+![Readout noise terms at the three corners](plots/noise_terms.png)
