@@ -2,7 +2,6 @@
 """Figures of the column benches, from the waveforms that their decks write with wrdata."""
 import math
 import os
-import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -103,6 +102,10 @@ def lines(waves):
     time = waves["time"]
     resets = crossings(time, waves["v(rst)"], "fall")
     holds = crossings(time, waves["v(trk)"], "fall")
+    logic_high = np.max(waves["v(rst)"])
+    conductance = waves["v(gsch)"] * 1e-6
+    bolometer = (waves["v(vref)"] - waves["v(vdet_s)"]) / (1.0 / conductance + R_DRIVER)
+    net = bolometer - waves["v(isk_held)"] * SKIM_SCALE
     found = []
     for start in resets:
         later = holds[holds > start]
@@ -114,15 +117,12 @@ def lines(waves):
         if time[-1] < end + READ_AFTER_HOLD:
             raise BenchError(f"the run ends before the hold of the line at {start:g} s is read")
         range_level = average(time, waves["v(rng)"], start, end)
-        logic_high = np.max(waves["v(rst)"])
-        conductance = waves["v(gsch)"] * 1e-6
-        bolometer = (waves["v(vref)"] - waves["v(vdet_s)"]) / (1.0 / conductance + R_DRIVER)
         held = (np.interp(end + READ_AFTER_HOLD, time, waves["v(out_h)"])
                 - np.interp(start - READ_BEFORE_RESET, time, waves["v(out_h)"]))
         found.append(Line(start=start, end=end, range_index=int(range_level > 0.5 * logic_high),
                           fraction=average(time, waves["v(fsch)"], start, end),
                           mim_factor=average(time, waves["v(mimk)"], start, end), held=held,
-                          applied=average(time, bolometer - waves["v(isk_held)"] * SKIM_SCALE, start, end)))
+                          applied=average(time, net, start, end)))
     return found
 
 
