@@ -161,8 +161,8 @@ took 22 minutes on 8 cores, 148 minutes of CPU.
 ## Pulse end moved by 60 ns
 
 `make overlap` (func and offset at tt with the bolometer pulse ending 60 ns early and late, one nominal sample)
-gave err_pct 3.447 and 3.447 and offsets of -0.25 and -0.04 mV, with the blocks as they stood before the noise
-work. The sequencer's idle cycle keeps the pulse end away from every switch edge.
+gave err_pct 3.313 and 3.313 % and offsets of 0.174 and 0.172 mV with the final blocks, against 3.313 % with the
+pulse where the sequencer puts it. The idle cycle keeps the pulse end away from every switch edge.
 
 ## The first line after reset
 
