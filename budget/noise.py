@@ -13,6 +13,8 @@ BOLTZMANN = 1.380649e-23
 T_PIX = 32e-6
 F1 = 0.25
 R_BOLOMETER = 100e3
+C_INT = 4e-12
+AUTOZERO_INTERVAL = 137 * 250e-9
 GROUPS = (("skim", ".xskim."), ("ota", ".xota."), ("bias", ".xbias."), ("hold", ".xsh."), ("switches", ".xsw."))
 
 
@@ -142,24 +144,30 @@ def estimate(frequency, groups, az_frequency, az_spectrum, null_ratio, temp_c, c
     return terms
 
 
+def estimate_folder(folder, temp_c, autozero_interval=AUTOZERO_INTERVAL):
+    """The estimate from a noise bench's run folder: its terms, its settings and C_int at the corner."""
+    folder = Path(folder)
+    settings = read_settings(folder / "run.log")
+    frequency, spectra = read_raw(folder / "noise_integrate.raw")
+    az_frequency, az_spectra = read_raw(folder / "noise_autozero.raw")
+    if "onoise_spectrum" not in az_spectra:
+        raise BudgetError("the auto-zero spectrum has no onoise_spectrum")
+    c_int = C_INT * settings["mimk"]
+    terms = estimate(frequency, group_spectra(device_spectra(spectra)), az_frequency, az_spectra["onoise_spectrum"],
+                     settings["null_ratio"], temp_c, c_int, autozero_interval)
+    return terms, settings, c_int
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--temp", type=float, default=float(os.environ.get("SIGNOFF_TEMP", "27")))
-    parser.add_argument("--autozero-interval", type=float, default=137 * 250e-9,
+    parser.add_argument("--autozero-interval", type=float, default=AUTOZERO_INTERVAL,
                         help="from the end of auto-zero to the hold, s (gap, reset and integrate)")
     parser.add_argument("--name", default="noise_4p_uv")
     arguments = parser.parse_args(argv)
-    folder = Path(arguments.folder)
     try:
-        settings = read_settings(folder / "run.log")
-        frequency, spectra = read_raw(folder / "noise_integrate.raw")
-        az_frequency, az_spectra = read_raw(folder / "noise_autozero.raw")
-        if "onoise_spectrum" not in az_spectra:
-            raise BudgetError("the auto-zero spectrum has no onoise_spectrum")
-        c_int = 4e-12 * settings["mimk"]
-        terms = estimate(frequency, group_spectra(device_spectra(spectra)), az_frequency, az_spectra["onoise_spectrum"],
-                         settings["null_ratio"], arguments.temp, c_int, arguments.autozero_interval)
+        terms, settings, c_int = estimate_folder(arguments.folder, arguments.temp, arguments.autozero_interval)
     except BudgetError as error:
         print(f"noise.py: {error}", file=sys.stderr)
         return 1

@@ -39,13 +39,7 @@ def transfer(spec, out):
 def noise_terms(spec, out):
     terms = {}
     for corner, temp in CORNERS.items():
-        folder = spec / "noise" / corner
-        settings = noise.read_settings(folder / "run.log")
-        frequency, spectra = noise.read_raw(folder / "noise_integrate.raw")
-        az_frequency, az_spectra = noise.read_raw(folder / "noise_autozero.raw")
-        terms[corner] = noise.estimate(frequency, noise.group_spectra(noise.device_spectra(spectra)), az_frequency,
-                                       az_spectra["onoise_spectrum"], settings["null_ratio"], temp,
-                                       4e-12 * settings["mimk"], 137 * 250e-9)
+        terms[corner] = noise.estimate_folder(spec / "noise" / corner, temp)[0]
     names = [name for name in terms["tt_3v3_27"] if name not in ("total", "other", "switches")]
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
     width = 0.25
