@@ -110,7 +110,13 @@ RRNG rng_s rng_in 1k
 ain [clk rstn rng_in] [d_clk d_rstn d_rng] seq_in
 .model seq_in adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=50p fall_delay=50p
 aseq [d_clk d_rstn d_rng] [d_cref d_az d_rst d_sel d_trk d_rngo d_valid d_sync] seq_rtl
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/fbi_seq.vvp"]
+.model seq_rtl d_cosim simulation="ivlng" sim_args=["fbi_seq.vvp"]
+
+* ngspice lowercases d_cosim's file name, so a checkout under a path with capitals would lose the
+* sequencer. d_cosim gets a name in the run folder, linked to the build before the first analysis.
+.control
+shell ln -sf $ROOT/build/rtl/fbi_seq.vvp fbi_seq.vvp
+.endc
 aout [d_cref d_az d_rst d_sel d_trk d_rngo d_valid d_sync] [s_cref s_az s_rst s_sel s_trk s_rng valid sync] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vddl} t_rise=200p t_fall=200p
 XBCREF cref s_cref_por vddl vss sg13g2_buf_2
