@@ -7,8 +7,12 @@
 .options method=gear reltol=1e-4 rshunt=1e11
 
 .control
-save v(out_h) v(rst) v(trk) v(cref) v(vref) v(vdet_s) v(gsch) v(fsch) v(mimk) v(rng) v(isk_held) i(vidd)
+save v(out_h) v(rst) v(trk) v(cref) v(vref) v(vdet_s) v(gsch) v(fsch) v(mimk) v(rng) v(isk_held) i(vidd) v(iref)
 tran 20n 130u 0 10n
+
+* lowest level of the IREF pin over the run, which a real reference sink must hold
+let iref_v = vecmin(v(iref))
+echo "iref_v = $&iref_v"
 linearize v(out_h) v(rst) v(trk) v(cref) v(vref) v(vdet_s) v(gsch) v(fsch) v(mimk) v(rng) v(isk_held) i(vidd)
 set wr_singlescale
 set wr_vecnames

@@ -17,9 +17,10 @@ XM3A gate IREF dref VDD sg13_hv_pmos w=80u l=1u ng=8 ; cascode unit, moderate in
 XM3B gate IREF dref VDD sg13_hv_pmos w=80u l=1u ng=8 ; cascode unit
 XM3C gate IREF dref VDD sg13_hv_pmos w=80u l=1u ng=8 ; cascode unit
 
-* The 30 uA through XRC sets the cascode gates 0.28 V below the mirror gate,
-* which keeps XM2 saturated with 0.5 V left at ss and OUT at 1.3 V.
-XRC gate IREF VDD rppd w=2u l=72u b=0 ; 9.4 k, 0.28 V level shift
+* The 30 uA through XRC sets the cascode gates 0.12 V below the mirror gate, so the
+* IREF pin sits at 0.31 V at ss_3v0_m40 where a real sink can hold it. XM2 keeps
+* 0.15 V, about 7 U_T at -40 C in weak inversion, and the cascode takes the rest.
+XRC gate IREF VDD rppd w=2u l=30u b=0 ; 3.9 k, 0.12 V level shift
 
 * output degeneration
 XRO1 VDD out1 VDD rppd w=4u l=188u b=0 ; 12.2 k unit, nine for the 3:1 ratio

@@ -31,6 +31,8 @@ let x = v(xskim.sout) - v(xskim.dout)
 echo "vds_mirror_v = $&x"
 let x = v(xskim.dout) - v(xskim.steer)
 echo "vds_cascode_v = $&x"
+let x = v(iref)
+echo "iref_v = $&x"
 
 * output resistance over the column range
 dc vout 1.1 1.31 0.005
