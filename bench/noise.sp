@@ -18,6 +18,12 @@ VMIM mimk 0 {mimk}
 
 * reference current, skim dump at VREF
 IREF iref 0 30u
+
+* Noise of a real reference sink, off in signoff: iref_noise_pa is its white density (pA/rtHz). A resistor
+* held at 27 C carries no current and drives a transconductance, so .noise sees a noisy IREF.
+.param iref_noise_pa=0 rnoise=1meg
+RNREF sink_noise 0 {rnoise} temp=27
+GNREF iref 0 sink_noise 0 {iref_noise_pa*1e-12/sqrt(4*1.380649e-23*300.15*rnoise)}
 EDUMP dump_s 0 vref 0 1
 VAMM dump_s isk_dump 0
 
