@@ -22,19 +22,55 @@ XCB7 CB OUT cap_cmim w=25.765u l=25.765u  ; unit
 XCB8 CB OUT cap_cmim w=25.765u l=25.765u  ; unit
 
 * C_az, 48 pF, top plate on AZN
-* With N it sets the auto-zero loop's bandwidth, and so how much OTA flicker the store keeps. The twelve
-* units take about 32,000 um2.
-XCZ1 AZN VREF cap_cmim w=51.585u l=51.585u  ; 4.00 pF unit
-XCZ2 AZN VREF cap_cmim w=51.585u l=51.585u  ; unit
-XCZ3 AZN VREF cap_cmim w=51.585u l=51.585u  ; unit
-XCZ4 AZN VREF cap_cmim w=51.585u l=51.585u  ; unit
-XCZ5 AZN VREF cap_cmim w=51.585u l=51.585u  ; unit
-XCZ6 AZN VREF cap_cmim w=51.585u l=51.585u  ; unit
-XCZ7 AZN VREF cap_cmim w=51.585u l=51.585u  ; unit
-XCZ8 AZN VREF cap_cmim w=51.585u l=51.585u  ; unit
-XCZ9 AZN VREF cap_cmim w=51.585u l=51.585u  ; unit
-XCZ10 AZN VREF cap_cmim w=51.585u l=51.585u  ; unit
-XCZ11 AZN VREF cap_cmim w=51.585u l=51.585u  ; unit
-XCZ12 AZN VREF cap_cmim w=51.585u l=51.585u  ; unit
+* With N it sets the auto-zero loop's bandwidth, and so how much OTA flicker the store keeps. The 48
+* units take about 32,000 um2. They are 1 pF units because the kit's MIM generator draws at most 30 um a side.
+XCZ1 AZN VREF cap_cmim w=25.765u l=25.765u  ; 1.00 pF unit
+XCZ2 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ3 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ4 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ5 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ6 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ7 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ8 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ9 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ10 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ11 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ12 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ13 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ14 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ15 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ16 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ17 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ18 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ19 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ20 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ21 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ22 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ23 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ24 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ25 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ26 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ27 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ28 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ29 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ30 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ31 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ32 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ33 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ34 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ35 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ36 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ37 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ38 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ39 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ40 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ41 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ42 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ43 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ44 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ45 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ46 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ47 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
+XCZ48 AZN VREF cap_cmim w=25.765u l=25.765u  ; unit
 
 .ends fbi_capbank

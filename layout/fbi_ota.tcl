@@ -1,0 +1,683 @@
+# fbi_ota layout: bias rows on top, input row and output stage in the middle, NMOS row and rppd field below
+
+# Magic carries on after an error in a script and still exits with 0, so the file runs itself under catch.
+if {![info exists building]} {
+    set building 1
+    if {[catch {source [info script]} message]} {
+        puts stderr "layout/fbi_ota.tcl: $message"
+        exit 1
+    }
+    quit -noprompt
+}
+
+# device sizes as in the schematic (w is the total width over all fingers)
+set XP1  {w 5   l 6   ng 5}
+set XP2  {w 20  l 2   ng 5}
+set XP3  {w 24  l 6   ng 24}
+set XP4  {w 96  l 2   ng 24}
+set XP5  {w 320 l 0.5 ng 32}
+set XP6  {w 200 l 0.5 ng 20}
+set XP9  {w 1   l 6   ng 1}
+set XP10 {w 4   l 2   ng 1}
+set XP11 {w 4   l 2   ng 1}
+set XP13 {w 4   l 1   ng 1}
+set XP15 {w 3   l 1   ng 1}
+set XP20 {w 1   l 0.5 ng 1}
+set XN1  {w 8   l 4   ng 2}
+set XN2  {w 16  l 4   ng 4}
+set XN5  {w 40  l 2   ng 1}
+set XN8  {w 16  l 2   ng 1}
+set XN9  {w 1   l 4   ng 1}
+set XN10 {w 1   l 0.5 ng 1}
+set XN14 {w 60  l 2   ng 1}
+set XC1  {w 10  l 10}
+set XC3  {w 8.9 l 8.9}
+set XR1  {type rppd w 0.5 l 1190}
+
+# The matched devices repeat these sizes: XP7 and XP8 are XP5 and XP6, XP12 is XP11, XP14 is XP13, XN3
+# and XN4 are XN1 and XN2, XN6 and XN7 are XN5, XN15 is XN14, XP16 and XP17 are XP15, XP18 and XP19 are
+# XP9 and XP10, XP21 to XP23 and XN11 to XN13 are XP20 and XN10, XC2 is XC1 and XR2 is XR1.
+
+# Wide single fingers are drawn as parallel fingers of 10 um or less, which LVS adds up. XP11 to XP14
+# are split in two so that each pair can be drawn A B B A, and XP3 is drawn as two halves.
+set fingers {XP11 2 XP13 2 XN5 4 XN8 2 XN14 6}
+
+# straight rppd segments in series for each of XR1 and XR2, interleaved A B B A
+set segments 34
+
+set width 260.0
+set height 120.0
+
+proc g {value} {
+    expr {round($value * 200.0) / 200.0}
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    set xa [g [expr {min($x0, $x1)}]]
+    set xb [g [expr {max($x0, $x1)}]]
+    set ya [g [expr {min($y0, $y1)}]]
+    set yb [g [expr {max($y0, $y1)}]]
+    box ${xa}um ${ya}um ${xb}um ${yb}um
+    paint $layer
+}
+
+proc hwire {layer y x0 x1 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
+}
+
+proc vwire {layer x y0 y1 {width 0.4}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
+}
+
+# Metal3 bus through a list of x, 0.2 um past the outer vias
+proc bus {y args} {
+    set xs [lsort -real $args]
+    hwire m3 $y [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
+}
+
+proc via {level x y} {
+    set upper [expr {$level + 1}]
+    rect m$level [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect m$upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc stack {x y low high} {
+    for {set level $low} {$level < $high} {incr level} {
+        if {$level > $low} {
+            rect m$level [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+        }
+        via $level $x $y
+    }
+}
+
+# Metal4 from y0 to y1, with a via to Metal3 at each listed y
+proc riser {x y0 y1 args} {
+    vwire m4 $x [expr {min($y0, $y1) - 0.15}] [expr {max($y0, $y1) + 0.15}]
+    foreach y $args {
+        via 3 $x $y
+    }
+}
+
+proc rail {x y} {
+    stack $x $y 2 4
+}
+
+proc pin {name layer x0 y0 x1 y1} {
+    rect $layer $x0 $y0 $x1 $y1
+    label $name c $layer
+    select area label
+    port make
+    select clear
+}
+
+# Place a kit device with its cell centre at cx cy. Every transistor gets its own guard ring and gate
+# contacts on one side only, on top or at the bottom when flipped, so that its sources and drains can
+# leave on the other side. The generator then puts the ring too close to the gate ends for pSD.i1 and
+# pSD.j1, and 0.6 um from the core to the ring clears them.
+proc place {name device cx cy flip args} {
+    global dev
+    set options {}
+    if {[string match sg13_hv_* $device]} {
+        set options [list conn_gates 0 guard 1 viagl 100 viagr 100 set_y_to_guard 0.6 \
+            topc [expr {!$flip}] botc $flip]
+    }
+    box 0um 0um 0um 0um
+    magic::gencell sg13g2::$device $name {*}$args {*}$options
+    set area [box values]
+    set hx [expr {([lindex $area 2] - [lindex $area 0]) / 2.0}]
+    set hy [expr {([lindex $area 3] - [lindex $area 1]) / 2.0}]
+    select cell $name
+    move to [g [expr {$cx - $hx}]]um [g [expr {$cy - $hy}]]um
+    select clear
+    set dev($name) [dict merge $args [dict create device $device cx $cx cy $cy hx $hx hy $hy flip $flip]]
+}
+
+proc prop {name key} {
+    global dev
+    dict get $dev($name) $key
+}
+
+# per-finger width and finger count for the generator
+proc drawn {size {count 0}} {
+    if {$count == 0} {
+        set count [dict get $size ng]
+    }
+    list w [expr {[dict get $size w] / double($count)}] l [dict get $size l] nf $count
+}
+
+# contact column k counts from 0 at the left, finger k lies right of column k
+proc strip {name k} {
+    expr {[prop $name cx] + ($k - [prop $name nf] / 2.0) * ([prop $name l] + 0.38)}
+}
+
+proc finger {name k} {
+    strip $name [expr {$k + 0.5}]
+}
+
+proc side {name} {
+    expr {[prop $name flip] ? -1 : 1}
+}
+
+# With contacts on one side the gates sit 0.095 um off the cell centre, away from the contacts.
+proc gatey {name} {
+    expr {[prop $name cy] - 0.095 * [side $name]}
+}
+
+proc pady {name} {
+    expr {[gatey $name] + ([prop $name w] / 2.0 + 0.22) * [side $name]}
+}
+
+# guard ring centre lines, measured in from the cell's edge (a PMOS ring lies inside its well)
+proc inset {name} {
+    expr {[prop $name device] eq "sg13_hv_pmos" ? 0.77 : 0.46}
+}
+
+proc ringnear {name} {
+    expr {[prop $name cy] - ([prop $name hy] - [inset $name]) * [side $name]}
+}
+
+proc ringfar {name} {
+    expr {[prop $name cy] + ([prop $name hy] - [inset $name]) * [side $name]}
+}
+
+proc ringl {name} {
+    expr {[prop $name cx] - [prop $name hx] + [inset $name]}
+}
+
+proc ringr {name} {
+    expr {[prop $name cx] + [prop $name hx] - [inset $name]}
+}
+
+# sources on the ring's own net
+proc tie {name args} {
+    foreach k $args {
+        vwire m1 [strip $name $k] [gatey $name] [ringnear $name] 0.3
+    }
+}
+
+# contact column to a Metal3 bus
+proc lead {name k y} {
+    set x [strip $name $k]
+    vwire m2 $x [gatey $name] [expr {$y - 0.15 * [side $name]}] 0.2
+    via 2 $x $y
+}
+
+# gate to a Metal3 bus
+proc gate {name k y} {
+    set x [finger $name $k]
+    vwire m2 $x [pady $name] [expr {$y + 0.15 * [side $name]}] 0.28
+    via 2 $x $y
+}
+
+# dummy gate to the ring, with a stub for Metal2's minimum area
+proc dummy {name k} {
+    set x [finger $name $k]
+    vwire m1 $x [pady $name] [ringfar $name] 0.3
+    vwire m2 $x [pady $name] [expr {[pady $name] + 0.5 * [side $name]}] 0.28
+}
+
+proc bridge {left right y} {
+    hwire m1 $y [ringr $left] [ringl $right] 0.3
+}
+
+# MIM top plate east on TopMetal1, down to Metal4
+proc captop {name} {
+    set cx [prop $name cx]
+    set cy [prop $name cy]
+    set x [expr {$cx + [prop $name w] / 2.0 + 2.4}]
+    rect m6 $cx [expr {$cy - 1.0}] [expr {$x + 1.0}] [expr {$cy + 1.0}]
+    rect via5 [expr {$x - 0.45}] [expr {$cy - 0.45}] [expr {$x + 0.45}] [expr {$cy + 0.45}]
+    rect m5 [expr {$x - 0.7}] [expr {$cy - 0.7}] [expr {$x + 0.7}] [expr {$cy + 0.7}]
+    via 4 $x $cy
+    return $x
+}
+
+# MIM bottom plate out to x y on Metal5, down to Metal4
+proc capbottom {name x y} {
+    set cx [prop $name cx]
+    set cy [prop $name cy]
+    rect m5 [expr {min($cx, $x) - 1.0}] [expr {min($cy, $y) - 1.0}] \
+        [expr {max($cx, $x) + 1.0}] [expr {max($cy, $y) + 1.0}]
+    via 4 $x $y
+}
+
+# The generator names its cells at random, so the seed is fixed to keep the names from run to run.
+random seed 1
+file mkdir build/layout
+load fbi_ota
+drc off
+
+# ---------------------------------------------------------------------------------------------------
+# bias rows
+
+# Self-cascode bottoms on top with their gates up, the tops under them with their gates down, so that
+# both meet on the middle nodes. IBIAS joins the gate buses at x = 42 and x = 159.4.
+set t1 112.0
+set t2 104.4
+set u1 109.5
+set u2 108.5
+set t1_gates 115.0
+set t2_gates 100.0
+
+place XP1  sg13_hv_pmos 50.23  $t1 0 {*}[drawn $XP1]
+place XP9  sg13_hv_pmos 74.47  $t1 0 {*}[drawn $XP9]
+place XP18 sg13_hv_pmos 85.47  $t1 0 {*}[drawn $XP9]
+place XP3a sg13_hv_pmos 132.56 $t1 0 {*}[drawn $XP3] nf 12
+place XP3b sg13_hv_pmos 214.56 $t1 0 {*}[drawn $XP3] nf 12
+place XP2  sg13_hv_pmos 47.5   $t2 1 {*}[drawn $XP2]
+place XP10 sg13_hv_pmos 74.47  $t2 1 {*}[drawn $XP10]
+place XP19 sg13_hv_pmos 85.47  $t2 1 {*}[drawn $XP10]
+place XP4  sg13_hv_pmos 172.38 $t2 1 {*}[drawn $XP4]
+
+foreach name {XP1 XP9 XP18 XP3a XP3b} {
+    set nf [prop $name nf]
+    for {set k 0} {$k <= $nf} {incr k} {
+        if {$k % 2 == 0} {
+            tie $name $k
+        } else {
+            lead $name $k $u1
+        }
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        gate $name $k $t1_gates
+    }
+    foreach x [list [expr {[ringl $name] + 1.0}] [expr {[ringr $name] - 1.0}]] {
+        vwire m1 $x [ringfar $name] [expr {$height - 2.0}] 0.3
+    }
+}
+foreach name {XP2 XP10 XP19 XP4} {
+    set nf [prop $name nf]
+    for {set k 0} {$k <= $nf} {incr k} {
+        lead $name $k [expr {$k % 2 == 0 ? $u1 : $u2}]
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        gate $name $k $t2_gates
+    }
+    foreach x [list [expr {[ringl $name] + 1.0}] [expr {[ringr $name] - 1.0}]] {
+        vwire m1 $x [ringnear $name] [ringnear XP1] 0.3
+    }
+}
+
+# ref_mid, null_mid, nb_mid and tail_mid, then IBIAS, null_tail, casc_n and tail
+bus $u1 [strip XP1 1] [strip XP1 5] [strip XP2 0] [strip XP2 4]
+bus $u1 [strip XP9 1] [strip XP10 0]
+bus $u1 [strip XP18 1] [strip XP19 0]
+bus $u1 [strip XP3a 1] [strip XP3b 11] [strip XP4 0] [strip XP4 24]
+bus $u2 42.0 [strip XP2 5]
+bus $u2 66.0 [strip XP10 1]
+bus $u2 [strip XP19 1] 96.0
+bus $u2 [strip XP4 1] [strip XP4 23]
+bus $t1_gates [finger XP1 0] [finger XP3b 11]
+bus $t2_gates 42.0 [finger XP4 23]
+riser 42.0 $t2_gates $t1_gates $t2_gates $u2 $t1_gates
+
+# ---------------------------------------------------------------------------------------------------
+# input row
+
+# A dummy, 52 units of two fingers around a shared drain and a dummy. The units are XP5 (A), XP6 (B),
+# XP7 (C) and XP8 (D), in an order that mirrors about the centre.
+set units ACBDACBDACACBDACBACDACBDACCADBCADCABCADBCACADBCADBCA
+set cin 75.0
+set inn 82.0
+set inp 84.0
+set drains {A 78.0 B 74.0 C 76.0 D 72.0}
+set gates [dict create A $inp B $inp C $inn D $inn]
+
+place XIN sg13_hv_pmos 208.0 $cin 0 {*}[drawn $XP5] nf [expr {2 * [string length $units] + 2}]
+set nf [prop XIN nf]
+dummy XIN 0
+dummy XIN [expr {$nf - 1}]
+tie XIN 0 [expr {$nf - 1}] $nf
+for {set unit 0} {$unit < [string length $units]} {incr unit} {
+    set kind [string index $units $unit]
+    tie XIN [expr {2 * $unit + 1}]
+    lead XIN [expr {2 * $unit + 2}] [dict get $drains $kind]
+    gate XIN [expr {2 * $unit + 1}] [dict get $gates $kind]
+    gate XIN [expr {2 * $unit + 2}] [dict get $gates $kind]
+}
+
+# The drains run on Metal3 over the row and go down on Metal4 at its left end, so that no drain lead
+# of the row has to pass between the leads of the NMOS row below.
+set band {fold_left 68.0 fold_right 67.0 mirror_p 66.0 mirror_n 65.0 l5 64.0 l6 63.0 l7 62.0 azn 61.0 out 59.0}
+dict with band {}
+foreach {kind net x} {A fold_left 156.2 C fold_right 157.0 B mirror_p 157.8 D mirror_n 158.6} {
+    set y [dict get $drains $kind]
+    bus $y $x [strip XIN [expr {2 * [string first $kind $units] + 2}]] \
+        [strip XIN [expr {2 * [string last $kind $units] + 2}]]
+    riser $x $y [set $net] $y [set $net]
+}
+
+# tail from the bias row into the ring
+stack [ringl XIN] $cin 2 4
+riser [ringl XIN] $cin $u2 $u2
+
+# ---------------------------------------------------------------------------------------------------
+# output stage
+
+# loads A B B A (XP13 A, XP14 B), the load mirror diode and the two output cascodes, with the loads'
+# gate bus on INN's level
+set load_gates $inn
+place XPL  sg13_hv_pmos 122.6 $cin 0 {*}[drawn $XP13 [dict get $fingers XP13]] nf 4
+place XP15 sg13_hv_pmos 130.5 $cin 0 {*}[drawn $XP15]
+place XP16 sg13_hv_pmos 137.0 $cin 0 {*}[drawn $XP15]
+place XP17 sg13_hv_pmos 150.0 $cin 0 {*}[drawn $XP15]
+
+tie XPL 1 3
+lead XPL 0 $l5
+lead XPL 2 $l6
+lead XPL 4 $l5
+for {set k 0} {$k < 4} {incr k} {
+    gate XPL $k $load_gates
+}
+lead XP15 0 $l7
+lead XP15 1 $l5
+lead XP16 0 $out
+lead XP16 1 $l6
+lead XP17 0 $azn
+lead XP17 1 $l6
+bridge XPL XP15 $cin
+bridge XP15 XP16 $cin
+bridge XP16 XP17 $cin
+
+# cascode gate steering
+set steer 90.5
+set ibias_local 85.0
+set pc_az 86.0
+set pc_out 87.0
+set az_top 96.0
+set azb_top 97.0
+place XP20 sg13_hv_pmos 127.0 $steer 0 {*}[drawn $XP20]
+place XP21 sg13_hv_pmos 131.5 $steer 0 {*}[drawn $XP20]
+place XP22 sg13_hv_pmos 136.0 $steer 0 {*}[drawn $XP20]
+place XP23 sg13_hv_pmos 140.5 $steer 0 {*}[drawn $XP20]
+foreach {name drain source control} [list XP20 $pc_out $ibias_local $az_top XP21 $pc_out - $azb_top \
+        XP22 $pc_az $ibias_local $azb_top XP23 $pc_az - $az_top] {
+    lead $name 0 $drain
+    if {$source eq "-"} {
+        tie $name 1
+    } else {
+        lead $name 1 $source
+    }
+    gate $name 0 $control
+}
+bridge XP20 XP21 $steer
+bridge XP21 XP22 $steer
+bridge XP22 XP23 $steer
+gate XP15 0 $ibias_local
+gate XP16 0 $pc_out
+gate XP17 0 $pc_az
+bus $pc_out [strip XP20 0] [finger XP16 0]
+bus $pc_az [strip XP22 0] [finger XP17 0]
+bus $ibias_local [strip XP20 1] 159.4
+bus $az_top 3.0 [finger XP23 0]
+bus $azb_top 5.0 [finger XP22 0]
+
+# load_gate, and the output stage's rings up to VDD
+bus $load_gates [finger XPL 0] 127.3
+riser 127.3 $load_gates $l7 $load_gates $l7
+stack [ringr XP17] $cin 2 4
+hwire m3 $steer [ringr XP23] [ringr XP17]
+via 2 [ringr XP23] $steer
+riser [ringr XP17] $cin 118.5 $steer
+rail [ringr XP17] 118.5
+
+# ---------------------------------------------------------------------------------------------------
+# nulling pair and its degeneration
+
+# A B B A (XP11 A, XP12 B), each in its own ring on null_tail, sources towards the middle. AZN's gate
+# bus takes INN's level, left of the input row.
+set azn_gates $inn
+foreach {name x} {XP11a 74.0 XP12a 80.0 XP12b 86.0 XP11b 92.0} {
+    place $name sg13_hv_pmos $x $cin 0 {*}[drawn $XP11 [dict get $fingers XP11]] nf 1
+}
+foreach {name drain source control} [list XP11a $mirror_n $l5 $azn_gates XP12a $mirror_p $l6 $inp \
+        XP12b $mirror_p $l6 $inp XP11b $mirror_n $l5 $azn_gates] {
+    set left [string match *a $name]
+    lead $name $left $source
+    lead $name [expr {!$left}] $drain
+    gate $name 0 $control
+    via 2 [ringl $name] $cin
+}
+bus $cin 66.0 [ringl XP11b]
+bus $azn_gates 68.5 [finger XP11b 0]
+riser 68.5 $azn $azn_gates $azn $azn_gates
+riser 66.0 $l7 $u2 $l7 $cin $u2
+
+# XR1 (A) from null_tail to null_source_n, XR2 (B) from null_tail to null_source_p
+set seglength [expr {[dict get $XR1 l] / double($segments)}]
+set order [string repeat ABBA [expr {$segments / 2}]]
+set last [expr {[string length $order] - 1}]
+set rtop 56.99
+place XR [dict get $XR1 type] 50.5 [expr {$rtop - 0.99 - $seglength / 2.0}] 0 \
+    w [dict get $XR1 w] l $seglength nx [string length $order] bar 0 guard 1 viagl 100
+proc segment {i} {
+    expr {[prop XR cx] + ($i - ([prop XR nx] - 1) / 2.0) * ([prop XR w] + 0.48)}
+}
+set headtop [expr {[prop XR cy] + $seglength / 2.0 + 0.24}]
+set headbottom [expr {[prop XR cy] - $seglength / 2.0 - 0.24}]
+
+# Both chains start and end on the top heads, and their links alternate bottom, top, bottom. A B link
+# spans an A link on top, and an A link spans a B link at the bottom, so each takes its own level.
+foreach chain {A B} top {58.0 59.0} bottom {-2.0 -1.0} {
+    set members {}
+    for {set i 0} {$i <= $last} {incr i} {
+        if {[string index $order $i] eq $chain} {
+            lappend members $i
+        }
+    }
+    for {set j 0} {$j < [llength $members] - 1} {incr j} {
+        set a [lindex $members $j]
+        set b [lindex $members [expr {$j + 1}]]
+        if {$j % 2 == 0} {
+            set from $headbottom
+            set y [expr {$headbottom + $bottom}]
+            set end [expr {$y - 0.15}]
+        } else {
+            set from $headtop
+            set y $top
+            set end [expr {$y + 0.15}]
+        }
+        foreach i [list $a $b] {
+            vwire m2 [segment $i] $from $end 0.3
+            via 2 [segment $i] $y
+        }
+        bus $y [segment $a] [segment $b]
+    }
+}
+foreach {i y} [list 0 $l7 1 $l7 [expr {$last - 1}] $l6 $last $l5] {
+    vwire m2 [segment $i] $headtop [expr {$y + 0.15}] 0.3
+    via 2 [segment $i] $y
+}
+bus $l7 [segment 0] 66.0
+bus $l5 [segment $last] [strip XP11a 1] [strip XP11b 0]
+bus $l6 [segment [expr {$last - 1}]] [strip XP12a 1] [strip XP12b 0]
+
+# guard ring to VSS
+vwire m1 [expr {[ringl XR] + 1.0}] [ringnear XR] 1.5 0.3
+
+# ---------------------------------------------------------------------------------------------------
+# NMOS row
+
+# Gates down: the output cascodes under the output stage, the mirrors and their cascodes under the
+# input row. The mirror pairs are XN4 (N), XN2 (P), XN1 (p) and XN3 (n), common centroid about the
+# two diodes in the middle.
+set cn 51.9
+set casc_n 44.5
+set nc_out 43.5
+set nc_az 42.5
+set pairs NPpnPN
+set mirror_gate {N 50.5 P 51.5 p 51.5 n 50.5}
+set mirror_drain [list N $fold_left P $fold_right p $l5 n $l6]
+
+place XN5  sg13_hv_nmos 124.0 $cn 1 {*}[drawn $XN5 [dict get $fingers XN5]]
+place XN6  sg13_hv_nmos 137.0 $cn 1 {*}[drawn $XN5 [dict get $fingers XN5]]
+place XN7  sg13_hv_nmos 150.0 $cn 1 {*}[drawn $XN5 [dict get $fingers XN5]]
+place XN14 sg13_hv_nmos 166.3 $cn 1 {*}[drawn $XN14 [dict get $fingers XN14]]
+place XN15 sg13_hv_nmos 249.7 $cn 1 {*}[drawn $XN14 [dict get $fingers XN14]]
+place XNM  sg13_hv_nmos 208.0 55.4 1 {*}[drawn $XN1] nf [expr {2 * [string length $pairs] + 2}]
+
+foreach {name source drain control} [list XN5 $fold_left $l7 $casc_n XN6 $fold_right $out $nc_out \
+        XN7 $fold_right $azn $nc_az XN14 $l5 $mirror_p $casc_n XN15 $l6 $mirror_n $casc_n] {
+    set nf [prop $name nf]
+    for {set k 0} {$k <= $nf} {incr k} {
+        lead $name $k [expr {$k % 2 == 0 ? $source : $drain}]
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        gate $name $k $control
+    }
+}
+
+set nf [prop XNM nf]
+dummy XNM 0
+dummy XNM [expr {$nf - 1}]
+tie XNM 0 [expr {$nf - 1}] $nf
+for {set pair 0} {$pair < [string length $pairs]} {incr pair} {
+    set kind [string index $pairs $pair]
+    tie XNM [expr {2 * $pair + 1}]
+    lead XNM [expr {2 * $pair + 2}] [dict get $mirror_drain $kind]
+    gate XNM [expr {2 * $pair + 1}] [dict get $mirror_gate $kind]
+    gate XNM [expr {2 * $pair + 2}] [dict get $mirror_gate $kind]
+}
+bus 51.5 [finger XNM 3] [finger XNM 10] 175.4
+bus 50.5 [finger XNM 1] [finger XNM 12] 240.6
+riser 175.4 51.5 $mirror_p 51.5 $mirror_p
+riser 240.6 50.5 $mirror_n 50.5 $mirror_n
+
+# bus band between the middle rows and the NMOS row
+bus $fold_left [strip XN5 0] [strip XNM 12] 156.2
+bus $fold_right [strip XN6 0] [strip XNM 10] 157.0
+bus $mirror_p [strip XP12a 0] [strip XN14 5] 175.4
+bus $mirror_n [strip XP11a 0] [strip XN15 5] 240.6
+bus $l5 [strip XN14 0] [strip XNM 6]
+bus $l6 [strip XNM 8] [strip XN15 6]
+bus $l6 [strip XPL 2] [strip XP17 1]
+bus $l7 [strip XN5 1] [strip XP15 0]
+bus $azn 68.5 [expr {$width - 0.2}]
+bus $out [strip XN6 1] [expr {$width - 0.2}]
+
+# gate buses, casc_n from the bias row
+bus $casc_n 96.0 [finger XN15 5]
+bus $nc_out 133.0 [finger XN6 3]
+bus $nc_az [finger XN7 0] [finger XN7 3] 149.0
+riser 96.0 $casc_n $u2 $casc_n $u2
+
+# rings to VSS
+bridge XN5 XN6 $cn
+bridge XN6 XN7 $cn
+bridge XN7 XN14 $cn
+bridge XN14 XNM 55.4
+bridge XNM XN15 55.4
+stack [ringl XN5] $cn 2 4
+riser [ringl XN5] $cn 1.5
+rail [ringl XN5] 1.5
+
+# ---------------------------------------------------------------------------------------------------
+# NMOS cascode bias and gate steering
+
+set casc_n_mid 29.5
+set casc_n_low 28.5
+place XN8 sg13_hv_nmos 107.0 36.0 0 {*}[drawn $XN8 [dict get $fingers XN8]]
+place XN9 sg13_hv_nmos 115.0 38.0 0 {*}[drawn $XN9]
+lead XN8 0 $casc_n_mid
+lead XN8 1 $casc_n_low
+lead XN8 2 $casc_n_mid
+lead XN9 0 $casc_n_mid
+tie XN9 1
+gate XN8 0 $casc_n
+gate XN8 1 $casc_n
+gate XN9 0 $casc_n
+bus $casc_n_mid [strip XN8 0] [strip XN9 0]
+bridge XN8 XN9 38.0
+vwire m1 [expr {[ringl XN8] + 1.0}] [ringnear XN8] 1.5 0.3
+
+set az_bottom 6.0
+set azb_bottom 7.0
+set nc_out_low 15.0
+set nc_az_low 16.0
+set casc_n_steer 17.0
+foreach {name x} {XN10 134.0 XN11 138.0 XN12 142.0 XN13 146.0} {
+    place $name sg13_hv_nmos $x 12.0 1 {*}[drawn $XN10]
+}
+foreach {name drain source control} [list XN10 $nc_out_low $casc_n_steer $azb_bottom \
+        XN11 $nc_out_low - $az_bottom XN12 $nc_az_low $casc_n_steer $az_bottom XN13 $nc_az_low - $azb_bottom] {
+    lead $name 0 $drain
+    if {$source eq "-"} {
+        tie $name 1
+    } else {
+        lead $name 1 $source
+    }
+    gate $name 0 $control
+}
+bridge XN10 XN11 12.0
+bridge XN11 XN12 12.0
+bridge XN12 XN13 12.0
+vwire m1 [expr {[ringl XN10] + 1.0}] [ringfar XN10] 1.5 0.3
+bus $nc_out_low 133.0 [strip XN11 0]
+bus $nc_az_low [strip XN12 0] 149.0
+bus $casc_n_steer [strip XN10 1] [strip XN12 1] 141.0
+bus $az_bottom 3.0 [finger XN12 0]
+bus $azb_bottom 5.0 [finger XN13 0]
+riser 133.0 $nc_out_low $nc_out $nc_out_low $nc_out
+riser 149.0 $nc_az_low $nc_az $nc_az_low $nc_az
+riser 141.0 $casc_n_steer $casc_n $casc_n_steer $casc_n
+
+# ---------------------------------------------------------------------------------------------------
+# MIM capacitors
+
+# XC1 on casc_n
+place XC1 cap_cmim 94.0 20.0 0 w [dict get $XC1 w] l [dict get $XC1 l]
+set x [captop XC1]
+bus $casc_n_low $x [strip XN8 1]
+riser $x 20.0 $casc_n $casc_n_low $casc_n
+capbottom XC1 94.0 12.0
+riser 94.0 12.0 1.5
+rail 94.0 1.5
+
+# XC2 from VDD to IBIAS
+place XC2 cap_cmim 170.0 91.0 0 w [dict get $XC1 w] l [dict get $XC1 l]
+set x [captop XC2]
+riser $x 91.0 118.5
+rail $x 118.5
+capbottom XC2 159.4 91.0
+
+# XC3 from load_left to VDD
+place XC3 cap_cmim 108.0 76.0 0 w [dict get $XC3 w] l [dict get $XC3 l]
+set x [captop XC3]
+riser $x 76.0 $l5 $l5
+bus $l5 $x [strip XP15 1]
+capbottom XC3 99.5 76.0
+riser 99.5 76.0 118.5
+rail 99.5 118.5
+
+# ---------------------------------------------------------------------------------------------------
+# inputs, controls, rails and ports
+
+bus $inn [finger XIN [expr {2 * [string first C $units] + 1}]] [expr {$width - 0.2}]
+bus $inp [finger XP12a 0] [expr {$width - 0.2}]
+riser 3.0 4.1 $az_top 4.1 $az_bottom $az_top
+riser 5.0 4.1 $azb_top 4.1 $azb_bottom $azb_top
+riser 159.4 4.1 $t1_gates 4.1 $ibias_local $t2_gates $t1_gates
+
+foreach {net y0 y1} [list VSS 0.0 3.0 VDD [expr {$height - 3.0}] $height] {
+    rect m1 0 $y0 $width $y1
+    rect m2 0 $y0 $width $y1
+    rect via1 0.3 [expr {$y0 + 0.4}] [expr {$width - 0.3}] [expr {$y1 - 0.4}]
+    pin $net m2 0 $y0 $width $y1
+}
+pin AZ m3 2.5 3.5 3.5 4.7
+pin AZB m3 4.5 3.5 5.5 4.7
+pin IBIAS m3 158.9 3.5 159.9 4.7
+foreach {net y} [list INP $inp INN $inn AZN $azn OUT $out] {
+    pin $net m3 [expr {$width - 2.0}] [expr {$y - 0.5}] $width [expr {$y + 0.5}]
+}
+
+gds write build/layout/fbi_ota.gds
+if {[info exists env(PYTHON_EXE)]} {
+    set python $env(PYTHON_EXE)
+} else {
+    set python python3
+}
+exec $python layout/fbi_ota_markers.py build/layout/fbi_ota.gds >@ stdout 2>@ stderr
