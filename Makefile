@@ -4,15 +4,28 @@ CORNER ?= tt_3v3_27
 CONFIG := signoff/fbi_column.toml
 PYTHON ?= python3
 
-.PHONY: all rtl func test sim seq-check overlap clean
+.PHONY: all rtl layout func test sim seq-check overlap plots crossings clean
 
-all: rtl
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BLOCKS := fbi_ota fbi_switches fbi_capbank
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+all: rtl layout
 
 rtl: build/rtl/fbi_seq.vvp
 
 build/rtl/fbi_seq.vvp: rtl/fbi_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# drawn blocks, then the core that places them; the GDS goes to build/layout, never into git
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/fbi_core.gds
+
+build/layout/%.gds: layout/%.tcl
+	$(MAGIC) $<
+
+build/layout/fbi_ota.gds: layout/fbi_ota_markers.py
+build/layout/fbi_core.gds: $(BLOCKS:%=build/layout/%.gds)
 
 # whole column with its sequencer at one corner, held outputs printed
 func: rtl
@@ -21,12 +34,28 @@ func: rtl
 	cd build/run/func_$(CORNER) && SIGNOFF_DIR=. $(PYTHON) ../../../bench/post/column.py func
 
 # one bench at one corner through signoff, as CI judges it: make sim BENCH=noise CORNER=ff_3v6_85
-sim: rtl
+sim: rtl layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: rtl
+# every configuration in signoff/, each run whole
+test: rtl layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# datasheet plots from the last signoff run of the column
+plots:
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) doc/plots/make_plots.py build/signoff/fbi_column/spec
+
+# skim source and bias at the crossings of the specification's ranges, outside CI
+CROSSINGS := x_ss_3v6_m40 x_ff_3v0_85 x_ss_bcs_3v0_m40 x_ff_wcs_3v6_85
+crossings:
+	mkdir -p build/run
+	for corner in $(CROSSINGS); do for deck in skim_dc bias_dc startup; do \
+	  out=build/run/$${deck}_$$corner; \
+	  $(PYTHON) tools/run_deck.py $$(ls bench/$$deck.sp bench/block/$$deck.sp 2>/dev/null) $$corner $$out > /dev/null || exit 1; \
+	  echo "$$corner $$deck: $$(grep -E '^[a-z_0-9]+ = ' $$out/run.log | tr '\n' ' ')"; \
+	done; done
 
 clean:
 	rm -rf build

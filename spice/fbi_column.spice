@@ -1,5 +1,5 @@
 * fagbolo-integrator column readout, top level
-* The leaf blocks are not included here: signoff supplies them, and tools/run_deck.sh includes them.
+* The blocks are not included here: signoff supplies them, and tools/run_deck.py includes them.
 
 .subckt fbi_column COL OUT_H VREF IREF ISK_DUMP CREF AZ RST SEL TRK RNG VDDL VDD VSS
 
@@ -14,10 +14,8 @@ XLRNG  RNG  rng_h  rngb_h  VDDL VDD VSS fbi_lvlshift
 * bias and reference
 XBIAS ib_ota ib_sh VREF VDD VSS fbi_bias
 
-* integrator
-XOTA  out azn COL VREF az_h azb_h ib_ota VDD VSS fbi_ota
-XSW   out COL VREF cb rst_h rstb_h cref_h crefb_h rng_h rngb_h VDD VSS fbi_switches
-XCAP  COL out cb azn VREF fbi_capbank
+* integrator core, drawn; its OTA outputs join OUT and AZN here
+XCORE COL out out cb azn azn VREF az_h azb_h ib_ota rst_h rstb_h cref_h crefb_h rng_h rngb_h VDD VSS fbi_core
 
 * skimming source
 XSKIM COL ISK_DUMP IREF sel_h selb_h VDD VSS fbi_skim
@@ -25,13 +23,11 @@ XSKIM COL ISK_DUMP IREF sel_h selb_h VDD VSS fbi_skim
 * sample-and-hold
 XSH   out OUT_H trk_h trkb_h ib_sh VDD VSS fbi_sh
 
-* estimated wire loads
-XWCOL  COL    VSS cparasitic c=40f   ; integrator input, switch and capacitor bank wiring
-XWOUT  out    VSS cparasitic c=60f   ; OTA output to capacitor bank and track switch
-XWAZN  azn    VSS cparasitic c=20f   ; short, inside the OTA's corner of the array
+* estimated wire loads of the nets outside the drawn core
+XWCOL  COL    VSS cparasitic c=20f   ; skim source to the core's edge
+XWOUT  out    VSS cparasitic c=20f   ; core's edge to the track switch
 XWVREF VREF   VSS cparasitic c=150f  ; reference across the column
 XWIREF IREF   VSS cparasitic c=500f  ; reference current line from the bench edge
-XWCB   cb     VSS cparasitic c=30f   ; C_B common plate to the range switches
 XWOH   OUT_H  VSS cparasitic c=50f   ; held output to the column edge
 XWCR   cref_h VSS cparasitic c=15f   ; shifted controls, one per switch pair
 XWAZ   az_h   VSS cparasitic c=15f
