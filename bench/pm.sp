@@ -27,98 +27,103 @@ XWTK   trk_h  VSS cparasitic c=15f
 XWRG   rng_h  VSS cparasitic c=15f
 .ends pm_column
 
-* one phase of the column: its bench around the copy, switch states as DC levels on the 1.2 V controls
-.subckt pm_phase out drive azn azn_ota vref VDD VDDL VSS cref=0 az=0 rst=0 sel=0 trk=0 rng=0
-VCREF cref VSS {cref}
-VAZ   az   VSS {az}
-VRST  rst  VSS {rst}
-VSEL  sel  VSS {sel}
-VTRK  trk  VSS {trk}
-VRNG  rng  VSS {rng}
-IREF iref VSS 30u
-RIREF iref VSS 100meg
-EDUMP dump_s VSS vref VSS 1
+* the column's bench around the copy; the switch states are DC levels on the 1.2 V controls, set by
+* parameters. Each phase solves its operating point afresh (alterparam and reset), integrate first: at
+* -40 C the extracted column found no integrate operating point by continuation from another phase.
+VDD vdd 0 {vdd}
+VDDL vddl 0 {vddl}
+.param integrate=1 wide=0
+VCREF cref 0 {vddl*(1-integrate)}
+VAZ az 0 {vddl*(1-integrate)}
+VRST rst 0 0
+VSEL sel 0 {vddl*integrate}
+VTRK trk 0 {vddl*integrate}
+VRNG rng 0 {vddl*wide}
+IREF iref 0 30u
+RIREF iref 0 100meg
+EDUMP dump_s 0 vref 0 1
 VAMM dump_s isk_dump 0
-EDET vdet_s VSS vref VSS 1
-VPULSE vdet_s vdet_p 1.0
+EDET vdet_s 0 vref 0 1
+VPULSE vdet_s vdet_p {integrate}
 RDRV vdet_p vdet 100
 RBOLO col vdet 100k
-XLINE col VSS cparasitic c=2p
-XNEXT out_h VSS cap_cmim w=25.765u l=25.765u
-XCOL col out_h vref iref isk_dump cref az rst sel trk rng VDDL VDD VSS out drive azn azn_ota pm_column
+XLINE col 0 cparasitic c=2p
+XNEXT out_h 0 cap_cmim w=25.765u l=25.765u
+XCOL col out_h vref iref isk_dump cref az rst sel trk rng vddl vdd 0 out drive azn azn_ota pm_column
 
 * DC path for the integrator, open at every frequency of the sweep
 LDC out col 1e9
-.ends pm_phase
 
-VDD vdd 0 {vdd}
-VDDL vddl 0 {vddl}
+* Middlebrook's double injection at the OTA's OUT pin
+VBREAK out drive dc 0 ac 0
+IINJECT 0 out dc 0 ac 0
 
-* integrate, 4 pF: Middlebrook's double injection at the OTA's OUT pin
-XI4 out4 drive4 azn4 azn4 vref4 vdd vddl 0 pm_phase sel={vddl} trk={vddl}
-VBREAK4 out4 drive4 dc 0 ac 1
-IINJECT4 0 out4 dc 0 ac 0
+* RJOIN joins with 1 Ohm, because 1 mOhm among the 10 pS shunts left the operating point unsolved at -40 C.
+* In auto-zero RJOIN is open: the AZN pin is driven through a large capacitor and keeps its own operating
+* point, the store is driven alone, and T = Y(pin) / Y(store). While integrating, the pin meets the store
+* through RJOIN and VSTORE holds the store at VREF (auto-zero leaves it within a few mV of there), so the
+* store is AC ground, as 48 pF is at the loop's frequencies.
+RJOIN azn_ota azn {1 + (1 - integrate)*1e12}
+VDRIVE drive_az 0 dc 0 ac 0
+CDRIVE drive_az azn_ota 1
+VSTORE azn store_dc dc 0 ac 0
+ESTORE store_dc 0 vref 0 1
 
-* The store holds AZN at its auto-zeroed level while integrating. The inductor gives it that level (VREF
-* plus the OTA's small systematic offset times N) at DC and leaves C_az alone above a few hertz.
-LAZN4 azn4 vref4 1e9
-
-* integrate, 12 pF
-XI12 out12 drive12 azn12 azn12 vref12 vdd vddl 0 pm_phase sel={vddl} trk={vddl} rng={vddl}
-VBREAK12 out12 drive12 dc 0 ac 1
-IINJECT12 0 out12 dc 0 ac 0
-LAZN12 azn12 vref12 1e9
-
-* Auto-zero: the nulling loop closes on the AZN pin alone, so it is broken between the pin and C_az. The
-* pin is driven through a large capacitor and keeps its own operating point, and T = Y(pin) / Y(store).
-XZ outz outz aznz_store aznz vrefz vdd vddl 0 pm_phase cref={vddl} az={vddl}
-VDRIVEZ drivez 0 dc 0 ac 1
-CDRIVEZ drivez aznz 1
-VSTOREZ aznz_store storez_dc dc 0 ac 1
-ESTOREZ storez_dc 0 vrefz 0 1
-
-* Start Newton with OUT at its working point. More nodesets (VREF, COL, AZN) stopped the operating point
-* at -40 C.
-.nodeset v(out4)=1.2 v(out12)=1.2 v(outz)=1.2
+* Start Newton with OUT at its working point.
+.nodeset v(out)=1.2
 .options method=gear reltol=1e-4 rshunt=1e11 itl1=1000
 
 .control
-save v(drive4) v(out4) i(vbreak4) v(drive12) v(out12) i(vbreak12) v(aznz) i(vdrivez) i(vstorez) v(vref4) v(vref12) v(vrefz) v(outz) v(xi4.col)
-op
-foreach loop 4 12 z
+* phases 1 and 2 integrate at 4 pF and 12 pF, phase 3 is auto-zero
+foreach phase 1 2 3
+  if $phase = 2
+    alterparam wide = 1
+    reset
+  end
+  if $phase = 3
+    alterparam integrate = 0
+    alterparam wide = 0
+    reset
+  end
+  save v(drive) v(out) i(vbreak) v(azn_ota) i(vdrive) i(vstore) v(vref)
+
+  op
   let error = 1e30
-  let error = v(out$loop) - v(vref$loop)
-  echo "OUT - VREF, loop $loop: $&error V"
+  let error = v(out) - v(vref)
+  echo "OUT - VREF, phase $phase: $&error V"
   if abs(error) > 0.3
-    echo "pm: OUT is $&error V from VREF in loop $loop, not at the integrator's working point"
+    echo "pm: OUT is $&error V from VREF in phase $phase, not at the integrator's working point"
     quit 1
   end
-end
 
-ac dec 40 10 10g
-alter @vbreak4[acmag] = 0
-alter @vbreak12[acmag] = 0
-alter @iinject4[acmag] = 1
-alter @iinject12[acmag] = 1
-ac dec 40 10 10g
+  if $phase < 3
+    alter @vbreak[acmag] = 1
+    alter @iinject[acmag] = 0
+    ac dec 40 10 10g
+    set voltage_run = "$curplot"
+    alter @vbreak[acmag] = 0
+    alter @iinject[acmag] = 1
+    ac dec 40 10 10g
+    let f = frequency
+    let tv = -{$voltage_run}.v(drive)/{$voltage_run}.v(out)
+    let ti = i(vbreak)/(1 - i(vbreak))
+    let t = (tv*ti - 1)/(tv + ti + 2)
+    alter @iinject[acmag] = 0
+  else
+    alter @vdrive[acmag] = 1
+    alter @vstore[acmag] = 1
+    ac dec 40 10 10g
+    let f = frequency
+    let t = (-i(vdrive)/v(azn_ota))/(-i(vstore))
+  end
 
-* loop gains
-let f = frequency
-let tv4 = -ac1.v(drive4)/ac1.v(out4)
-let ti4 = i(vbreak4)/(1 - i(vbreak4))
-let t4 = (tv4*ti4 - 1)/(tv4 + ti4 + 2)
-let tv12 = -ac1.v(drive12)/ac1.v(out12)
-let ti12 = i(vbreak12)/(1 - i(vbreak12))
-let t12 = (tv12*ti12 - 1)/(tv12 + ti12 + 2)
-let tz = (-ac1.i(vdrivez)/ac1.v(aznz))/(-ac1.i(vstorez))
-
-* margins at the last unity crossing
-* We search down from the top for the crossing, then up from it for the phase reaching 180 degrees. A loop
-* with no unity crossing, or an integrate loop with no phase crossing below 10 GHz, stops the deck.
-let n = length(f)
-foreach loop 4 12 z
-  let mag = mag(t$loop)
-  let phs = 180/pi*ph(t$loop)
+  * margins at the last unity crossing
+  * We search down from the top for the crossing, then, for the integrate loops, up from it for the phase
+  * reaching 180 degrees. A loop with no unity crossing, or an integrate loop with no phase crossing below
+  * 10 GHz, stops the deck.
+  let n = length(f)
+  let mag = mag(t)
+  let phs = 180/pi*ph(t)
   let found = -1
   let k = n - 2
   while k >= 0
@@ -131,7 +136,7 @@ foreach loop 4 12 z
     let k = k - 1
   end
   if found < 0
-    echo "pm: no unity crossing in loop $loop"
+    echo "pm: no unity crossing in phase $phase"
     quit 1
   end
   let x = log10(mag[found])/(log10(mag[found]) - log10(mag[found+1]))
@@ -139,53 +144,56 @@ foreach loop 4 12 z
   if abs(phs[found+1] - phs[found]) < 90
     let angle = phs[found] + x*(phs[found+1] - phs[found])
   end
-  let pm$loop = 180 - abs(angle)
-  let found$loop = found
+  let pm{$phase} = 180 - abs(angle)
+  set margins{$phase} = "$curplot"
   let fc_mhz = real(f[found])/1e6
-  echo "unity crossing, loop $loop: $&fc_mhz MHz"
-end
+  echo "unity crossing, phase $phase: $&fc_mhz MHz"
 
-foreach loop 4 12
-  let mag = mag(t$loop)
-  let phs = 180/pi*ph(t$loop)
-  let cross = -1
-  let k = found$loop
-  while k < n - 1
-    if abs(phs[k]) >= 90 and abs(phs[k+1]) >= 90 and phs[k]*phs[k+1] < 0
-      let cross = k
-      break
+  if $phase < 3
+    let cross = -1
+    let k = found
+    while k < n - 1
+      if abs(phs[k]) >= 90 and abs(phs[k+1]) >= 90 and phs[k]*phs[k+1] < 0
+        let cross = k
+        break
+      end
+      let k = k + 1
     end
-    let k = k + 1
+    if cross < 0
+      echo "pm: no phase crossing in phase $phase"
+      quit 1
+    end
+    let p0 = phs[cross]
+    let p1 = phs[cross+1] - 360
+    let target = -180
+    if p0 > 0
+      let p1 = phs[cross+1] + 360
+      let target = 180
+    end
+    let x = (target - p0)/(p1 - p0)
+    let gm{$phase} = -20*((1 - x)*log10(mag[cross]) + x*log10(mag[cross+1]))
+    let fp_mhz = real(f[cross])/1e6
+    echo "phase crossing, phase $phase: $&fp_mhz MHz"
   end
-  if cross < 0
-    echo "pm: no phase crossing in loop $loop"
-    quit 1
-  end
-  let p0 = phs[cross]
-  let p1 = phs[cross+1] - 360
-  let target = -180
-  if p0 > 0
-    let p1 = phs[cross+1] + 360
-    let target = 180
-  end
-  let x = (target - p0)/(p1 - p0)
-  let gm$loop = -20*((1 - x)*log10(mag[cross]) + x*log10(mag[cross+1]))
-  let fp_mhz = real(f[cross])/1e6
-  echo "phase crossing, loop $loop: $&fp_mhz MHz"
 end
 
-let pmi = pm4
-if pm12 < pm4
-  let pmi = pm12
+let pm_4p = {$margins1}.pm1
+let pm_12p = {$margins2}.pm2
+let gm_4p = {$margins1}.gm1
+let gm_12p = {$margins2}.gm2
+let pm_autozero = {$margins3}.pm3
+let pmi = pm_4p
+if pm_12p < pm_4p
+  let pmi = pm_12p
 end
-let gmi = gm4
-if gm12 < gm4
-  let gmi = gm12
+let gmi = gm_4p
+if gm_12p < gm_4p
+  let gmi = gm_12p
 end
-echo "pm_4p_deg = $&pm4"
-echo "pm_12p_deg = $&pm12"
+echo "pm_4p_deg = $&pm_4p"
+echo "pm_12p_deg = $&pm_12p"
 echo "pm_integrate_deg = $&pmi"
-echo "pm_autozero_deg = $&pmz"
+echo "pm_autozero_deg = $&pm_autozero"
 echo "gm_integrate_db = $&gmi"
 .endc
 .end

@@ -15,7 +15,12 @@ F1 = 0.25
 R_BOLOMETER = 100e3
 C_INT = 4e-12
 AUTOZERO_INTERVAL = 137 * 250e-9
-GROUPS = (("skim", ".xskim."), ("ota", ".xota."), ("bias", ".xbias."), ("hold", ".xsh."), ("switches", ".xsw."))
+# The drawn core is extracted flat, so its devices carry no block name: its OTA and switches form one term.
+# In schematic runs the block names come first and still split it.
+GROUPS = (("skim", ".xskim."), ("ota", ".xota."), ("bias", ".xbias."), ("hold", ".xsh."), ("switches", ".xsw."),
+          ("core", ".xcore."))
+# terms whose low-frequency noise the auto-zero cancels
+AUTOZEROED = ("ota", "core")
 
 
 class BudgetError(Exception):
@@ -134,7 +139,8 @@ def estimate(frequency, groups, az_frequency, az_spectrum, null_ratio, temp_c, c
     highpass = autozero_highpass(autozero_interval)
     terms = {}
     for group, spectrum in groups.items():
-        terms[group] = math.sqrt(windowed_power(frequency, spectrum, t_pix, F1, highpass if group == "ota" else None))
+        cancelled = group in AUTOZEROED
+        terms[group] = math.sqrt(windowed_power(frequency, spectrum, t_pix, F1, highpass if cancelled else None))
     gain = t_pix / (R_BOLOMETER * c_int)
     # The store's slow part is the OTA's own low-frequency noise, which it cancels, so it takes the same
     # high-pass as the OTA's flicker.

@@ -31,7 +31,8 @@ set XN9  {w 1   l 4   ng 1}
 set XN10 {w 1   l 0.5 ng 1}
 set XN14 {w 60  l 2   ng 1}
 set XC1  {w 10  l 10}
-set XC3  {w 8.9 l 8.9}
+set XC3  {w 9.6 l 9.6}
+set XC4  {w 16 l 16}
 set XR1  {type rppd w 0.5 l 1190}
 
 # The matched devices repeat these sizes: XP7 and XP8 are XP5 and XP6, XP12 is XP11, XP14 is XP13, XN3
@@ -42,7 +43,7 @@ set XR1  {type rppd w 0.5 l 1190}
 # are split in two so that each pair can be drawn A B B A, and XP3 is drawn as two halves.
 set fingers {XP11 2 XP13 2 XN5 4 XN8 2 XN14 6}
 
-# straight rppd segments in series for each of XR1 and XR2, interleaved A B B A
+# legs of each rppd serpentine (XR1 and XR2)
 set segments 34
 
 set width 260.0
@@ -447,56 +448,65 @@ riser 68.5 $azn $azn_gates $azn $azn_gates
 riser 66.0 $l7 $u2 $l7 $cin $u2
 
 # XR1 (A) from null_tail to null_source_n, XR2 (B) from null_tail to null_source_p
-set seglength [expr {[dict get $XR1 l] / double($segments)}]
-set order [string repeat ABBA [expr {$segments / 2}]]
-set last [expr {[string length $order] - 1}]
-set rtop 56.99
-place XR [dict get $XR1 type] 50.5 [expr {$rtop - 0.99 - $seglength / 2.0}] 0 \
-    w [dict get $XR1 w] l $seglength nx [string length $order] bar 0 guard 1 viagl 100
-proc segment {i} {
-    expr {[prop XR cx] + ($i - ([prop XR nx] - 1) / 2.0) * ([prop XR w] + 0.48)}
-}
-set headtop [expr {[prop XR cy] + $seglength / 2.0 + 0.24}]
-set headbottom [expr {[prop XR cy] - $seglength / 2.0 - 0.24}]
+# Each is one rppd serpentine in a cell of its own, side by side. Drawn as 34 straight kit cells joined in
+# metal, each resistor extracted as 34 devices in series, and the column's operating point then failed at
+# -40 C. A serpentine extracts as one device, as the schematic has it.
+set pitch 0.98
+set rw [dict get $XR1 w]
+set link [expr {$pitch + $rw}]
+set leglength [expr {([dict get $XR1 l] - ($segments - 1) * $link) / $segments}]
+set rtop 56.0
+set rx0 16.44
 
-# Both chains start and end on the top heads, and their links alternate bottom, top, bottom. A B link
-# spans an A link on top, and an A link spans a B link at the bottom, so each takes its own level.
-foreach chain {A B} top {58.0 59.0} bottom {-2.0 -1.0} {
-    set members {}
-    for {set i 0} {$i <= $last} {incr i} {
-        if {[string index $order $i] eq $chain} {
-            lappend members $i
+# One serpentine with its lower left corner at the cell's origin: legs up, joined at the bottom, then at
+# the top, and so on, so that both ends come out on top.
+proc serpentine {name} {
+    global segments pitch rw link leglength
+    load $name -silent
+    set top [expr {$rw + $leglength}]
+    for {set i 0} {$i < $segments} {incr i} {
+        set x [expr {$i * $pitch}]
+        rect ppolyres $x $rw [expr {$x + $rw}] $top
+        if {$i < $segments - 1} {
+            if {$i % 2 == 0} {
+                rect ppolyres $x 0 [expr {$x + $link}] $rw
+            } else {
+                rect ppolyres $x $top [expr {$x + $link}] [expr {$top + $rw}]
+            }
         }
     }
-    for {set j 0} {$j < [llength $members] - 1} {incr j} {
-        set a [lindex $members $j]
-        set b [lindex $members [expr {$j + 1}]]
-        if {$j % 2 == 0} {
-            set from $headbottom
-            set y [expr {$headbottom + $bottom}]
-            set end [expr {$y - 0.15}]
-        } else {
-            set from $headtop
-            set y $top
-            set end [expr {$y + 0.15}]
-        }
-        foreach i [list $a $b] {
-            vwire m2 [segment $i] $from $end 0.3
-            via 2 [segment $i] $y
-        }
-        bus $y [segment $a] [segment $b]
+    foreach i [list 0 [expr {$segments - 1}]] {
+        set c [expr {$i * $pitch + $rw / 2.0}]
+        rect poly [expr {$c - 0.25}] $top [expr {$c + 0.25}] [expr {$top + 0.43}]
+        rect polycont [expr {$c - 0.18}] [expr {$top + 0.2}] [expr {$c + 0.18}] [expr {$top + 0.36}]
+        rect m1 [expr {$c - 0.23}] [expr {$top + 0.095}] [expr {$c + 0.23}] [expr {$top + 0.385}]
+        rect via1 [expr {$c - 0.18}] [expr {$top + 0.1}] [expr {$c + 0.18}] [expr {$top + 0.38}]
+        rect m2 [expr {$c - 0.18}] [expr {$top + 0.055}] [expr {$c + 0.18}] [expr {$top + 0.425}]
     }
+    load fbi_ota -silent
 }
-foreach {i y} [list 0 $l7 1 $l7 [expr {$last - 1}] $l6 $last $l5] {
-    vwire m2 [segment $i] $headtop [expr {$y + 0.15}] 0.3
-    via 2 [segment $i] $y
+serpentine rppd_null_a
+serpentine rppd_null_b
+set rbottom [expr {$rtop - $leglength - $rw}]
+set width_b [expr {($segments - 1) * $pitch + $rw}]
+set rx1 [expr {$rx0 + $width_b + 2 * $pitch - $rw}]
+box [g $rx0]um [g $rbottom]um [g $rx0]um [g $rbottom]um
+getcell rppd_null_a
+box [g $rx1]um [g $rbottom]um [g $rx1]um [g $rbottom]um
+getcell rppd_null_b
+set headtop [expr {$rtop + 0.3}]
+proc head {x0 i} {
+    global pitch rw
+    expr {$x0 + $i * $pitch + $rw / 2.0}
 }
-bus $l7 [segment 0] 66.0
-bus $l5 [segment $last] [strip XP11a 1] [strip XP11b 0]
-bus $l6 [segment [expr {$last - 1}]] [strip XP12a 1] [strip XP12b 0]
-
-# guard ring to VSS
-vwire m1 [expr {[ringl XR] + 1.0}] [ringnear XR] 1.5 0.3
+set last [expr {$segments - 1}]
+foreach {x y} [list [head $rx0 0] $l7 [head $rx1 0] $l7 [head $rx0 $last] $l5 [head $rx1 $last] $l6] {
+    vwire m2 $x $headtop [expr {$y + 0.15}] 0.3
+    via 2 $x $y
+}
+bus $l7 [head $rx0 0] 66.0
+bus $l5 [head $rx0 $last] [strip XP11a 1] [strip XP11b 0]
+bus $l6 [head $rx1 $last] [strip XP12a 1] [strip XP12b 0]
 
 # ---------------------------------------------------------------------------------------------------
 # NMOS row
@@ -651,6 +661,14 @@ bus $l5 $x [strip XP15 1]
 capbottom XC3 99.5 76.0
 riser 99.5 76.0 118.5
 rail 99.5 118.5
+
+# XC4 from OUT to VSS, in the empty corner under the output stage
+place XC4 cap_cmim 212.0 20.0 0 w [dict get $XC4 w] l [dict get $XC4 l]
+set x [captop XC4]
+riser $x 20.0 $out $out
+capbottom XC4 212.0 10.0
+riser 212.0 10.0 1.5
+rail 212.0 1.5
 
 # ---------------------------------------------------------------------------------------------------
 # inputs, controls, rails and ports

@@ -74,6 +74,23 @@ def test_estimate_adds_terms_in_quadrature():
     assert terms["skim"] > terms["ota"]
 
 
+def test_extracted_core_is_one_term_and_schematic_blocks_stay_apart():
+    spectra = {"onoise_total": np.ones(5) * 4, "onoise_m.xcol.xcore.x12.nsg13_hv_pmos": np.ones(5),
+               "onoise_m.xcol.xcore.xota.xp5.nsg13_hv_pmos": np.ones(5) * 2, "onoise_m.xcol.xcore.xsw.xmrn": np.ones(5)}
+    groups = noise.group_spectra(spectra)
+    assert set(groups) == {"core", "ota", "switches"}
+    assert groups["core"][0] == 1 and groups["ota"][0] == 2
+
+
+def test_extracted_core_takes_the_autozero_highpass_as_the_ota_does():
+    spectrum = 1e-12 / FREQ**2
+    as_ota = noise.estimate(FREQ, {"ota": spectrum}, FREQ, spectrum, 64.0, 27.0, C, 34.25e-6)
+    as_core = noise.estimate(FREQ, {"core": spectrum}, FREQ, spectrum, 64.0, 27.0, C, 34.25e-6)
+    as_skim = noise.estimate(FREQ, {"skim": spectrum}, FREQ, spectrum, 64.0, 27.0, C, 34.25e-6)
+    assert as_core["core"] == pytest.approx(as_ota["ota"])
+    assert as_skim["skim"] > 1.2 * as_core["core"]
+
+
 def test_groups_must_add_up():
     spectra = {"onoise_total": np.ones(5) * 2, "onoise_xcol.xskim.xm1": np.ones(5), "onoise_xcol.xota.xm1": np.ones(5)}
     groups = noise.group_spectra(spectra)
