@@ -4,7 +4,7 @@
 
 * lines: 4 pF at +I_FS/2, 12 pF at -I_FS/2, then 4 pF at zero
 .param nline=3 r1=0 f1=0.5 r2=1 f2=-0.5 r3=0 f3=0
-.options method=gear reltol=1e-4 rshunt=1e11
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 save v(out_h) v(rst) v(trk) v(cref) v(vref) v(vdet_s) v(gsch) v(fsch) v(mimk) v(rng) v(isk_held) i(vidd) v(iref)

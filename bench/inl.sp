@@ -8,7 +8,7 @@
 .param nline=11 r1=0 f1=0
 .param r2=0 f2=-0.5 r3=0 f3=-0.25 r4=0 f4=0 r5=0 f5=0.25 r6=0 f6=0.5
 .param r7=1 f7=-0.5 r8=1 f8=-0.25 r9=1 f9=0 r10=1 f10=0.25 r11=1 f11=0.5
-.options method=gear reltol=1e-4 rshunt=1e11
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 save v(out_h) v(rst) v(trk) v(cref) v(vref) v(vdet_s) v(gsch) v(fsch) v(mimk) v(rng) v(isk_held) i(vidd)

@@ -4,7 +4,7 @@
 
 * two lines at zero net current in the 4 pF range; the second is read, in steady state
 .param nline=2 r1=0 f1=0 r2=0 f2=0
-.options method=gear reltol=1e-4 rshunt=1e11
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 save v(out_h) v(rst) v(trk) v(cref) v(vref) v(vdet_s) v(gsch) v(fsch) v(mimk) v(rng) v(isk_held) i(vidd)

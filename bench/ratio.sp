@@ -4,7 +4,7 @@
 
 * lines: +-I_FS/2 at 4 pF, then +-I_FS/2 at 12 pF
 .param nline=4 r1=0 f1=0.5 r2=0 f2=-0.5 r3=1 f3=0.5 r4=1 f4=-0.5
-.options method=gear reltol=1e-4 rshunt=1e11
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 save v(out_h) v(rst) v(trk) v(cref) v(vref) v(vdet_s) v(gsch) v(fsch) v(mimk) v(rng) v(isk_held) i(vidd)

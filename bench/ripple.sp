@@ -7,7 +7,7 @@
 .param nline=6 r1=0 f1=0.25 r2=0 f2=0.25 r3=0 f3=0.25 r4=0 f4=0.25 r5=0 f5=0.25 r6=0 f6=0.25
 .param ra3=50m rf3=1meg rp3=0 ra4=50m rf4=1meg rp4=90
 .param ra5=50m rf5=1.015625meg rp5=0 ra6=50m rf6=1.015625meg rp6=90
-.options method=gear reltol=1e-4 rshunt=1e11
+.options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 save v(out_h) v(rst) v(trk) v(cref) v(vref) v(vdet_s) v(gsch) v(fsch) v(mimk) v(rng) v(isk_held) i(vidd)

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
-A second review of the plan added three cases (S1 to S3). The table keeps each finding with its failing case,
+A second review of the plan added three cases (S1 to S3), and a review of the first whole column added eight
+(T1 to T8). The table keeps each finding with its failing case,
 its severity, the fix that the design carries and the test or run that covers it. "Pending" means the covering
 run exists but the row is not met yet, and the row stands in ``signoff/pending``.
 
@@ -99,3 +100,56 @@ run exists but the row is not met yet, and the row stands in ``signoff/pending``
      - The OTA was rebudgeted at 36 uA with an unequal input split. The hv PMOS reaches g_m / I_D of about 24,
        so it gives 373 uS at tt and the 600 uS target stays open.
      - ``func_typ``, ``ratio``, ``pm``; the attempts are in the design notes.
+   * - T1
+     - Stability was judged on an OTA biased from an ideal 5 uA with 0.5 pF on OUT and no switches, skim source
+       or track switch; with the column's loads the gain margin at ss was estimated at 8.4 dB and the phase
+       margin at 57 to 59 degrees.
+     - serious
+     - ``pm`` runs a copy of the column's wiring (bias from fbi_bias, shifters on DC levels, skim source and
+       sample-and-hold, the drawn core extracted) with the loops broken at the core's OTA outputs, which the
+       core brings out as OTA_OUT and OTA_AZN. It fails unless OUT sits within 0.3 V of VREF and prints the gain
+       margin, held at 10 dB by the project row ``gm_integrate``.
+     - ``pm`` at three corners on the extracted core; ``test_stability_copy_has_the_column_wiring``.
+   * - T2
+     - The model's gain-error equation used C_e, which would give a model range ratio of 2.937 against 2.983.
+     - serious
+     - The model takes L = g_m R C_int / (C_int + C_L) and the finite-gain term t_pix / (2 R C_int A0).
+     - Not built yet: the real-number model and its bench are open rows in ``signoff/pending``.
+   * - T3
+     - The range ratio had about 0.013 of margin at tt and ff, and COL-to-OUT or COL-to-CB coupling between the
+       drawn blocks would be in no extraction.
+     - serious
+     - The core is drawn as one cell with its interconnect and a VREF dummy ring; the ratio is also read
+       nominally at ss and ff (project row ``range_ratio_corners``). The extracted core carries 11.0 fF from COL
+       to OUT and 2.3 fF from COL to CB outside C_A, and its capacitive ratio is 2.9999.
+     - ``ratio`` on the extracted core (20 samples at tt, nominal at ss and ff); ``core_ratio`` in
+       ``signoff/fbi_core.toml``.
+   * - T4
+     - The IREF pin sat at 0.14 V at ss_3v0_m40, and a plain NMOS sink would add about four times the skim
+       source's thermal noise.
+     - serious
+     - The skim cascode's level shift fell from 0.28 to 0.12 V, which puts the pin at 0.31 V at ss. The datasheet
+       asks for a sink noise of at most 0.3 pA/rtHz up to 20 kHz.
+     - ``func`` prints ``iref_v`` (project row ``iref_level``, at least 0.3 V); noise runs with 0.3 and
+       0.6 pA/rtHz on the sink, recorded in the design notes.
+   * - T5
+     - The readout noise at ff_3v6_85 was 673 uV against 650, with N falling from 178 to 113.
+     - serious
+     - The nulling degeneration is rppd, the bias core's material, so N follows the bias (201, 162 and 263 at
+       tt, ff and ss); the recycling mirrors grew for flicker and the load-mirror zero grew to keep the margins.
+     - ``noise`` at three corners with N printed; the attempts are in the design notes.
+   * - T6
+     - A checkout under a path with capitals lost the sequencer, because ngspice lowercases d_cosim's file name.
+     - serious
+     - d_cosim gets a bare lowercase name in the run folder, linked from the build before the first analysis.
+     - ``test_d_cosim_names_have_no_case_to_lose``; one func line run from /tmp/Work/Readout (design notes).
+   * - T7
+     - The skim term is at the floor of its topology (the reference branch adds 1/K of the output's power).
+     - minor
+     - No change to the skim source's noise; the other terms carry the ff row.
+     - ``noise`` prints the skim term at every corner.
+   * - T8
+     - The plots needed matplotlib, which the set-up did not name.
+     - minor
+     - ``make plots`` installs matplotlib and makes the plots from the last signoff run.
+     - ``make plots`` on a clean clone (outside CI).

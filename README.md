@@ -17,7 +17,7 @@ Its main figure is its own output noise.
   VREF -- CREF                 |                        +---- RNG -- CB -- C_B 8 pF ------+
                                |                                   (PARK ties CB to OUT)  |
                                +-- INN  fbi_ota  OUT ---------------------------------+---+-- TRK -- C_h 1 pF
-                      VREF ------- INP       AZN --- C_az 32 pF to VREF                        |
+                      VREF ------- INP       AZN --- C_az 48 pF to VREF                        |
                                      (nulling pair reads AZN against VREF)           PMOS follower -- OUT_H
  fbi_bias: beta multiplier, start-up, OTA and follower bias, VREF 1.20 V
  fbi_seq (4 MHz, 1.2 V) drives CREF, AZ, RST, SEL, TRK and RNG through six fbi_lvlshift to 3.3 V
@@ -28,11 +28,12 @@ The held output is V(OUT_H) in hold minus V(OUT_H) just before RST opens, and eq
 
 ## Results
 
-Every figure below is on the schematic, with every block as transistors and the sequencer acting in the run,
-from `signoff run signoff/fbi_column.toml` (as `.ci/run` calls it, on a clean clone, 9 minutes on 8 cores) at the three corners of the specification (tt_3v3_27, ss_3v0_m40,
-ff_3v6_85); mismatch rows give the range of 20 samples at tt. The table is made by
-`python3 tools/results_table.py` from that run. Nothing is extracted yet, and the real-number model is not
-built.
+Every figure below comes from `signoff run signoff/fbi_column.toml` (as `.ci/run` calls it) at the three
+corners of the specification (tt_3v3_27, ss_3v0_m40, ff_3v6_85), with every block as transistors and the
+sequencer acting in the run. The drawn core (OTA, switches and capacitor bank with their wiring) is simulated
+from its extracted netlist, and the other blocks from their schematics; the last column says so. Mismatch rows
+give the range of 20 samples at tt. The table is made by `python3 tools/results_table.py` from that run. The
+real-number model is not built yet.
 
 | Row | Limit | Unit | tt_3v3_27 | ss_3v0_m40 | ff_3v6_85 | Netlist |
 |---|---|---|---|---|---|---|
@@ -58,12 +59,13 @@ built.
 | zcol_12p_10k | max 2500 | ohm | 2821 | 3118 | 2542 | schematic |
 | zcol_12p_100k | max 2500 | ohm | 2831 | 3135 | 2547 | schematic |
 
-Rows with limits are the specification's (locked in `signoff/fbi_column.limits.toml`); `zcol_*` are the
-project's own check of the virtual ground (COL's impedance at most R_bolo / 40). Offset is shown as mean minus
-and plus 3 sigma. Rows missed, and rows of parts not built yet, stand in `signoff/pending`: readout noise at
-ff_3v6_85 (673 uV against 650), the virtual ground's impedance, the real-number model, the sequencer's bench
-around it, its OpenROAD flow, the layouts and two of the four planted faults. The transfer curve and the noise
-terms are plotted in `doc/plots` (made by `doc/plots/make_plots.py` from the same run).
+Rows with limits are the specification's (locked in `signoff/fbi_column.limits.toml`). The project adds its
+own: `gm_integrate` (gain margin at least 10 dB), `iref_level` (IREF pin at least 0.3 V for a real sink),
+`range_ratio_corners` (nominal ratio at ss and ff) and `zcol_*` (COL's impedance at most R_bolo / 40). The
+drawn blocks have their own configurations (`signoff/fbi_ota.toml`, `fbi_switches.toml`, `fbi_capbank.toml`,
+`fbi_core.toml`), each with DRC, LVS and one row on the block alone. Rows missed, and parts not built yet,
+stand in `signoff/pending`, which CI prints. The transfer curve, the noise terms and the drawn core are
+plotted in `doc/plots` (`make plots`, from the same run and from the GDS).
 
 Noise is an estimate from .noise of the frozen integrate and auto-zero phases (budget/noise.py), because
 ngspice's transient carries no device noise. Rows not met are listed, with their measured values, in
@@ -71,32 +73,36 @@ ngspice's transient carries no device noise. Rows not met are listed, with their
 
 ## Use
 
-A new user needs the machine's EDA tools (ngspice 45 with the kit's OSDI models, Icarus Verilog) and the IHP
-SG13G2 kit under `$PDK_ROOT`. The sign-off tool `signoff` is required: it runs the benches at the corners of the
+A new user needs the machine's EDA tools (ngspice 45 with the kit's OSDI models, Icarus Verilog, Magic and
+KLayout with its Python module) and the IHP SG13G2 kit under `$PDK_ROOT`. The sign-off tool `signoff` is required: it runs the benches at the corners of the
 specification and judges every figure, and only a run whose last line is `SIGNOFF PASS` is signed off.
 
 Run the whole column with its sequencer at the typical corner and print the held outputs (about 2 minutes):
 
     make func
 
-Run the tests and the sign-off, as CI does (Python with numpy and pytest, see requirements.txt):
+Draw the core and run the tests and the sign-off of every configuration, as CI does (Python with numpy and
+pytest, see requirements.txt; about 30 minutes on 8 cores):
 
     make test
 
-`make func CORNER=ss_3v0_m40` and `make sim BENCH=noise CORNER=ff_3v6_85` run one bench at another corner.
+`make func CORNER=ss_3v0_m40` and `make sim BENCH=noise CORNER=ff_3v6_85` run one bench at another corner,
+`make layout` draws the blocks and the core into `build/layout`, `make crossings` runs the skim source and
+bias at the crossings of the specification's ranges, and `make plots` remakes the datasheet's plots.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | one hand-written subcircuit per block, and the top level fbi_column |
+| spice/ | one hand-written subcircuit per block, the drawn core fbi_core, and the top level fbi_column |
+| layout/ | one Magic script per drawn block and one for the core |
 | bench/ | ngspice decks of the column (bench/rig holds their common set-up), block decks in bench/block, post-processing in bench/post |
 | rtl/, tb/ | the sequencer and its Icarus benches |
 | budget/ | the readout noise budget |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | Python tests, their cases and the planted faults |
 | doc/ | datasheet, design notes and the design review table |
-| tools/ | the script that runs a deck outside signoff |
+| tools/ | the script that runs a deck outside signoff, and the results table |
 
 The references are cited by title: D. Würfel, D. Weiler, B. J. Hosticka, H. Vogt, "Noise of short-time
 integrators for readout of uncooled infrared bolometer arrays", Advances in Radio Science 8, 2010; and

@@ -51,7 +51,11 @@ which SEL falls.
 ## System requirements
 
 - The row driver biases the bolometer at VREF - 1.0 V, so VREF's spread and noise cancel across the bolometer.
-- IREF must sink 30 uA at the pin's own level, which is 0.7 V at tt and as low as 0.14 V at ss_3v0_m40.
+- IREF must sink 30 uA at the pin's own level, which is 0.87 V at tt and as low as 0.31 V at ss_3v0_m40
+  (`func.iref_v`). The sink's own noise reaches COL at a ninth of its power through the 3:1 mirror, so it
+  must stay under 0.3 pA/rtHz (white, up to 20 kHz). At that density the readout noise rises from 493 to
+  503 uV at tt and from 637 to 647 uV at ff; at 0.6 pA/rtHz it would read 531 and 674 uV (noise bench with a
+  noisy sink, schematic, recorded in the design notes).
 - ISK_DUMP must be held at VREF, so the skim source sees the same voltage in and out of integration.
 - The first line after reset can read up to 8 mV off (ss, -40 C) and should be discarded; the lines after it
   are in steady state.

@@ -81,6 +81,32 @@ loop at t = 0. Note that the frozen auto-zero .noise treats the loop as closed a
 for 16 of every 155 cycles. For white noise the time-sliced loop settles to the same variance, because it both
 gathers and forgets noise only while closed, so the term stands as estimated.
 
+### The hot fast corner
+
+The estimate was still 673 uV at ff_3v6_85 against 650. The skim source gave 532 uV there and is at the floor
+of its topology (the reference branch adds 1/K = 1/3 of the output branch's power), so the other terms had to
+fall from 412 to under 373 uV: auto-zero 306, OTA 244, hold 89, bias 88 and reset 34 uV. The nulling ratio N,
+measured at a fixed 5 uA bias in the noise bench, fell from 178 at tt to 113 at ff, because rhigh (-2300 ppm/K,
+10 % low at bcs) degenerated the nulling pair while the main g_m fell 15 %. The stability bench, rebuilt on the
+column's own wiring, showed 63.8 to 67.8 degrees of phase margin and 10.9 to 11.1 dB of gain margin, more phase
+than the old OTA-only bench, so some of it could be spent on flicker.
+
+Each attempt was run on a copy of the tree with `tools/run_deck.py bench/noise.sp CORNER` and
+`budget/noise.py` (SIGNOFF_TEMP set to the corner's temperature) and `tools/run_deck.py bench/pm.sp CORNER`,
+on the schematic before the core was drawn:
+
+| Attempt | Change | N tt / ff / ss | Noise tt / ff (uV) | Worst PM / GM | Outcome |
+|---|---|---|---|---|---|
+| 1 | nulling degeneration rhigh 430 k to rppd 620 k (w 0.5 um, l 1190 um), the bias core's material | 201 / 162 / 263 | 505 / 655 | 63.8 deg / 11.1 dB | N held; auto-zero 306 to 260 uV at ff, but the bias term rose from 88 to 102 uV |
+| 2 | recycling mirrors XN1 to XN4 from 6u/3u to 8u/4u | 178 / 113 / 296 | 496 / 652 | 59.9 deg / 13.4 dB | OTA 244 to 220 uV at ff, phase margin under 60 degrees at ff |
+| 3 | 1 and 2, with the load-mirror zero XC3 from 0.09 to 0.12 pF | 201 / 162 / 263 | 493 / 637 | 61.8 deg / 10.7 dB | kept |
+
+Two side runs: XC3 at 0.15 pF gave 63.4 degrees but 9.0 dB of gain margin, under the project's 10 dB; and the
+rppd at w 1 um (l 2380 um) gave the same 637 uV as at w 0.5 um, so the rise of the bias term in attempt 1 is not
+the resistor's flicker. Its cause was not traced. With attempt 3 the row is met at every corner on the
+schematic, with 13 uV to spare at ff. The rppd resistors are 7.4 times longer than the rhigh ones, and the drawn
+OTA grew from 228 to 260 um wide to hold them.
+
 ## Supply ripple
 
 The first ripple bench gave 3.7 to 4.3 mV at tt (`bench/ripple.sp`), and most of it came from the bench: the
@@ -111,13 +137,26 @@ from 135 to 75 uV at tt.
 
 ## Open items of the blocks
 
-**IREF sits at 0.14 V at ss_3v0_m40** (0.71 V at tt, 1.29 V at ff), too low for a real 30 uA sink. The mirror
+**IREF sat at 0.14 V at ss_3v0_m40** (0.71 V at tt, 1.29 V at ff), too low for a real 30 uA sink. The mirror
 gate is at 0.44 V there: 3.0 V less 1.2 V of degeneration less 1.36 V of VSG with the well on VDD, and the
-cascode gates (the IREF pin) must sit 0.3 V below it. Putting the mirror wells on their sources would gain about
-0.26 V but hangs the well capacitance on the degenerated sources, which by hand gives about 100 nA of 1 MHz
-ripple. Cascode wells on their sources (tried) only moved the drop to the cascode, which then sat in triode.
-Less degeneration costs skim noise, which is already the largest term. This stays open and is stated in the
-datasheet as a requirement on the reference sink.
+cascode gates (the IREF pin) sat 0.3 V below it. Putting the mirror wells on their sources would gain about
+0.26 V but hangs the well capacitance on the degenerated sources, which then draw about 0.3 uA per pF of 1 MHz
+ripple from the output. Cascode wells on their sources (tried) only moved the drop to the cascode, which then
+sat in triode. Less degeneration costs skim noise, which is the largest term. Fix: the cascode level shift XRC
+went from 9.4 k to 3.9 k (0.28 V to 0.12 V), which moves headroom from the mirror device to its cascode. The
+IREF pin now sits at 0.314 V at ss_3v0_m40, 0.87 V at tt and 1.43 V at ff (`tools/run_deck.py
+bench/block/skim_dc.sp CORNER`), and the mirror device XM2 keeps 0.15 V, about 7 U_T at -40 C, where a
+weak-inversion device is saturated. The output resistance fell from 0.71 to 0.17 GOhm at ff, which moves the
+skim current by 18 pA for a 3 mV step on COL, and the skim noise term did not move (532 uV at ff before and
+after). func now prints the pin's lowest level over the run as `func.iref_v`, held by the project row
+`iref_level` (at least 0.3 V at every corner).
+
+**The reference sink's own noise** reaches COL at 1/9 of its power through the 3:1 mirror. A white sink noise
+of 0.6 pA/rtHz adds 198 uV at tt and 221 uV at ff to the readout noise, which then reads 531 and 674 uV; at
+0.3 pA/rtHz it adds 99 and 110 uV and the totals are 503 and 647 uV (`tools/run_deck.py bench/noise.sp CORNER
+--param iref_noise_pa=D`, then `budget/noise.py` with SIGNOFF_TEMP set, schematic, before the core was drawn).
+The datasheet therefore asks for at most 0.3 pA/rtHz up to 20 kHz. In signoff the reference stays ideal, as
+the specification's bench has it.
 
 **The skim source's 1/f** is 108 uV at tt against its 100 uV budget line after the reference resistors went to
 four times the area; widening the output resistors as well reached 104 uV for another 8,500 um2 and was not
@@ -151,6 +190,121 @@ and ff, the nominal ratio 2.983 and func's error 3.3 % at tt. The gain margin fe
 `bench/pm.sp` (8.4 dB with the column's real loads in a check deck outside the project), against about 15 dB
 before. The noise estimate rose by about 3 uV at every corner, exactly as the signal gain did, so noise against
 signal is unchanged. COL's impedance fell to 3.3 and 2.8 kOhm at tt in the two ranges.
+
+## Stability in the column
+
+The first pm bench judged the OTA alone, biased from an ideal 5 uA with 0.5 pF on OUT and no switches, skim
+source or track switch. It now runs a copy of fbi_column's wiring (tests/test_decks.py holds it to the
+schematic) with fbi_bias, the shifters driven by DC levels, the skim source and the sample-and-hold, and breaks
+each loop at the core's OTA outputs. The core brings the OTA's OUT and AZN out beside the bank's nets as
+OTA_OUT and OTA_AZN, and fbi_column joins each pair, so the loops can be broken on the extracted core as well.
+Three failures on the way:
+
+- **The deck's own check caught a wrong operating point.** The first run printed OUT 5 mV from VREF in all
+  three loops. The auto-zero loop's line had failed ("RHS v(outz) invalid", the vector was not saved) and left
+  the previous value in place. Fix: OUT is saved in every loop, and the figure is set to 1e30 before each
+  reading, so a failed reading stops the deck.
+- **AZN floated in the integrate copies.** With AZ low only rshunt held the store, so the nulling pair sat far
+  off balance. Fix: a 1 GH inductor from AZN to VREF gives the store its auto-zeroed level at DC and leaves C_az
+  alone above a few hertz.
+- **The operating point failed at ss_3v0_m40** ("Transient op failed", NaN in the recycling mirrors) once the
+  bank had its 48 units of C_az. Nodesets on VREF, COL and the auto-zero store caused it; gear integration and
+  nodesets on OUT alone converge at every corner.
+
+The gain margin is printed as `pm.gm_integrate_db` and held by the project row `gm_integrate` (at least 10 dB).
+The old bench's estimate of 57 to 59 degrees with the column's loads did not hold in the column itself: before
+the noise work it gave 63.8 (ff) to 67.8 (ss) degrees and 10.9 to 11.1 dB (`tools/run_deck.py bench/pm.sp
+CORNER`, schematic).
+
+## Paths with capitals
+
+ngspice lowercases the file name in d_cosim's sim_args, so a checkout under a folder named with capitals lost
+the sequencer and func found no line. The rig now hands d_cosim the bare name fbi_seq.vvp and links it from the
+build into the run folder in a `.control` block ahead of the deck's own, which ngspice runs before the first
+analysis. `tests/test_decks.py` checks that every d_cosim name is a bare lowercase name that the rig links in.
+From a copy of the tree at /tmp/Work/Readout, `tools/run_deck.py bench/func.sp tt_3v3_27 ... --param nline=1`
+held 725.2 mV for +93.75 nA at 4 pF (3.3 % low, as from /work/main), so the sequencer ran.
+
+## Crossings
+
+`make crossings` runs the skim source's and the bias block's DC decks and the start-up deck at four crossings
+outside the signoff corners (headers in bench/corner/x_*.spice): ss at -40 C and 3.6 V; ff at 85 C with VDD
+3.0 V and VDDL 1.08 V; ss MOS at -40 C with bcs passives; ff MOS at 85 C with wcs passives. Results:
+
+| Crossing | Skim current (uA) | IREF pin (V) | VREF error (mV) | OTA bias (uA) | Start-up (us) |
+|---|---|---|---|---|---|
+| x_ss_3v6_m40 | 10.000 | 0.91 | -9.0 | 3.64 | 15.7 |
+| x_ff_3v0_85 | 9.999 | 0.83 | +8.3 | 6.69 | 8.4 |
+| x_ss_bcs_3v0_m40 | 9.998 | 0.63 | -26.2 | 4.48 | 9.6 |
+| x_ff_wcs_3v6_85 | 10.001 | 1.11 | +31.7 | 5.43 | 14.4 |
+
+Nothing stopped working: VREF stays within its 40 mV, IREF above 0.3 V and start-up under 20 us, so no
+crossing became a row.
+
+## Drawn core
+
+The three blocks and the core were drawn with one Magic script each (layout/), from the kit's generators.
+Failures met while drawing them:
+
+- **The kit's via procs refused every via** ("Via2 width must be at least 0.2um"), and LVS found 43 nets in the
+  switches. The procs read the box in internal units while the script had set `units microns`. Fix: internal
+  units, every coordinate with an `um` suffix.
+- **LVS read XMGN as 8 um wide instead of 10.** Tcl's integer division (10/4) gave the finger width. Fix:
+  `double($w) / $nf`.
+- **NW.e1 in the switches.** The thick-oxide well tap needs 0.62 um of NWell around it. Fix: tap moved in.
+- **COL to CB was 13.0 fF in the bank's first cut,** from facing TopMetal1 plates of neighbouring C_A and C_B
+  units at minimum gap, about 0.01 of range ratio. Fix: 4 um gaps in the core of the array with a VREF
+  TopMetal1 line down each gap where C_A faces C_B; Magic then extracts no COL-CB capacitance. The shields
+  first floated (TM1.b), and LVS passed anyway, because a floating wire holds no device.
+- **CB to OUT was 34.5 fF,** from Metal5 tabs under the CB straps. Moving the tabs to one end of each gap gave
+  25.4 fF; minimum strap widths (TM1.a) and a Metal5 bridge under the OUT via followed.
+- **The cap_cmim generator draws at most 30 um a side,** so C_az's 4 pF units could not be drawn. C_az is now 48
+  units of 1 pF.
+- **OTA DRC:** pSD to a thick-oxide gate (the generator's guard ring sits 0.07 um past the gate ends with
+  one-sided gate contacts, fixed with `set_y_to_guard 0.6`), Metal2 area on the dummy gates' 0.28 um via pads,
+  end-cap enclosure at wire ends, Metal1 notches at ring corners and two contact columns 0.38 um apart on one
+  bus, each mended in the script.
+- **OTA LVS:** XN7 had two fingers with floating gates (bus too short), and after the rppd field went in, the
+  sources of XP11a and XP12a were left open because the null_source buses no longer passed over them.
+- **Magic exits 0 after a script error,** so each script sources itself under `catch` and exits 1. The kit's
+  generator names its cells at random, so the OTA script seeds Magic's random generator.
+- **The core's GDS lost the rppd markers** that the OTA's marker script adds, because Magic rewrites cells it has
+  read. Fix: the core script reads the blocks with `gds readonly true`.
+
+## The column on the extracted core
+
+The first whole run on the extracted core (`signoff run signoff/fbi_column.toml`) failed in four ways, and
+each was traced to the drawn OTA or to the benches:
+
+- **No operating point at -40 C.** func, ratio and pm at ss_3v0_m40 stopped with "Transient op failed", and
+  the mismatch samples at tt converged only by ngspice's transient fallback, with offsets of -57 to +77 mV and
+  a range ratio down to 2.948. Cause: the nulling resistors were drawn as 34 straight rppd cells each, joined in
+  metal, so the extracted OTA held 68 rppd devices in series where the schematic has two. The same netlist with
+  the two chains put back as two resistors solved at once, and so did the schematic with each resistor split
+  in four, while the extracted netlist failed with the chains cut into 4, 7 or 17 pieces and with every
+  option tried (gmin, source steps, shunt resistance, a longer transient start). Fix: each resistor is one
+  rppd serpentine drawn by hand (34 legs of 33.6 um, 0.5 um wide), which Magic extracts as one device of
+  1190 um. The kit's generator draws a serpentine too (`snake 1`), but Magic extracted it with both terminals
+  on one net and a width of 5 um.
+- **The noise estimate read 643 uV at tt and 800 uV at ff.** The operating point behind it was the transient
+  fallback's, and the extracted core's devices carry no block name, so the OTA's noise fell into "other"
+  without the auto-zero's high-pass. Fix: the serpentines above, and a `core` term in the budget that takes the
+  OTA's high-pass. The run at ff then gave 634 uV, with the core at 219 uV where the schematic OTA gave 220.
+- **pm at ss found no operating point** even with the serpentines. Two causes: the copy joined the AZN pin to
+  the store through 1 mOhm, which among the 10 pS shunts left the matrix ill-conditioned (1 Ohm solves), and
+  the integrate phases did not solve by continuation from another phase. The deck now has one copy of the
+  column, solves each phase afresh with alterparam and reset, integrate first, and starts auto-zero with the
+  bolometer pulse off as a line does. Before, its auto-zero copy drew the bolometer's 10 uA from VREF.
+- **The phase margin at ff fell from 61.8 degrees on the schematic to 58.5 on the extracted core** (12 pF
+  range), with about 100 fF of wiring on each folding node and mirror gate. A larger XC3 alone traded gain
+  margin for phase (0.15 pF: 60.0 degrees and 9.5 dB at tt). Fix: 0.4 pF from OUT to VSS in the OTA (XC4),
+  which lowers the crossing and raises both margins, and XC3 at 0.14 pF: 61.1 degrees and 11.4 dB at ff,
+  63.8 and 11.1 at tt, 64.9 and 10.7 at ss (`signoff sim signoff/fbi_column.toml pm --corner C`, extracted).
+  The load costs about 0.2 % of range ratio.
+
+The extracted core has 11.0 fF of wiring from COL to OUT and 2.3 fF from COL to CB outside C_A (summed from
+`build/signoff/fbi_core/netlists/fbi_core.spice`), and its capacitive range ratio, from the `core_ratio`
+bench, is 2.9999 at the three corners.
 
 ## Bench run times
 
