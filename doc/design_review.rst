@@ -36,8 +36,9 @@ run exists but the row is not met yet, and the row stands in ``signoff/pending``
    * - R4
      - A soft virtual ground: the gain error is 1 / (1 + L) with L = g_m R C_int / (C_int + C_L).
      - serious
-     - g_m of at least 600 uS and C_L at most 2 pF were planned. The OTA reaches 373 uS within its current, so
-       COL's impedance is 3.3 kOhm at 4 pF and 2.8 kOhm at 12 pF at tt, above R/40 (see the design notes).
+     - g_m of at least 600 uS and C_L at most 2 pF were planned. The OTA reaches 375 uS within its current, so
+       COL's impedance on the extracted core is 2.74 to 2.82 kOhm at tt and up to 3.18 kOhm at ss, above R/40
+       (2.48 to 2.52 kOhm at ff; see the design notes).
      - ``func_typ`` and ``ratio``; the ``noise`` bench's .ac of COL's impedance at 10 and 100 kHz in both ranges
        (rows ``zcol_*``, pending).
    * - R5

@@ -39,6 +39,10 @@ def main(argv):
         value = float(record["value"])
         cell[corner] = (value if low is None else min(low, value), value if high is None else max(high, value))
     bounds = limits()
+    # signoff calls a run "schematic" unless every block is drawn; name the drawn cells the runs simulated
+    config = tomllib.loads((ROOT / "signoff/fbi_column.toml").read_text())
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    mixed = f"{', '.join(drawn)} extracted, rest schematic" if drawn else "schematic"
     print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Netlist |")
     print("|---|---|---|" + "---|" * len(CORNERS) + "---|")
     for name, cell in rows.items():
@@ -50,7 +54,8 @@ def main(argv):
                 shown.append(f"{cell[corner][0]:.4g}")
             else:
                 shown.append(f"{cell[corner][0]:.4g} to {cell[corner][1]:.4g}")
-        print(f"| {name} | {bounds.get(name, '')} | {cell['unit']} | " + " | ".join(shown) + f" | {cell['netlist']} |")
+        netlist = mixed if cell["netlist"] == "schematic" else cell["netlist"]
+        print(f"| {name} | {bounds.get(name, '')} | {cell['unit']} | " + " | ".join(shown) + f" | {netlist} |")
     return 0
 
 

@@ -28,7 +28,8 @@ The held output is V(OUT_H) in hold minus V(OUT_H) just before RST opens, and eq
 
 ## Results
 
-Every figure below comes from `signoff run signoff/fbi_column.toml` (as `.ci/run` calls it) at the three
+Every figure below comes from `signoff run signoff/fbi_column.toml` (as `.ci/run` calls it; 28 minutes and
+183 CPU-minutes on 8 cores) at the three
 corners of the specification (tt_3v3_27, ss_3v0_m40, ff_3v6_85), with every block as transistors and the
 sequencer acting in the run. The drawn core (OTA, switches and capacitor bank with their wiring) is simulated
 from its extracted netlist, and the other blocks from their schematics; the last column says so. Mismatch rows
@@ -37,27 +38,30 @@ real-number model is not built yet.
 
 | Row | Limit | Unit | tt_3v3_27 | ss_3v0_m40 | ff_3v6_85 | Netlist |
 |---|---|---|---|---|---|---|
-| func_typ | max 5 | % | 3.313 |  |  | schematic |
-| func | max 10 | % | 3.313 | 3.073 | 3.083 | schematic |
-| inl_4p | max 0.2 | % | 0.0052 | 0.005395 | 0.01115 | schematic |
-| inl_12p | max 0.2 | % | 0.01892 | 0.02425 | 0.01211 | schematic |
-| gain_4p | reported | mV/nA | 7.723 | 7.001 | 8.603 | schematic |
-| gain_12p | reported | mV/nA | 2.59 | 2.349 | 2.884 | schematic |
-| range_ratio | min 2.97, max 3.03 |  | 2.982 to 2.984 |  |  | schematic |
-| offset | min -10, max 10 | mV | -2.21 to 2.613 |  |  | schematic |
-| noise_4p | max 650 | uV | 509.8 | 384.1 | 673.3 | schematic |
-| noise_4p_typ_stretch | max 520 (stretch) | uV | 509.8 |  |  | schematic |
-| ripple | max 2 | mV | 1.142 | 1.02 | 1.312 | schematic |
-| supply | max 90 | uA | 84.96 |  |  | schematic |
-| pm_integrate | min 60 | deg | 63.09 | 61.6 | 62.72 | schematic |
-| pm_autozero | min 60 | deg | 90.02 | 90.03 | 90 | schematic |
-| startup | max 20 | us | 11.54 | 16.69 | 7.618 | schematic |
-| reset_az_stretch | max 2 (stretch) | us | 6.24 | 6.24 | 6.24 | schematic |
+| func_typ | max 5 | % | 4 |  |  | fbi_core, fbi_ota extracted, rest schematic |
+| func | max 10 | % | 4 | 3.42 | 3.781 | fbi_core, fbi_ota extracted, rest schematic |
+| inl_4p | max 0.2 | % | 0.006016 | 0.004513 | 0.01009 | fbi_core, fbi_ota extracted, rest schematic |
+| inl_12p | max 0.2 | % | 0.01717 | 0.01848 | 0.01187 | fbi_core, fbi_ota extracted, rest schematic |
+| gain_4p | reported | mV/nA | 7.675 | 6.963 | 8.547 | fbi_core, fbi_ota extracted, rest schematic |
+| gain_12p | reported | mV/nA | 2.579 | 2.339 | 2.87 | fbi_core, fbi_ota extracted, rest schematic |
+| range_ratio | min 2.97, max 3.03 |  | 2.975 to 2.979 |  |  | fbi_core, fbi_ota extracted, rest schematic |
+| offset | min -10, max 10 | mV | -2.188 to 2.329 |  |  | fbi_core, fbi_ota extracted, rest schematic |
+| noise_4p | max 650 | uV | 489.7 | 374.9 | 632.9 | fbi_core, fbi_ota extracted, rest schematic |
+| noise_4p_typ_stretch | max 520 (stretch) | uV | 489.7 |  |  | fbi_core, fbi_ota extracted, rest schematic |
+| ripple | max 2 | mV | 1.021 | 1.409 | 1.145 | fbi_core, fbi_ota extracted, rest schematic |
+| supply | max 90 | uA | 84.92 |  |  | fbi_core, fbi_ota extracted, rest schematic |
+| pm_integrate | min 60 | deg | 63.77 | 64.93 | 61.06 | fbi_core, fbi_ota extracted, rest schematic |
+| pm_autozero | min 60 | deg | 84.39 | 85.37 | 85 | fbi_core, fbi_ota extracted, rest schematic |
+| startup | max 20 | us | 11.54 | 16.69 | 7.618 | fbi_core, fbi_ota extracted, rest schematic |
+| reset_az_stretch | max 2 (stretch) | us | 6.24 | 6.24 | 6.24 | fbi_core, fbi_ota extracted, rest schematic |
 | seq_reset | max 0 |  | 0 |  |  | configured |
-| zcol_4p_10k | max 2500 | ohm | 3304 | 3648 | 2982 | schematic |
-| zcol_4p_100k | max 2500 | ohm | 3315 | 3666 | 2987 | schematic |
-| zcol_12p_10k | max 2500 | ohm | 2821 | 3118 | 2542 | schematic |
-| zcol_12p_100k | max 2500 | ohm | 2831 | 3135 | 2547 | schematic |
+| zcol_4p_10k | max 2500 | ohm | 2741 | 3040 | 2481 | fbi_core, fbi_ota extracted, rest schematic |
+| zcol_4p_100k | max 2500 | ohm | 2822 | 3177 | 2522 | fbi_core, fbi_ota extracted, rest schematic |
+| zcol_12p_10k | max 2500 | ohm | 2754 | 3046 | 2482 | fbi_core, fbi_ota extracted, rest schematic |
+| zcol_12p_100k | max 2500 | ohm | 2775 | 3082 | 2493 | fbi_core, fbi_ota extracted, rest schematic |
+| gm_integrate | min 10 | dB | 11.08 | 10.71 | 11.39 | fbi_core, fbi_ota extracted, rest schematic |
+| iref_level | min 0.3 | V | 0.8695 | 0.3122 | 1.427 | fbi_core, fbi_ota extracted, rest schematic |
+| range_ratio_corners | min 2.97, max 3.03 |  |  | 3.002 | 2.978 | fbi_core, fbi_ota extracted, rest schematic |
 
 Rows with limits are the specification's (locked in `signoff/fbi_column.limits.toml`). The project adds its
 own: `gm_integrate` (gain margin at least 10 dB), `iref_level` (IREF pin at least 0.3 V for a real sink),

@@ -302,15 +302,31 @@ each was traced to the drawn OTA or to the benches:
   63.8 and 11.1 at tt, 64.9 and 10.7 at ss (`signoff sim signoff/fbi_column.toml pm --corner C`, extracted).
   The load costs about 0.2 % of range ratio.
 
+- **The store was left unsettled by the operating point.** With the column decks at `rshunt=1e11`, gmin and
+  source stepping failed at every corner on the extracted core and ngspice's transient fallback solved the
+  operating point. It stops after 10 us of pseudo-time, before the auto-zero loop (about 30 us at ss) has
+  settled, so at ss the store started 107 mV from its null and climbed about 10 mV a line. func's zero line
+  then read 31.5 mV at ss and 5.8 mV at tt, and the offset samples at tt read 3.5 to 6.3 mV; COL sat 0.38 mV
+  above VREF while integrating (a run of the func deck with COL and AZN saved). The same deck with the
+  schematic core solved by gmin stepping, with the store 3.6 mV from VREF and a zero line of 1.2 mV. The
+  extracted OTA alone showed no difference between its OUT and AZN paths (3 nV). Fix: the column decks run at
+  `rshunt=1e12`, where gmin stepping solves tt and ff and the fallback at ss leaves the store 11 mV from VREF
+  (checked on short runs of func, inl, ratio, offset and ripple from the same folders). ripple at ss found no
+  operating point at all with 1e11.
+
 The extracted core has 11.0 fF of wiring from COL to OUT and 2.3 fF from COL to CB outside C_A (summed from
 `build/signoff/fbi_core/netlists/fbi_core.spice`), and its capacitive range ratio, from the `core_ratio`
 bench, is 2.9999 at the three corners.
 
 ## Bench run times
 
-Wall time of one run at tt in a whole `signoff run` with 8 jobs: func 200 s, inl about 220 s, ratio 156 s a
-sample, offset 85 s a sample, noise 22 s, ripple 217 s, pm 1 s, startup 3 s, seq_reset under 1 s. The whole run
-took 22 minutes on 8 cores, 148 minutes of CPU.
+The whole `signoff run signoff/fbi_column.toml` on the extracted core took 27.7 minutes on 8 cores and 183
+CPU-minutes (`/usr/bin/time -v`, other jobs on the machine at the same time), against 148 CPU-minutes on the
+schematic. The four configurations of the drawn cells take 11 to 20 s each. Before the core was drawn, the wall
+time of one run at tt in a whole run with 8 jobs was: func 200 s, inl about 220 s, ratio 156 s a sample, offset
+85 s a sample, noise 22 s, ripple 217 s, pm 1 s, startup 3 s, seq_reset under 1 s. No deck was shortened for
+the extracted core; the CPU time stays under the 200 minutes that a 2-core CI machine allows, with little to
+spare.
 
 ## Pulse end moved by 60 ns
 
