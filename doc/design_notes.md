@@ -320,13 +320,26 @@ bench, is 2.9999 at the three corners.
 
 ## Bench run times
 
-The whole `signoff run signoff/fbi_column.toml` on the extracted core took 27.7 minutes on 8 cores and 183
-CPU-minutes (`/usr/bin/time -v`, other jobs on the machine at the same time), against 148 CPU-minutes on the
-schematic. The four configurations of the drawn cells take 11 to 20 s each. Before the core was drawn, the wall
-time of one run at tt in a whole run with 8 jobs was: func 200 s, inl about 220 s, ratio 156 s a sample, offset
-85 s a sample, noise 22 s, ripple 217 s, pm 1 s, startup 3 s, seq_reset under 1 s. No deck was shortened for
-the extracted core; the CPU time stays under the 200 minutes that a 2-core CI machine allows, with little to
-spare.
+`.ci/run` on a clean clone (/tmp/CiTest/main, 8 cores) took 32.5 minutes and 211 CPU-minutes in all
+(`/usr/bin/time -v`), of which the column's `signoff run` is most. Each ngspice run is one thread, so a run's
+wall time is its CPU time. From that run's folders (first to last file of each run), in CPU-seconds:
+
+| Bench | Runs | Total | Longest run |
+|---|---|---|---|
+| ratio | 20 samples at tt, nominal at ss and ff | 5498 | 285 |
+| offset | 20 samples at tt | 2795 | 157 |
+| inl | 3 corners | 1849 | 632 (ss) |
+| ripple | 3 corners | 1049 | 376 |
+| func | 3 corners | 619 | 224 |
+| noise | 3 corners | 482 | 208 |
+| pm | 3 corners | 157 | 78 |
+| startup | 3 corners | 16 | 6 |
+
+The four configurations of the drawn cells take 10 to 20 s each, and the planted faults a few minutes. Before
+the core was drawn the same run took 148 CPU-minutes. The total is now 5 % over the 200 CPU-minutes that a
+2-core CI machine can give within its limit, with the mismatch runs of ratio and offset as the largest part.
+No deck was shortened yet; a coarser step or fewer lines in those two decks, each shown equal by a run at both
+settings, is the way back under.
 
 ## Pulse end moved by 60 ns
 
