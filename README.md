@@ -86,7 +86,7 @@ Run the whole column with its sequencer at the typical corner and print the held
     make func
 
 Draw the core and run the tests and the sign-off of every configuration, as CI does (Python with numpy and
-pytest, see requirements.txt; about 30 minutes on 8 cores):
+pytest, see requirements.txt; about 33 minutes and 211 CPU-minutes on 8 cores):
 
     make test
 
