@@ -194,7 +194,7 @@ signal is unchanged. COL's impedance fell to 3.3 and 2.8 kOhm at tt in the two r
 ## Stability in the column
 
 The first pm bench judged the OTA alone, biased from an ideal 5 uA with 0.5 pF on OUT and no switches, skim
-source or track switch. It now runs a copy of fbi_column's wiring (tests/test_decks.py holds it to the
+source or track switch. It now runs one copy of fbi_column's wiring (tests/test_decks.py holds it to the
 schematic) with fbi_bias, the shifters driven by DC levels, the skim source and the sample-and-hold, and breaks
 each loop at the core's OTA outputs. The core brings the OTA's OUT and AZN out beside the bank's nets as
 OTA_OUT and OTA_AZN, and fbi_column joins each pair, so the loops can be broken on the extracted core as well.
@@ -205,11 +205,11 @@ Three failures on the way:
   the previous value in place. Fix: OUT is saved in every loop, and the figure is set to 1e30 before each
   reading, so a failed reading stops the deck.
 - **AZN floated in the integrate copies.** With AZ low only rshunt held the store, so the nulling pair sat far
-  off balance. Fix: a 1 GH inductor from AZN to VREF gives the store its auto-zeroed level at DC and leaves C_az
-  alone above a few hertz.
+  off balance. Fix: the store is held at VREF at DC (first by a 1 GH inductor, in the final deck by VSTORE
+  through RJOIN, see "The column on the extracted core").
 - **The operating point failed at ss_3v0_m40** ("Transient op failed", NaN in the recycling mirrors) once the
   bank had its 48 units of C_az. Nodesets on VREF, COL and the auto-zero store caused it; gear integration and
-  nodesets on OUT alone converge at every corner.
+  nodesets on OUT alone converged at every corner on the schematic. The extracted core needed more (below).
 
 The gain margin is printed as `pm.gm_integrate_db` and held by the project row `gm_integrate` (at least 10 dB).
 The old bench's estimate of 57 to 59 degrees with the column's loads did not hold in the column itself: before
