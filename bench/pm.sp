@@ -98,7 +98,6 @@ foreach phase 1 2 3
 
   if $phase < 3
     alter @vbreak[acmag] = 1
-    alter @iinject[acmag] = 0
     ac dec 40 10 10g
     set voltage_run = "$curplot"
     alter @vbreak[acmag] = 0
@@ -108,7 +107,6 @@ foreach phase 1 2 3
     let tv = -{$voltage_run}.v(drive)/{$voltage_run}.v(out)
     let ti = i(vbreak)/(1 - i(vbreak))
     let t = (tv*ti - 1)/(tv + ti + 2)
-    alter @iinject[acmag] = 0
   else
     alter @vdrive[acmag] = 1
     alter @vstore[acmag] = 1
