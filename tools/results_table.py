@@ -9,11 +9,12 @@ CORNERS = ("tt_3v3_27", "ss_3v0_m40", "ff_3v6_85")
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def limits():
+def limits(config):
     """Each row's bound as written in the configuration and the locked limits it includes."""
     found = {}
-    for name in ("signoff/fbi_column.limits.toml", "signoff/fbi_column.toml"):
-        for row in tomllib.loads((ROOT / name).read_text()).get("spec", []):
+    locked = tomllib.loads((ROOT / "signoff/fbi_column.limits.toml").read_text())
+    for source in (locked, config):
+        for row in source.get("spec", []):
             if row.get("stretch") and "max" not in row and "min" not in row:
                 bound = "reported"
             else:
@@ -38,9 +39,9 @@ def main(argv):
         low, high = cell.get(corner, (None, None))
         value = float(record["value"])
         cell[corner] = (value if low is None else min(low, value), value if high is None else max(high, value))
-    bounds = limits()
-    # signoff calls a run "schematic" unless every block is drawn; name the drawn cells the runs simulated
     config = tomllib.loads((ROOT / "signoff/fbi_column.toml").read_text())
+    bounds = limits(config)
+    # signoff calls a run "schematic" unless every block is drawn; name the drawn cells the runs simulated
     drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
     mixed = f"{', '.join(drawn)} extracted, rest schematic" if drawn else "schematic"
     print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " | Netlist |")
