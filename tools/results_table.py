@@ -9,8 +9,14 @@ CORNERS = ("tt_3v3_27", "ss_3v0_m40", "ff_3v6_85")
 ROOT = Path(__file__).resolve().parents[1]
 
 
+# benches whose figure is not a transistor run of the column
+SOURCES = {"model": "model against the column (fbi_core extracted)",
+           "model_range": "model, parameters from block decks (fbi_core extracted)",
+           "seq": "RTL and model", "seq_reset": "RTL", "flow": "routed sequencer"}
+
+
 def limits(config):
-    """Each row's bound as written in the configuration and the locked limits it includes."""
+    """Each row's bound and bench as written in the configuration and the locked limits it includes."""
     found = {}
     locked = tomllib.loads((ROOT / "signoff/fbi_column.limits.toml").read_text())
     for source in (locked, config):
@@ -21,7 +27,7 @@ def limits(config):
                 parts = [f"min {row['min']:g}"] if "min" in row else []
                 parts += [f"max {row['max']:g}"] if "max" in row else []
                 bound = ", ".join(parts) + (" (stretch)" if row.get("stretch") else "")
-            found[row["name"]] = bound
+            found[row["name"]] = (bound, row["figure"].split(".")[0])
     return found
 
 
@@ -55,8 +61,9 @@ def main(argv):
                 shown.append(f"{cell[corner][0]:.4g}")
             else:
                 shown.append(f"{cell[corner][0]:.4g} to {cell[corner][1]:.4g}")
-        netlist = mixed if cell["netlist"] == "schematic" else cell["netlist"]
-        print(f"| {name} | {bounds.get(name, '')} | {cell['unit']} | " + " | ".join(shown) + f" | {netlist} |")
+        bound, bench = bounds.get(name, ("", ""))
+        netlist = SOURCES.get(bench, mixed if cell["netlist"] == "schematic" else cell["netlist"])
+        print(f"| {name} | {bound} | {cell['unit']} | " + " | ".join(shown) + f" | {netlist} |")
     return 0
 
 

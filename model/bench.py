@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Model benches: block decks give the model's parameters at the corner that signoff sets, the model runs in
+Icarus, and (model) the transistor column runs over the same currents, or (range) the model's range ratio is
+read. Every deck is simulated here, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with no result kept."""
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path[:0] = [str(ROOT / "tools"), str(ROOT / "bench" / "post"), str(ROOT / "model")]
+
+import column  # noqa: E402
+import fit  # noqa: E402
+from run_deck import ERRORS, flatten  # noqa: E402
+
+SOURCES = ["model/fbi_model_bench.sv", "model/fbi_column_model.sv", "rtl/fbi_seq.sv"]
+UNITS = {"GM": "S", "C_A": "F", "C_B": "F", "C_L": "F", "A_SH": "V/V", "V_OS": "V", "I_SKIM": "A"}
+
+
+class BenchFailure(Exception):
+    pass
+
+
+def environment():
+    settings = {}
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
+        if not os.environ.get(name):
+            raise BenchFailure(f"{name} is not set; run through signoff")
+        settings[name] = os.environ[name]
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(settings[name]).is_file():
+            raise BenchFailure(f"no file {settings[name]}")
+    return settings
+
+
+def simulate(settings, name, deck, parameters=()):
+    """One deck with the corner's header and the cells' netlist in place of the project's own includes."""
+    folder = Path(settings["SIGNOFF_DIR"]) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    body = list(flatten((ROOT / deck).resolve()))
+    lines = [body[0], f".include {settings['SIGNOFF_HEADER']}", f".include {settings['SIGNOFF_NETLIST']}", *body[1:]]
+    end = max((index for index, line in enumerate(lines) if line.strip().lower() == ".end"), default=len(lines))
+    lines[end:end] = [f".param {setting}" for setting in parameters]
+    (folder / "run.sp").write_text("\n".join(lines) + "\n")
+    (folder / ".spiceinit").write_text((ROOT / "bench" / "spiceinit").read_text().replace("@ROOT@", str(ROOT)))
+    with open(folder / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "run.log").read_text()
+    if done.returncode or ERRORS.search(text):
+        raise BenchFailure(f"ngspice failed on {deck} ({folder / 'run.log'})")
+    return folder, text
+
+
+def fetch_parameters(settings):
+    _, narrow = simulate(settings, "core_4p", "bench/block/model_core.sp", ["wide=0"])
+    _, wide = simulate(settings, "core_12p", "bench/block/model_core.sp", ["wide=1"])
+    parameters, extra = fit.core(narrow, wide)
+    parameters.update(fit.sample_hold(simulate(settings, "sh", "bench/block/model_sh.sp")[1]))
+    parameters.update(fit.skim(simulate(settings, "skim", "bench/block/skim_dc.sp")[1]))
+    for name, value in parameters.items():
+        print(f"parameter {name} {value:.6g} {UNITS.get(name, '')}".rstrip())
+    print(f"C_L in the 12 pF range {extra['c_l_12p']:.6g} F, MIM factor {extra['mimk']:.4f}")
+    return parameters, extra
+
+
+def run_model(settings, parameters, schedule):
+    """Held values of the model for (range, net current) lines, run by the sequencer."""
+    folder = Path(settings["SIGNOFF_DIR"]) / "model"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "lines.txt").write_text("".join(f"{range_index} {current:.9e}\n" for range_index, current in schedule))
+    overrides = [f"-Pfbi_model_bench.{name}={value:.9e}" for name, value in parameters.items()]
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", "model.vvp", *overrides,
+                            *(str(ROOT / source) for source in SOURCES)], cwd=folder, capture_output=True, text=True)
+    if build.returncode:
+        raise BenchFailure(f"iverilog failed: {build.stderr.strip()}")
+    done = subprocess.run(["vvp", "-n", "model.vvp"], cwd=folder, capture_output=True, text=True)
+    (folder / "model.log").write_text(done.stdout + done.stderr)
+    held = {}
+    for line in done.stdout.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "held" and words[2] == "=":
+            held[int(words[1])] = float(words[3])
+    if done.returncode or sorted(held) != list(range(1, len(schedule) + 1)):
+        raise BenchFailure(f"the model gave {len(held)} held values for {len(schedule)} lines ({folder / 'model.log'})")
+    return [held[number] for number in sorted(held)]
+
+
+def model_bench(settings):
+    parameters, _ = fetch_parameters(settings)
+
+    # transistors: the inl schedule, a first line at zero and then five currents in each range
+    folder, _ = simulate(settings, "column", "bench/inl.sp")
+    try:
+        found = column.expect(column.read_waves(folder / "waves.txt"), 11)
+    except column.BenchError as error:
+        raise BenchFailure(f"column: {error}") from None
+
+    # the model gets the net current that each transistor line received
+    held = run_model(settings, parameters, [(line.range_index, line.applied) for line in found])
+    print("line  range  net current  transistors  model  difference")
+    for number, (line, value) in enumerate(zip(found, held), start=1):
+        print(f"{number:4d}  {column.C_RANGE[line.range_index] * 1e12:3.0f} pF  {line.applied * 1e9:9.3f} nA  "
+              f"{line.held * 1e3:9.3f} mV  {value * 1e3:9.3f} mV  {(value - line.held) * 1e3:7.3f} mV")
+    error = fit.error_pct_fs(held[1:], [line.held for line in found[1:]])
+    print(f"err_pct_fs = {error:.4f}")
+
+
+def range_bench(settings):
+    parameters, extra = fetch_parameters(settings)
+    full_scale = {index: 1.5 * capacitance * extra["mimk"] / column.T_PIX for index, capacitance in column.C_RANGE.items()}
+    schedule = [(0, 0.0)] + [(index, sign * 0.5 * full_scale[index]) for index in (0, 1) for sign in (1, -1)]
+    held = run_model(settings, parameters, schedule)
+    gains = [(held[2 * index + 1] - held[2 * index + 2]) / full_scale[index] for index in (0, 1)]
+    print(f"gain_ratio = {gains[0] / gains[1]:.5f}")
+
+
+def main(argv):
+    benches = {"model": model_bench, "range": range_bench}
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: {argv[0]} {'|'.join(benches)}", file=sys.stderr)
+        return 2
+    try:
+        benches[argv[1]](environment())
+    except (BenchFailure, fit.FitError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
