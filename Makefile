@@ -4,7 +4,7 @@ CORNER ?= tt_3v3_27
 CONFIG := signoff/fbi_column.toml
 PYTHON ?= python3
 
-.PHONY: all rtl layout func test sim seq-check overlap plots crossings clean
+.PHONY: all rtl layout func test sim seq-check overlap plots crossings flow model-records clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS := fbi_ota fbi_switches fbi_capbank
@@ -58,6 +58,18 @@ crossings:
 	  $(PYTHON) tools/run_deck.py $$(ls bench/$$deck.sp bench/block/$$deck.sp 2>/dev/null) $$corner $$out > /dev/null || exit 1; \
 	  echo "$$corner $$deck: $$(grep -E '^[a-z_0-9]+ = ' $$out/run.log | tr '\n' ' ')"; \
 	done; done
+
+# sequencer through the kit's OpenROAD flow, its three figures, then the PNG of the routed layout
+flow:
+	bash flow/run.sh
+	$(PYTHON_EXE) doc/plots/flow_png.py build/flow/results/ihp-sg13g2/fbi_seq/base/6_final.gds doc/plots/sequencer_routed.png 600
+
+# model records outside CI: the model's parameters from block decks at one corner, then a linearity sweep of
+# 41 currents a range and the range ratio over g_m and C_L
+model-records: rtl layout
+	signoff sim $(CONFIG) model_range --corner $(CORNER)
+	$(PYTHON) model/records.py build/signoff/fbi_column.sim.model_range/spec/model_range/$(CORNER)/command.log \
+	  build/records_$(CORNER) | tee build/records_$(CORNER).md
 
 clean:
 	rm -rf build

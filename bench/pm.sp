@@ -122,6 +122,9 @@ foreach phase 1 2 3
   let n = length(f)
   let mag = mag(t)
   let phs = 180/pi*ph(t)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop_gain_{$phase}.txt mag phs
   let found = -1
   let k = n - 2
   while k >= 0

@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Datasheet plots from a signoff run's folders: transfer curve (inl, tt) and output noise terms (noise, three corners).
+"""Datasheet plots from a signoff run's folders: transfer curve and INL (inl), output noise terms (noise), loop
+gain in the column (pm) and the model's agreement with the transistors (model).
 
 usage: python3 doc/plots/make_plots.py [build/signoff/fbi_column/spec]   (needs matplotlib)
 """
+import re
 import sys
 from pathlib import Path
 
@@ -10,6 +12,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "bench" / "post"))
@@ -36,6 +39,65 @@ def transfer(spec, out):
     figure.savefig(out / "transfer_tt.png")
 
 
+def inl(spec, out):
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3.2), dpi=100, sharey=True)
+    for corner in CORNERS:
+        found = column.lines(column.read_waves(spec / "inl" / corner / "waves.txt"))[1:]
+        for axis, range_index in zip(axes, (0, 1)):
+            chosen = [line for line in found if line.range_index == range_index]
+            currents = np.array([line.applied for line in chosen])
+            held = np.array([line.held for line in chosen])
+            slope, offset = np.polyfit(currents, held, 1)
+            axis.plot(currents / chosen[0].full_scale_current, 100 * (held - slope * currents - offset) / 1.5, "o-",
+                      label=corner)
+    for axis, title in zip(axes, ("4 pF", "12 pF")):
+        axis.set_title(f"INL, {title} (extracted core, inl bench)", fontsize=9)
+        axis.set_xlabel("net current (fraction of I_FS)")
+        axis.grid(True, alpha=0.3)
+    axes[0].set_ylabel("deviation from best fit (% of 1.5 V)")
+    axes[1].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "inl.png")
+
+
+def loop_gain(spec, out):
+    figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(5.5, 4.4), dpi=100, sharex=True)
+    for number, label in ((1, "integrate, 4 pF"), (2, "integrate, 12 pF"), (3, "auto-zero")):
+        data = np.loadtxt(spec / "pm" / "tt_3v3_27" / f"loop_gain_{number}.txt", skiprows=1)
+        magnitude.semilogx(data[:, 0], 20 * np.log10(data[:, 1]), label=label)
+        phase.semilogx(data[:, 0], data[:, 2], label=label)
+    magnitude.axhline(0, color="k", lw=0.8)
+    magnitude.set_ylabel("loop gain (dB)")
+    magnitude.set_title("Loop gain in the column at tt_3v3_27 (extracted core, pm bench)", fontsize=9)
+    magnitude.legend(fontsize=7)
+    phase.set_ylabel("phase (deg)")
+    phase.set_xlabel("frequency (Hz)")
+    for axis in (magnitude, phase):
+        axis.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "loop_gain_tt.png")
+
+
+def model_agreement(spec, out):
+    figure, axis = plt.subplots(figsize=(5.5, 3.2), dpi=100)
+    for corner in CORNERS:
+        rows = [line.split() for line in (spec / "model" / corner / "command.log").read_text().splitlines()
+                if re.match(r"\s*\d+\s+\d+ pF", line)][1:]
+        if len(rows) != 10:
+            raise SystemExit(f"make_plots: {corner}: {len(rows)} model lines, 10 expected")
+        axis.plot(range(1, 11), [100 * float(row[9]) / 1500 for row in rows], "o-", label=corner)
+    axis.axhline(2, color="k", lw=0.8, ls="--")
+    axis.axhline(-2, color="k", lw=0.8, ls="--")
+    axis.set_xticks(range(1, 11), ["-1/2", "-1/4", "0", "+1/4", "+1/2"] * 2, fontsize=7)
+    axis.set_xlabel("net current of I_FS: 4 pF range, then 12 pF range")
+    axis.set_ylabel("model - transistors (% of 1.5 V)")
+    axis.set_title("Real-number model against the extracted column (model bench)", fontsize=9)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "model_agreement.png")
+
+
 def noise_terms(spec, out):
     terms = {}
     for corner, temp in CORNERS.items():
@@ -59,7 +121,10 @@ def main(argv):
     spec = Path(argv[1]) if len(argv) > 1 else ROOT / "build/signoff/fbi_column/spec"
     out = Path(__file__).resolve().parent
     transfer(spec, out)
+    inl(spec, out)
     noise_terms(spec, out)
+    loop_gain(spec, out)
+    model_agreement(spec, out)
     return 0
 
 
