@@ -5,6 +5,8 @@ import numpy as np
 
 LEVELS = (-0.75, -0.375, 0.0, 0.375, 0.75)
 A0_NAMES = ("A0_N750", "A0_N375", "A0_0", "A0_P375", "A0_P750")
+VREF_RANGE = (1.1, 1.3)
+GM_SPREAD = 0.25
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -40,6 +42,12 @@ def core(text_narrow, text_wide):
     if np.any(narrow[:, 1:] <= 0) or np.any(wide[:, 1:] <= 0):
         raise FitError("model_core: a g_m, gain or capacitance is not positive")
     centre = LEVELS.index(0.0)
+
+    # A failed operating point (the bias not started, the OTA off balance) shows as a collapsed g_m
+    vref = _value(text_narrow, "vref", "model_core")
+    for rows, tag in ((narrow, "4 pF"), (wide, "12 pF")):
+        if not VREF_RANGE[0] <= vref <= VREF_RANGE[1] or np.any(np.abs(rows[:, 1] / rows[centre, 1] - 1) > GM_SPREAD):
+            raise FitError(f"model_core {tag}: VREF {vref:g} V and g_m {rows[:, 1]} S show no valid operating point")
     c_a = narrow[centre, 3]
     c_b = wide[centre, 3] - c_a
     if not 0 < c_a < c_a + c_b:

@@ -131,8 +131,18 @@ def test_fit_residual_of_a_known_bow():
 
 
 def test_ratio_of_the_two_ranges(tmp_path):
-    write(tmp_path, *build([(0, 0.5), (0, -0.5), (1, 0.5), (1, -0.5)]))
+    # the first line is read by no figure, so a large error there must not move the ratio
+    time, wave = build([(0, 0.25), (0, 0.5), (0, -0.5), (1, 0.5), (1, -0.5)])
+    first = (time > 30e-6) & (time < 40e-6)
+    wave["v(out_h)"][first] += 0.05
+    write(tmp_path, time, wave)
     assert column.ratio(tmp_path)["gain_ratio"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_ratio_needs_its_first_line(tmp_path):
+    write(tmp_path, *build([(0, 0.5), (0, -0.5), (1, 0.5), (1, -0.5)]))
+    with pytest.raises(column.BenchError):
+        column.ratio(tmp_path)
 
 
 def test_ratio_with_a_gain_error_in_one_range(tmp_path):

@@ -89,6 +89,12 @@ def test_core_fit_fails_on_a_bad_log(damage):
         fit.core(narrow, wide)
 
 
+def test_core_fit_fails_on_a_failed_operating_point():
+    # an ss_3v0_m40 run whose bias had not started: VREF 0.85 V and g_m collapsed at four of five levels
+    with pytest.raises(fit.FitError, match="operating point"):
+        fit.core((CASES / "model_core_bias_off.log").read_text(), (CASES / "model_core_12p.log").read_text())
+
+
 def test_sample_hold_fit_gives_gain_and_offset():
     found = fit.sample_hold((CASES / "model_sh.log").read_text())
     assert found["A_SH"] == pytest.approx(0.95, abs=1e-9)

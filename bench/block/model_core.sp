@@ -29,7 +29,9 @@ XCORE col out out cb azn azn vref az azb ib_ota rst rstb cref crefb rng rngb vdd
 XSH out out_h vdd 0 ib_sh vdd 0 fbi_sh
 XWOUT out 0 cparasitic c=20f
 
-.options method=gear reltol=1e-4
+* At -40 C the operating point of the bias and the core needs the column decks' shunts and more iterations
+.options method=gear reltol=1e-4 rshunt=1e11 itl1=1000
+.nodeset v(vref)=1.2
 
 * the corner's MIM factor, for the bench's full-scale currents
 VMIMK mimk 0 {cap_carea/1.5e-15}

@@ -229,7 +229,7 @@ def inl(folder):
 
 def ratio(folder):
     waves = read_waves(folder / "waves.txt")
-    found = expect(waves, 4)
+    found = expect(waves, 5)[1:]
     return {"gain_ratio": range_gain(found, 0) / range_gain(found, 1)}
 
 
