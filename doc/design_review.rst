@@ -114,17 +114,24 @@ run exists but the row is not met yet, and the row stands in ``signoff/pending``
    * - T2
      - The model's gain-error equation used C_e, which would give a model range ratio of 2.937 against 2.983.
      - serious
-     - The model takes L = g_m R C_int / (C_int + C_L) and the finite-gain term t_pix / (2 R C_int A0).
-     - Not built yet: the real-number model and its bench are open rows in ``signoff/pending``.
+     - The model takes L = g_m R C_int / (C_int + C_L) and the finite-gain term t_pix / (2 R C_int A0), with
+       A0 averaged over the ramp to the level that the line reaches. g_m, A0 at five OUT levels, C_int and C_L
+       come from an .ac deck of the extracted core in its integrate state (bench/block/model_core.sp).
+     - ``model`` at three corners (row ``model``, the largest difference over the five currents in each range);
+       ``model_range`` (the model's range ratio) at three corners; ``test_model_with_known_loop_gain_and_a0_in_both_ranges``
+       and ``test_model_takes_a0_along_the_ramp``.
    * - T3
      - The range ratio had about 0.013 of margin at tt and ff, and COL-to-OUT or COL-to-CB coupling between the
        drawn blocks would be in no extraction.
      - serious
      - The core is drawn as one cell with its interconnect and a VREF dummy ring; the ratio is also read
        nominally at ss and ff (project row ``range_ratio_corners``). The extracted core carries 11.0 fF from COL
-       to OUT and 2.3 fF from COL to CB outside C_A, and its capacitive ratio is 2.9999.
+       to OUT and 2.3 fF from COL to CB outside C_A, and its capacitive ratio is 2.9999. The ratio deck runs
+       a first line at zero before its four read lines, because at -40 C the first line after the operating
+       point had moved the nominal ratio at ss from 2.974 to 3.002.
      - ``ratio`` on the extracted core (20 samples at tt, nominal at ss and ff); ``core_ratio`` in
-       ``signoff/fbi_core.toml``.
+       ``signoff/fbi_core.toml``; ``model_range`` (the model's ratio) at three corners;
+       ``test_ratio_of_the_two_ranges``, whose first line carries a large error that the ratio must ignore.
    * - T4
      - The IREF pin sat at 0.14 V at ss_3v0_m40, and a plain NMOS sink would add about four times the skim
        source's thermal noise.

@@ -107,6 +107,9 @@ VRNG rng_s 0 PWL(
 RRNG rng_s rng_in 1k
 
 * sequencer, Icarus through d_cosim, driving the column through 1.2 V kit buffers
+* ngspice cuts trtol to 1 when XSPICE devices are present. The sequencer's edges are breakpoints anyway, so
+* xtrtol restores the default of 7, which moved held values by at most 30 uV and saved 10 to 20 % of the time.
+.options xtrtol=7
 ain [clk rstn rng_in] [d_clk d_rstn d_rng] seq_in
 .model seq_in adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=50p fall_delay=50p
 aseq [d_clk d_rstn d_rng] [d_cref d_az d_rst d_sel d_trk d_rngo d_valid d_sync] seq_rtl

@@ -28,57 +28,63 @@ The held output is V(OUT_H) in hold minus V(OUT_H) just before RST opens, and eq
 
 ## Results
 
-Every figure below comes from `signoff run signoff/fbi_column.toml` (as `.ci/run` calls it; 28 minutes and
-183 CPU-minutes on 8 cores) at the three
+Every figure below comes from `signoff run signoff/fbi_column.toml` as `.ci/run` calls it, at the three
 corners of the specification (tt_3v3_27, ss_3v0_m40, ff_3v6_85), with every block as transistors and the
 sequencer acting in the run. The drawn core (OTA, switches and capacitor bank with their wiring) is simulated
-from its extracted netlist, and the other blocks from their schematics; the last column says so. Mismatch rows
-give the range of 20 samples at tt. The table is made by `python3 tools/results_table.py` from that run. The
-real-number model is not built yet.
+from its extracted netlist, and the other blocks from their schematics; the last column says so, and names the
+rows that judge the real-number model, the RTL or the routed sequencer instead. Mismatch rows give the range
+of 20 samples at tt. The table is made by `python3 tools/results_table.py` from that run.
 
 | Row | Limit | Unit | tt_3v3_27 | ss_3v0_m40 | ff_3v6_85 | Netlist |
 |---|---|---|---|---|---|---|
 | func_typ | max 5 | % | 4 |  |  | fbi_core, fbi_ota extracted, rest schematic |
 | func | max 10 | % | 4 | 3.42 | 3.781 | fbi_core, fbi_ota extracted, rest schematic |
-| inl_4p | max 0.2 | % | 0.006016 | 0.004513 | 0.01009 | fbi_core, fbi_ota extracted, rest schematic |
-| inl_12p | max 0.2 | % | 0.01717 | 0.01848 | 0.01187 | fbi_core, fbi_ota extracted, rest schematic |
+| inl_4p | max 0.2 | % | 0.006018 | 0.004498 | 0.01008 | fbi_core, fbi_ota extracted, rest schematic |
+| inl_12p | max 0.2 | % | 0.01485 | 0.01663 | 0.009448 | fbi_core, fbi_ota extracted, rest schematic |
 | gain_4p | reported | mV/nA | 7.675 | 6.963 | 8.547 | fbi_core, fbi_ota extracted, rest schematic |
-| gain_12p | reported | mV/nA | 2.579 | 2.339 | 2.87 | fbi_core, fbi_ota extracted, rest schematic |
-| range_ratio | min 2.97, max 3.03 |  | 2.975 to 2.979 |  |  | fbi_core, fbi_ota extracted, rest schematic |
-| offset | min -10, max 10 | mV | -2.188 to 2.329 |  |  | fbi_core, fbi_ota extracted, rest schematic |
+| gain_12p | reported | mV/nA | 2.579 | 2.339 | 2.871 | fbi_core, fbi_ota extracted, rest schematic |
+| range_ratio | min 2.97, max 3.03 |  | 2.975 to 2.978 |  |  | fbi_core, fbi_ota extracted, rest schematic |
+| offset | min -10, max 10 | mV | -2.189 to 2.328 |  |  | fbi_core, fbi_ota extracted, rest schematic |
 | noise_4p | max 650 | uV | 489.7 | 374.9 | 632.9 | fbi_core, fbi_ota extracted, rest schematic |
 | noise_4p_typ_stretch | max 520 (stretch) | uV | 489.7 |  |  | fbi_core, fbi_ota extracted, rest schematic |
-| ripple | max 2 | mV | 1.021 | 1.409 | 1.145 | fbi_core, fbi_ota extracted, rest schematic |
+| ripple | max 2 | mV | 1.021 | 1.41 | 1.143 | fbi_core, fbi_ota extracted, rest schematic |
 | supply | max 90 | uA | 84.92 |  |  | fbi_core, fbi_ota extracted, rest schematic |
 | pm_integrate | min 60 | deg | 63.77 | 64.93 | 61.06 | fbi_core, fbi_ota extracted, rest schematic |
 | pm_autozero | min 60 | deg | 84.39 | 85.37 | 85 | fbi_core, fbi_ota extracted, rest schematic |
 | startup | max 20 | us | 11.54 | 16.69 | 7.618 | fbi_core, fbi_ota extracted, rest schematic |
 | reset_az_stretch | max 2 (stretch) | us | 6.24 | 6.24 | 6.24 | fbi_core, fbi_ota extracted, rest schematic |
-| seq_reset | max 0 |  | 0 |  |  | configured |
+| model | max 2 | % | 0.0417 | 0.1078 | 0.054 | model against the column (fbi_core extracted) |
+| seq_bench | max 0 |  | 0 |  |  | RTL and model |
+| seq_reset | max 0 |  | 0 |  |  | RTL |
+| flow_route | max 0 |  | 0 |  |  | routed sequencer |
+| flow_slack_slow | min 0 | ns | 0.344 |  |  | routed sequencer |
+| flow_slack_fast | min 0 | ns | 0.1132 |  |  | routed sequencer |
 | zcol_4p_10k | max 2500 | ohm | 2741 | 3040 | 2481 | fbi_core, fbi_ota extracted, rest schematic |
 | zcol_4p_100k | max 2500 | ohm | 2822 | 3177 | 2522 | fbi_core, fbi_ota extracted, rest schematic |
 | zcol_12p_10k | max 2500 | ohm | 2754 | 3046 | 2482 | fbi_core, fbi_ota extracted, rest schematic |
 | zcol_12p_100k | max 2500 | ohm | 2775 | 3082 | 2493 | fbi_core, fbi_ota extracted, rest schematic |
 | gm_integrate | min 10 | dB | 11.08 | 10.71 | 11.39 | fbi_core, fbi_ota extracted, rest schematic |
 | iref_level | min 0.3 | V | 0.8695 | 0.3122 | 1.427 | fbi_core, fbi_ota extracted, rest schematic |
-| range_ratio_corners | min 2.97, max 3.03 |  |  | 3.002 | 2.978 | fbi_core, fbi_ota extracted, rest schematic |
+| range_ratio_corners | min 2.97, max 3.03 |  |  | 2.974 | 2.978 | fbi_core, fbi_ota extracted, rest schematic |
+| model_range_ratio | min 2.97, max 3.03 |  | 2.977 | 2.975 | 2.978 | model, parameters from block decks (fbi_core extracted) |
 
 Rows with limits are the specification's (locked in `signoff/fbi_column.limits.toml`). The project adds its
 own: `gm_integrate` (gain margin at least 10 dB), `iref_level` (IREF pin at least 0.3 V for a real sink),
-`range_ratio_corners` (nominal ratio at ss and ff) and `zcol_*` (COL's impedance at most R_bolo / 40). The
-drawn blocks have their own configurations (`signoff/fbi_ota.toml`, `fbi_switches.toml`, `fbi_capbank.toml`,
-`fbi_core.toml`), each with DRC, LVS and one row on the block alone. Rows missed, and parts not built yet,
-stand in `signoff/pending`, which CI prints. The transfer curve, the noise terms and the drawn core are
-plotted in `doc/plots` (`make plots`, from the same run and from the GDS).
+`range_ratio_corners` (nominal ratio at ss and ff), `model_range_ratio` (the model's range ratio from block
+decks, which the planted bank fault moves) and `zcol_*` (COL's impedance at most R_bolo / 40). The `zcol_*`
+rows are unmet and out of reach, with the analysis and three attempts in the design notes (COL impedance); they
+are the only entries of `signoff/pending`, which CI prints. The drawn blocks have their own configurations
+(`signoff/fbi_ota.toml`, `fbi_switches.toml`, `fbi_capbank.toml`, `fbi_core.toml`), each with DRC, LVS and one
+row on the block alone. The plots in `doc/plots` (`make plots`) come from the same run and from the GDS.
 
 Noise is an estimate from .noise of the frozen integrate and auto-zero phases (budget/noise.py), because
-ngspice's transient carries no device noise. Rows not met are listed, with their measured values, in
-`signoff/pending`, which CI prints.
+ngspice's transient carries no device noise.
 
 ## Use
 
-A new user needs the machine's EDA tools (ngspice 45 with the kit's OSDI models, Icarus Verilog, Magic and
-KLayout with its Python module) and the IHP SG13G2 kit under `$PDK_ROOT`. The sign-off tool `signoff` is required: it runs the benches at the corners of the
+A new user needs the machine's EDA tools (ngspice 45 with the kit's OSDI models, Icarus Verilog, Magic,
+KLayout with its Python module, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`) and the IHP
+SG13G2 kit under `$PDK_ROOT`. The sign-off tool `signoff` is required: it runs the benches at the corners of the
 specification and judges every figure, and only a run whose last line is `SIGNOFF PASS` is signed off.
 
 Run the whole column with its sequencer at the typical corner and print the held outputs (about 2 minutes):
@@ -92,7 +98,9 @@ pytest, see requirements.txt; about 33 minutes and 211 CPU-minutes on 8 cores):
 
 `make func CORNER=ss_3v0_m40` and `make sim BENCH=noise CORNER=ff_3v6_85` run one bench at another corner,
 `make layout` draws the blocks and the core into `build/layout`, `make crossings` runs the skim source and
-bias at the crossings of the specification's ranges, and `make plots` remakes the datasheet's plots.
+bias at the crossings of the specification's ranges, `make flow` takes the sequencer through the OpenROAD flow,
+`make model-records CORNER=tt_3v3_27` runs the model's linearity sweep and range-ratio map, and `make plots`
+remakes the datasheet's plots.
 
 ## Layout of the repository
 
@@ -102,6 +110,8 @@ bias at the crossings of the specification's ranges, and `make plots` remakes th
 | layout/ | one Magic script per drawn block and one for the core |
 | bench/ | ngspice decks of the column (bench/rig holds their common set-up), block decks in bench/block, post-processing in bench/post |
 | rtl/, tb/ | the sequencer and its Icarus benches |
+| model/ | the real-number model of the column, its parameter fit from block decks, and its benches |
+| flow/ | the sequencer's OpenROAD flow configuration and the script that runs and times it |
 | budget/ | the readout noise budget |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | Python tests, their cases and the planted faults |

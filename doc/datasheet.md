@@ -46,7 +46,23 @@ when the bolometer current exceeds the skim current. Full scale is 1.5 V, centre
 
 A line takes 155 cycles (38.75 us). TRK falls alone, and SEL follows one cycle later, so no current imbalance
 can race the hold. The row driver's bolometer pulse must start during reset and end during the idle cycle in
-which SEL falls.
+which SEL falls. VALID rises with SEL falling, one cycle after the hold, when the held value has settled, and
+falls when RST closes. A line at a glance (not to scale):
+
+```
+phase     idle  stop  auto-zero           gap  reset     integrate                     idle  stop
+CREF, AZ  ____________/===================\________________________________________________________
+RST       _____________________________________/=========\_________________________________________
+TRK       _____________________________________/=======================================\___________
+SEL       ======\______________________________/=============================================\_____
+RNG       _____________X___________________________________________________________________________
+VALID     ______/==============================\_____________________________________________/=====
+bolometer _________________________________________/===========================================\___
+```
+
+RNG moves only at the X, on the edge after CREF closes, to the range that range_i asked for. The first
+auto-zero after rst_ni is released, or after a reset in the middle of a line, lasts 64 cycles; VALID stays low
+until a whole line has been integrated.
 
 ## System requirements
 
@@ -62,44 +78,93 @@ which SEL falls.
 
 ## Characteristics
 
-Figures from `signoff run signoff/fbi_column.toml` at tt_3v3_27, ss_3v0_m40 and ff_3v6_85 (mismatch: 20
-samples at tt), with every block as transistors and the sequencer acting in the run. The drawn core (OTA,
-switches, capacitor bank and their wiring) is simulated from its extracted netlist, and the other blocks
-from their schematics. Noise is an estimate from .noise of the frozen phases. The block figures name their
-decks.
+Figures from `signoff run signoff/fbi_column.toml` (as `.ci/run` calls it) at tt_3v3_27, ss_3v0_m40 and
+ff_3v6_85, mismatch as 20 samples at tt. The Netlist column says what was simulated: "column" is the whole
+column with every block as transistors and the sequencer acting in the run, the drawn core (OTA, switches,
+capacitor bank and their wiring) from its extracted netlist and the other blocks from their schematics;
+"block" is a block deck on the extracted cell; "model" is the real-number model. Noise is an estimate from
+.noise of the frozen phases.
 
-| Parameter | Condition | ss | tt | ff | Limit | Unit |
-|---|---|---|---|---|---|---|
-| Transfer error, held output against I_net t_pix / C_int | func lines, worst | 3.42 | 4.00 | 3.78 | 5 (tt), 10 | % |
-| Gain | 4 pF | 6.96 | 7.68 | 8.55 | reported | mV/nA |
-| Gain | 12 pF | 2.34 | 2.58 | 2.87 | reported | mV/nA |
-| INL of 1.5 V full scale | 4 pF / 12 pF | 0.005 / 0.018 | 0.006 / 0.017 | 0.010 / 0.012 | 0.2 | % |
-| Range gain ratio | 20 samples at tt; nominal at ss and ff | 3.002 | 2.975 to 2.979 | 2.978 | 2.97 to 3.03 | |
-| Output offset, mean +- 3 sigma | zero net current, no trim | | -2.19 to 2.33 | | +-10 | mV |
-| Readout noise, bolometer excluded (estimate) | 4 pF | 375 | 490 | 633 | 650 (520 stretch at tt) | uV rms |
-| Held output shift under supply ripple | 50 mV peak, 1 and 1.0156 MHz | 1.41 | 1.02 | 1.15 | 2 | mV |
-| Supply current, skimming included | VDD, mean over a line | 71.2 | 84.9 | 100.8 | 90 (tt) | uA |
-| Phase margin, integrating | 2 pF line, worse range | 64.9 | 63.8 | 61.1 | 60 | deg |
-| Gain margin, integrating | worse range | 10.7 | 11.1 | 11.4 | 10 (own check) | dB |
-| Phase margin, auto-zero loop | | 85.4 | 84.4 | 85.0 | 60 | deg |
-| Bias and VREF start-up | supply ramps of 10 us and 1 ms | 16.7 | 11.5 | 7.6 | 20 | us |
-| Reset plus auto-zero time | | 6.24 | 6.24 | 6.24 | 2 (stretch) | us |
-| IREF pin level, lowest over a run | func | 0.312 | 0.870 | 1.427 | 0.3 (own check) | V |
-| COL impedance while integrating | 4 pF / 12 pF, 10 kHz | 3040 / 3046 | 2741 / 2754 | 2481 / 2482 | 2500 (own check) | ohm |
-| OTA g_m | `bench/block/ota_gm.sp`, extracted | 467.5 | 375.5 | 317.6 | 300 (own check) | uS |
-| Nulling ratio N | noise bench, 5 uA bias, extracted | 263 | 202 | 163 | | |
-| VREF | `bench/block/bias_dc.sp` | 1.179 | 1.203 | 1.220 | 1.20 +- 0.04 | V |
+| Parameter | Condition | ss | tt | ff | Limit | Unit | Bench, netlist |
+|---|---|---|---|---|---|---|---|
+| Transfer error, held output against I_net t_pix / C_int | worst line | 3.42 | 4.00 | 3.78 | 5 (tt), 10 | % | func, column |
+| Gain | 4 pF | 6.96 | 7.68 | 8.55 | reported | mV/nA | inl, column |
+| Gain | 12 pF | 2.34 | 2.58 | 2.87 | reported | mV/nA | inl, column |
+| INL of 1.5 V full scale | 4 pF / 12 pF | 0.004 / 0.017 | 0.006 / 0.015 | 0.010 / 0.009 | 0.2 | % | inl, column |
+| Range gain ratio | 20 samples at tt; nominal at ss and ff | 2.974 | 2.975 to 2.978 | 2.978 | 2.97 to 3.03 | | ratio, column |
+| Output offset, mean +- 3 sigma | zero net current, no trim | | -2.19 to 2.33 | | +-10 | mV | offset, column |
+| Readout noise, bolometer excluded (estimate) | 4 pF | 375 | 490 | 633 | 650 (520 stretch at tt) | uV rms | noise, column |
+| Held output shift under supply ripple | 50 mV peak, 1 and 1.0156 MHz | 1.41 | 1.02 | 1.14 | 2 | mV | ripple, column |
+| Supply current, skimming included | VDD, mean over a line | 71.2 | 84.9 | 100.8 | 90 (tt) | uA | func, column |
+| Phase margin, integrating | 2 pF line, worse range | 64.9 | 63.8 | 61.1 | 60 | deg | pm, column |
+| Gain margin, integrating | worse range | 10.7 | 11.1 | 11.4 | 10 (own check) | dB | pm, column |
+| Phase margin, auto-zero loop | | 85.4 | 84.4 | 85.0 | 60 | deg | pm, column |
+| Bias and VREF start-up | supply ramps of 10 us and 1 ms | 16.7 | 11.5 | 7.6 | 20 | us | startup, column |
+| Reset plus auto-zero time | | 6.24 | 6.24 | 6.24 | 2 (stretch) | us | func, column |
+| IREF pin level, lowest over a run | | 0.312 | 0.870 | 1.427 | 0.3 (own check) | V | func, column |
+| COL impedance while integrating | 4 pF / 12 pF, 10 kHz | 3040 / 3046 | 2741 / 2754 | 2481 / 2482 | 2500 (own check, unmet) | ohm | noise, column |
+| Model against transistors, held output | five currents a range, worst | 0.108 | 0.042 | 0.054 | 2 | % of 1.5 V | model, model and column |
+| Model range ratio | parameters from block decks | 2.975 | 2.977 | 2.978 | 2.97 to 3.03 (own check) | | model_range, model |
+| OTA g_m in the column | integrating, OUT at VREF | 342 | 379 | 422 | | uS | model (its model_core deck), block |
+| OTA g_m at its nominal 5 uA bias | OUT at VREF | 467.5 | 375.5 | 317.6 | 300 (own check) | uS | ota_gm in signoff/fbi_ota.toml, block |
+| Nulling ratio N | 5 uA bias | 263 | 202 | 163 | | | noise, column |
+| VREF | | 1.179 | 1.203 | 1.220 | 1.20 +- 0.04 | V | `tools/run_deck.py bench/block/bias_dc.sp`, schematic |
+
+The COL impedance rows are the project's own and stay unmet: the OTA's g_m in the column is 342 to 422 uS,
+where about 560 uS would be needed, and the design notes (COL impedance) record the three attempts that show
+it out of reach within the supply and phase margin rows. Its gain error is inside the transfer rows.
 
 The readout noise terms, in uV rms at ss, tt and ff: skim source 324, 418 and 529; core (OTA and switches)
 148, 184 and 218; auto-zero store 79, 142 and 233; bias 58, 66 and 100; hold 61, 75 and 89; reset 27, 32 and
 37.
 
-The range ratio has 0.005 to spare at tt, and func_typ 1 % of its 5 %: the 0.4 pF that the OTA now carries
-on OUT for its phase margin on the extracted core costs about 0.2 % of both.
+The range ratio has 0.004 to spare at ss and 0.005 at tt, and func_typ 1 % of its 5 %: the 0.4 pF that the
+OTA carries on OUT for its phase margin on the extracted core costs about 0.2 % of both.
 
 ![Transfer curve at tt](plots/transfer_tt.png)
 
+![INL in both ranges at the three corners](plots/inl.png)
+
 ![Readout noise terms at the three corners](plots/noise_terms.png)
+
+![Loop gain in the column at tt](plots/loop_gain_tt.png)
+
+## Real-number model
+
+model/fbi_column_model.sv is a SystemVerilog model with real values that follows RST, SEL, TRK and RNG from the
+sequencer, so a testbench sees the transistors' timing. At each hold it gives
+
+V_held = A_sh (Q / C_int) / (1 + 1/L + t_pix / (2 R_bolo C_int A0)) + V_os, with L = g_m R_bolo C_int / (C_int + C_L),
+
+where Q is the net charge integrated from RST falling to TRK falling, C_int is C_A or C_A + C_B, and A0 is
+the harmonic mean of the OTA's DC gain from VREF to the level that the line reaches. The model bench takes its
+parameters at each corner from block decks of the extracted core, the sample-and-hold and the skim source
+(`python3 model/bench.py model` under signoff), runs the transistor column over the five net currents of each
+range, runs the model over the currents that the transistor lines received, and prints the largest difference.
+
+Parameters and agreement from the model bench of the same run (block decks on the extracted core):
+
+| Parameter | ss | tt | ff | Unit | Deck |
+|---|---|---|---|---|---|
+| g_m | 341.9 | 379.2 | 422.2 | uS | model_core |
+| A0 at OUT - VREF = -0.75, 0, +0.75 V | 49,500 / 42,900 / 20,700 | 44,500 / 38,400 / 15,600 | 42,200 / 35,800 / 8,300 | | model_core |
+| C_A, C_B | 4.412, 8.823 | 4.014, 8.028 | 3.617, 7.233 | pF | model_core |
+| C_L (4 pF range) | 1.772 | 1.633 | 1.494 | pF | model_core |
+| A_sh | 0.9998 | 1.0000 | 1.0003 | | model_sh |
+| V_os | -0.21 | -0.31 | -0.48 | mV | model_sh |
+| I_skim | 10.000 | 10.000 | 10.000 | uA | skim_dc |
+| Largest difference, model - transistors | 1.62 | 0.63 | 0.81 | mV | the ten lines |
+| err_pct_fs | 0.108 | 0.042 | 0.054 | % of 1.5 V | limit 2 |
+
+The largest differences sit in the 4 pF range at ss, where the transistor column's zero line reads -1.7 mV
+against the model's V_os of -0.2 mV: the column's own offset after auto-zero is not in the model.
+
+![Model against the transistors](plots/model_agreement.png)
+
+Records on the model (`make model-records CORNER=...`, outside CI): over 41 currents a range the model's INL
+is at most 0.021 % (ff, 4 pF), and its gain error 3.8 to 4.3 % at 4 pF and 3.1 to 3.5 % at 12 pF over the
+corners. The range ratio stays inside 2.97 to 3.03 for C_L up to about 1.8 pF at the column's g_m and fails
+for C_L of 2.5 pF and more; the map is in the design notes (Records on the model).
 
 ## Drawn core
 
@@ -122,4 +187,22 @@ stands in a 4 x 12 array on top of the C_A and C_B array; folding C_az over the 
 area.
 
 ![The drawn core: OTA (lower left), switches, capacitor bank with C_az above it](plots/core_layout.png)
+
+## Sequencer layout
+
+fbi_seq goes through the kit's stock OpenROAD flow (`bash flow/run.sh`, ORFS platform ihp-sg13g2, 4 MHz,
+CORNERS = slow fast) on a 100.8 um square die. Each slack is timed on the routed design with one corner's
+Liberty loaded and 5 % early and late derates.
+
+| Figure | Value | Limit |
+|---|---|---|
+| Routing violations | 0 | 0 |
+| Worst slack, slow corner (1.08 V, 125 C) | 0.344 ns | at least 0 |
+| Worst slack, fast corner (1.32 V, -40 C) | 0.113 ns | at least 0 |
+| Die | 100.8 x 100.8 um | |
+
+The fast corner's worst path is a hold check on an output, whose budget in the SDC starts at the clock's mean
+arrival; the flow placed three hold buffers for it.
+
+![The routed sequencer](plots/sequencer_routed.png)
 

@@ -320,26 +320,38 @@ bench, is 2.9999 at the three corners.
 
 ## Bench run times
 
-`.ci/run` on a clean clone (/tmp/CiTest/main, 8 cores) took 32.5 minutes and 211 CPU-minutes in all
-(`/usr/bin/time -v`), of which the column's `signoff run` is most. Each ngspice run is one thread, so a run's
-wall time is its CPU time. From that run's folders (first to last file of each run), in CPU-seconds:
+Each ngspice run is one thread. With the model, the sequencer's bench and the flow added, `.ci/run` on a clean
+clone (/tmp/CiTest/main, 8 cores, commit fb66aaf) took 35 minutes and 232 CPU-minutes (`/usr/bin/time -v`),
+against about 200. signoff starts more runs than there are cores, so a run's wall time in its folder is no
+measure of its CPU time; the CPU-seconds of single runs of each deck (`signoff sim`, or ngspice on the run's
+own deck in a copy of its folder) are:
 
-| Bench | Runs | Total | Longest run |
+| Bench | Runs in CI | One run | Note |
 |---|---|---|---|
-| ratio | 20 samples at tt, nominal at ss and ff | 5498 | 285 |
-| offset | 20 samples at tt | 2795 | 157 |
-| inl | 3 corners | 1849 | 632 (ss) |
-| ripple | 3 corners | 1049 | 376 |
-| func | 3 corners | 619 | 224 |
-| noise | 3 corners | 482 | 208 |
-| pm | 3 corners | 157 | 78 |
-| startup | 3 corners | 16 | 6 |
+| ratio | 20 samples at tt, nominal at ss and ff | 190 to 274 | five lines since the first-line fix |
+| offset | 20 samples at tt | 113 to 126 | |
+| model | 3 corners | 521 to 687 | block decks about 70, the rest the inl schedule on the column |
+| inl | 3 corners | 400 to 630 | |
+| ripple | 3 corners | 320 to 400 | |
+| func | 3 corners | 150 to 240 | |
+| noise | 3 corners | 150 to 210 | |
+| pm | 3 corners | 50 to 80 | |
+| model_range | 3 corners | 50 to 100 | |
+| flow | once | about 100 | three openroad threads |
+| startup, seq, seq_reset | | a few | |
 
-The four configurations of the drawn cells take 10 to 20 s each, and the planted faults a few minutes. Before
-the core was drawn the same run took 148 CPU-minutes. The total is now 5 % over the 200 CPU-minutes that a
-2-core CI machine can give within its limit, with the mismatch runs of ratio and offset as the largest part.
-No deck was shortened yet; a coarser step or fewer lines in those two decks, each shown equal by a run at both
-settings, is the way back under.
+ngspice cuts trtol from 7 to 1 in any deck with XSPICE devices, and the column decks have the sequencer's
+d_cosim and bridges. Their edges are breakpoints anyway, so the rig now sets `xtrtol=7`. Runs of one deck at
+both settings, on copies of the CI run's own folders:
+
+| Run | trtol 1 | xtrtol 7 | Figures |
+|---|---|---|---|
+| offset, tt sample 1 | 113 s | 91 s | -0.507 and -0.496 mV |
+| ratio, ss nominal | 274 s | 226 s | 2.97436 and 2.97435 |
+| func, tt | 148 s | 133 s | held values within 28 uV, err_pct 3.99999 and 3.99998 |
+| ripple, ff | 321 s | 272 s | shift_mv 1.1432 and 1.1446 |
+
+The final CI run with this setting is recorded in the README.
 
 ## Pulse end moved by 60 ns
 
@@ -357,3 +369,146 @@ line-to-line operation each 16-cycle auto-zero only partly corrects what the ste
 points of each range on the lines after it, which gave 0.005 % at 4 pF at ss (`tools/run_deck.sh bench/inl.sp
 ss_3v0_m40`). The offset bench already reads its second line. The datasheet asks the system to discard the
 first line after reset.
+
+## The real-number model
+
+model/fbi_column_model.sv follows RST, SEL, TRK and RNG as the sequencer drives them. RST clears the charge,
+the net current (the bolometer current less the skim current while SEL is high) is integrated from RST falling
+to TRK falling, and TRK falling holds A_sh (Q / C_int) / (1 + 1/L + t_pix / (2 R_bolo C_int A0)) + V_os. Its
+parameters come from three block decks that the model bench runs at its own corner through signoff's header
+and netlist (model/bench.py):
+
+| Parameter | Deck | How |
+|---|---|---|
+| g_m, A0 at five OUT levels | bench/block/model_core.sp | the extracted core integrating, COL and OUT held by sources at VREF and VREF + level; .ac at 10 kHz with COL driven gives g_m, with OUT driven gives g_out (A0 = g_m / g_out) |
+| C_A, C_B, C_L | bench/block/model_core.sp | the same .ac with OUT driven: the current into COL's source is C_int, the rest of OUT's current is C_L (sample-and-hold tracking, wire, OTA output, parked C_B's parasitics) |
+| A_sh, V_os | bench/block/model_sh.sp | fbi_sh after a 32 us ramp from VREF to VREF + level, held 0.5 us after TRK falls, against the tracked value before the ramp; a line through five levels |
+| I_skim | bench/block/skim_dc.sp | the skim current into COL at VREF |
+
+Two things surprised us. A0 is 45,000 at the bottom of the swing and 16,000 at the top at tt, so the
+finite-gain term is 0.09 % to 0.25 % at 4 pF and A0 must be taken along the ramp: the model uses the harmonic mean of
+A0 from VREF to the level reached, which is what the mean COL error over a linear ramp gives. C_L is 1.63 pF in
+the 4 pF range and 1.58 pF in the 12 pF range (the parked C_B's bottom-plate parasitics), and the model keeps
+the 4 pF value, which moves the 12 pF gain by 0.01 %.
+
+The model bench runs the inl deck's schedule on the transistor column (a first line at zero, then the five
+currents of each range) and feeds the model the net current that each transistor line received, through
+fbi_seq in Icarus. At tt the largest difference was 0.64 mV, 0.043 % of full scale, on the 4 pF line at
+-I_FS/2 (`signoff sim signoff/fbi_column.toml model --corner tt_3v3_27`, extracted core). The model's own
+range ratio is 2.9769 against 2.9766 for the ratio bench's nominal sample at tt
+(`signoff sim signoff/fbi_column.toml model_range --corner tt_3v3_27`).
+
+The short bench model_range runs only the block decks and the model, and prints the model's range ratio. The
+project row `model_range_ratio` holds it to 2.97 to 3.03 at every corner, and the planted fault
+`capbank_unit_to_ca` (one C_B unit counted as C_A in both the array plan and the schematic, so LVS still
+matches) brings it to 2.387 at tt.
+
+## COL impedance
+
+The project rows `zcol_*` hold COL's impedance while integrating to R_bolo / 40 (2.5 kOhm), where the
+bolometer turns it into a gain error of 2.5 %. On the extracted core the noise bench reads 2.74 to 2.82 kOhm
+at tt, 3.04 to 3.18 kOhm at ss and 2.48 to 2.52 kOhm at ff (`signoff run signoff/fbi_column.toml`, noise
+bench). The impedance is about (1 + C_L / C_int) / g_m, and 1 / g_m alone is 2.67 kOhm at tt, so the row needs
+g_m near 560 uS at every corner. Three attempts, each recorded above, show that the OTA cannot give it within
+the other rows:
+
+| Attempt | Result | Row that it breaks |
+|---|---|---|
+| the OTA scaled 1.6 times (OTA transconductance) | 591 uS at 52 uA | phase margin (51 degrees) and supply (16 uA over) |
+| 1:3 recycling mirrors (OTA transconductance) | 14 % more g_m | noise (14.2 against 12.5 nV/rtHz) and 5 dB less gain low in the swing |
+| no capacitor on OUT (range ratio and the load on OUT) | about 7 % less impedance | phase margin (57.6, 55.5 and 57.8 degrees) |
+
+The gain error that the impedance causes is inside the transfer rows, which hold (func_typ 4.0 % against 5 %).
+The rows stay unmet in signoff/pending with their figures and this analysis.
+
+## The sequencer in the flow
+
+flow/run.sh takes fbi_seq through the kit's stock ORFS flow (ihp-sg13g2, 100.8 um square die, CORNERS = slow
+fast with the 1.08 V 125 C and 1.32 V -40 C libraries, hold margin 0.1 ns) and then times the routed design in
+two separate openroad sessions, each with one corner's Liberty, the flow's SPEF and 5 % early and late derates.
+`bash flow/run.sh` gave no routing violation, 0.344 ns of slack at the slow corner and 0.113 ns at the fast
+one, in about 80 s and under 2 CPU-minutes with three cores. The fast figure is a hold check on an output,
+because the SDC lets the outputs be taken as early as the clock's mean arrival (output delay -min 0); the flow
+put three hold buffers there. The port budgets (inputs and outputs up to 50 ns, a fifth of the period, driven
+by sg13g2_buf_4 into 10 fF) are the SDC's own choice: the shifters and the row driver take the outputs well
+inside a cycle.
+
+## The sequencer bench around the model
+
+tb/fbi_seq_tb.sv runs fbi_seq and the real-number model through twelve line starts at 4 MHz: ten complete
+lines in both ranges with known net currents, and two lines cut by an asynchronous reset during integration.
+Range requests arrive during integration, in the first and second auto-zero cycle and in the idle stop. The
+bench checks each held value against the model's equation with the range that the sequencer latched and
+t_pix of 128 cycles (1e-6 relative), VALID, the 64-cycle auto-zero after power-up and after each reset, every
+phase length and order, and the edge rules (no edge both closes and opens switches, TRK opens alone and SEL one
+cycle later, RNG moves alone on the first auto-zero edge). VALID rises one cycle after TRK opens, with SEL,
+when the held value has settled, and falls when RST closes. Mutations of the RTL in a copy (t_pix of 127
+cycles, the range latched one cycle late, VALID kept over a reset, a 16-cycle auto-zero after reset, SEL with
+TRK) each make `make seq-check` fail, and tests/test_sequencer.py applies five of them.
+
+## Transient step of the column decks
+
+The CI run took 211 CPU-minutes before the model was added, against a target of about 200. The column decks
+had a 10 ns maximum step, which the integrate phases do not need: every switch edge is a breakpoint of the
+sequencer's bridges, and the ramps are straight. At 40 ns, runs of one nominal sample at tt on the extracted
+core (`signoff sim` of each deck at both steps) gave:
+
+| Deck | 10 ns | 40 ns | Figures |
+|---|---|---|---|
+| ratio | 219 s | 157 s | gain_ratio 2.9766 in both |
+| func | 206 s | 172 s | every held value equal to 1 uV |
+| offset | 140 s | 126 s | -0.0339 and -0.0349 mV |
+| inl (in the model bench) | 797 s | 527 s | 4 pF lines within 2 uV, 12 pF lines within 44 uV (0.003 % of full scale) |
+| ripple, at 20 ns | 407 s | 337 s | every held value within 8 uV, shift_mv 1.02079 and 1.02063 |
+
+func, inl, ratio and offset now run at 40 ns, and ripple at 20 ns, which gives its 1 MHz supply sine 50
+points a period. The model's
+sample-and-hold deck gave the same five held values at 40 ns as at its 5 ns step, in 5 s instead of 36 s
+(`tools/run_deck.py bench/block/model_sh.sp tt_3v3_27`, schematic). About a third of a column run goes to the
+phases around the hold and the auto-zero, where ngspice takes many Newton iterations per step, rather than
+to the number of steps.
+
+## The range ratio's first line
+
+The model's range ratio at ss was 2.9755 (`signoff sim signoff/fbi_column.toml model_range --corner
+ss_3v0_m40`), where the ratio bench's nominal sample had read 3.002, while the inl bench's two gains at ss gave
+2.977. Cause: the ratio deck began with its +I_FS/2 line at 4 pF, and at -40 C the first line after the
+operating point reads about 13 mV apart from the steady lines (see the first line after reset), 1.8 % of that
+line's 720 mV. Fix: the ratio deck now runs a first line at zero, as inl does, and reads the four lines after
+it. The nominal ratio at ss is then 2.9744 (`signoff sim` of the ratio bench at ss_3v0_m40, nominal sample),
+0.004 above its limit, and the model agrees with it within 0.0011. The extra line costs the ratio bench about
+a fifth more time.
+
+## Records on the model
+
+`make model-records CORNER=...` takes the model's parameters from a model_range run at that corner and runs the
+model over 41 net currents in each range and over a map of g_m and C_L. Linearity, from -I_FS/2 to +I_FS/2:
+
+| Corner | 4 pF gain error | 4 pF INL | 12 pF gain error | 12 pF INL |
+|---|---|---|---|---|
+| tt_3v3_27 | 4.022 % | 0.0105 % | 3.283 % | 0.0036 % |
+| ss_3v0_m40 | 4.301 % | 0.0071 % | 3.515 % | 0.0024 % |
+| ff_3v6_85 | 3.790 % | 0.0205 % | 3.088 % | 0.0071 % |
+
+The INL comes from A0 falling toward the top of the swing (16,000 at +0.75 V at tt) and is far inside the
+0.2 % row. The first run at ss failed: model_core had no operating point at -40 C and ngspice's fallback left
+the bias unstarted (VREF 0.85 V, g_m 0.5 uS), so the model's ratio read 2.378. The deck now has the column
+decks' shunts, more iterations and a nodeset on VREF, and the fit refuses a VREF outside 1.1 to 1.3 V or g_m
+that differs by more than 25 % over the swing.
+
+The range ratio over g_m (0.6 to 1.5 times the corner's) and C_L at tt, with the other parameters as
+extracted (20 of the 42 points miss 2.97 to 3.03, marked):
+
+| g_m (uS) | C_L 0.5 pF | C_L 1.0 pF | C_L 1.6 pF | C_L 2.5 pF | C_L 4.0 pF | C_L 6.0 pF |
+|---|---|---|---|---|---|---|
+| 228 | 2.9872 | 2.9769 | 2.9647 (miss) | 2.9467 (miss) | 2.9173 (miss) | 2.8796 (miss) |
+| 303 | 2.9897 | 2.9819 | 2.9725 | 2.9587 (miss) | 2.9361 (miss) | 2.9068 (miss) |
+| 341 | 2.9905 | 2.9835 | 2.9752 | 2.9628 (miss) | 2.9426 (miss) | 2.9162 (miss) |
+| 379 | 2.9912 | 2.9849 | 2.9774 | 2.9662 (miss) | 2.9478 (miss) | 2.9238 (miss) |
+| 417 | 2.9918 | 2.9860 | 2.9791 | 2.9689 (miss) | 2.9521 (miss) | 2.9301 (miss) |
+| 474 | 2.9924 | 2.9873 | 2.9813 | 2.9722 | 2.9573 (miss) | 2.9378 (miss) |
+| 569 | 2.9933 | 2.9890 | 2.9839 | 2.9763 | 2.9638 (miss) | 2.9474 (miss) |
+
+The ratio depends on g_m and C_L alone, within 0.001 between corners, and the column sits at 342 to 422 uS and
+1.6 to 1.8 pF, where about 0.005 is left. Any C_L above 2.5 pF, or g_m below about 250 uS at today's C_L,
+loses the ratio row; C_p does not enter.
