@@ -1,7 +1,5 @@
 #!/usr/bin/env python3
-"""Model benches: block decks give the model's parameters at the corner that signoff sets, the model runs in
-Icarus, and (model) the transistor column runs over the same currents, or (range) the model's range ratio is
-read. Every deck is simulated here, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, with no result kept."""
+"""Model benches: block decks at signoff's corner, the model in Icarus, and the transistor column."""
 import os
 import subprocess
 import sys

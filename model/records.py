@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
-"""Long records on the real-number model, outside CI: a linearity sweep of 41 currents in each range and a
-map of the range ratio over g_m and C_L. The parameters are read from the log of a model bench run."""
+"""Long records on the real-number model, outside CI: a linearity sweep and a range-ratio map."""
 import argparse
 import re
 import sys

@@ -38,22 +38,22 @@ of 20 samples at tt. The table is made by `python3 tools/results_table.py` from 
 | Row | Limit | Unit | tt_3v3_27 | ss_3v0_m40 | ff_3v6_85 | Netlist |
 |---|---|---|---|---|---|---|
 | func_typ | max 5 | % | 4 |  |  | fbi_core, fbi_ota extracted, rest schematic |
-| func | max 10 | % | 4 | 3.42 | 3.781 | fbi_core, fbi_ota extracted, rest schematic |
-| inl_4p | max 0.2 | % | 0.006018 | 0.004498 | 0.01008 | fbi_core, fbi_ota extracted, rest schematic |
-| inl_12p | max 0.2 | % | 0.01485 | 0.01663 | 0.009448 | fbi_core, fbi_ota extracted, rest schematic |
+| func | max 10 | % | 4 | 3.422 | 3.781 | fbi_core, fbi_ota extracted, rest schematic |
+| inl_4p | max 0.2 | % | 0.005972 | 0.00451 | 0.01006 | fbi_core, fbi_ota extracted, rest schematic |
+| inl_12p | max 0.2 | % | 0.01485 | 0.01659 | 0.009463 | fbi_core, fbi_ota extracted, rest schematic |
 | gain_4p | reported | mV/nA | 7.675 | 6.963 | 8.547 | fbi_core, fbi_ota extracted, rest schematic |
 | gain_12p | reported | mV/nA | 2.579 | 2.339 | 2.871 | fbi_core, fbi_ota extracted, rest schematic |
 | range_ratio | min 2.97, max 3.03 |  | 2.975 to 2.978 |  |  | fbi_core, fbi_ota extracted, rest schematic |
-| offset | min -10, max 10 | mV | -2.189 to 2.328 |  |  | fbi_core, fbi_ota extracted, rest schematic |
+| offset | min -10, max 10 | mV | -2.195 to 2.346 |  |  | fbi_core, fbi_ota extracted, rest schematic |
 | noise_4p | max 650 | uV | 489.7 | 374.9 | 632.9 | fbi_core, fbi_ota extracted, rest schematic |
 | noise_4p_typ_stretch | max 520 (stretch) | uV | 489.7 |  |  | fbi_core, fbi_ota extracted, rest schematic |
-| ripple | max 2 | mV | 1.021 | 1.41 | 1.143 | fbi_core, fbi_ota extracted, rest schematic |
-| supply | max 90 | uA | 84.92 |  |  | fbi_core, fbi_ota extracted, rest schematic |
+| ripple | max 2 | mV | 1.023 | 1.417 | 1.145 | fbi_core, fbi_ota extracted, rest schematic |
+| supply | max 90 | uA | 84.93 |  |  | fbi_core, fbi_ota extracted, rest schematic |
 | pm_integrate | min 60 | deg | 63.77 | 64.93 | 61.06 | fbi_core, fbi_ota extracted, rest schematic |
 | pm_autozero | min 60 | deg | 84.39 | 85.37 | 85 | fbi_core, fbi_ota extracted, rest schematic |
 | startup | max 20 | us | 11.54 | 16.69 | 7.618 | fbi_core, fbi_ota extracted, rest schematic |
 | reset_az_stretch | max 2 (stretch) | us | 6.24 | 6.24 | 6.24 | fbi_core, fbi_ota extracted, rest schematic |
-| model | max 2 | % | 0.0417 | 0.1078 | 0.054 | model against the column (fbi_core extracted) |
+| model | max 2 | % | 0.0425 | 0.106 | 0.0542 | model against the column (fbi_core extracted) |
 | seq_bench | max 0 |  | 0 |  |  | RTL and model |
 | seq_reset | max 0 |  | 0 |  |  | RTL |
 | flow_route | max 0 |  | 0 |  |  | routed sequencer |
@@ -92,7 +92,7 @@ Run the whole column with its sequencer at the typical corner and print the held
     make func
 
 Draw the core and run the tests and the sign-off of every configuration, as CI does (Python with numpy and
-pytest, see requirements.txt; about 33 minutes and 211 CPU-minutes on 8 cores):
+pytest, see requirements.txt; about 30 minutes and 194 CPU-minutes on 8 cores):
 
     make test
 

@@ -90,11 +90,11 @@ capacitor bank and their wiring) from its extracted netlist and the other blocks
 | Transfer error, held output against I_net t_pix / C_int | worst line | 3.42 | 4.00 | 3.78 | 5 (tt), 10 | % | func, column |
 | Gain | 4 pF | 6.96 | 7.68 | 8.55 | reported | mV/nA | inl, column |
 | Gain | 12 pF | 2.34 | 2.58 | 2.87 | reported | mV/nA | inl, column |
-| INL of 1.5 V full scale | 4 pF / 12 pF | 0.004 / 0.017 | 0.006 / 0.015 | 0.010 / 0.009 | 0.2 | % | inl, column |
+| INL of 1.5 V full scale | 4 pF / 12 pF | 0.005 / 0.017 | 0.006 / 0.015 | 0.010 / 0.009 | 0.2 | % | inl, column |
 | Range gain ratio | 20 samples at tt; nominal at ss and ff | 2.974 | 2.975 to 2.978 | 2.978 | 2.97 to 3.03 | | ratio, column |
-| Output offset, mean +- 3 sigma | zero net current, no trim | | -2.19 to 2.33 | | +-10 | mV | offset, column |
+| Output offset, mean +- 3 sigma | zero net current, no trim | | -2.20 to 2.35 | | +-10 | mV | offset, column |
 | Readout noise, bolometer excluded (estimate) | 4 pF | 375 | 490 | 633 | 650 (520 stretch at tt) | uV rms | noise, column |
-| Held output shift under supply ripple | 50 mV peak, 1 and 1.0156 MHz | 1.41 | 1.02 | 1.14 | 2 | mV | ripple, column |
+| Held output shift under supply ripple | 50 mV peak, 1 and 1.0156 MHz | 1.42 | 1.02 | 1.15 | 2 | mV | ripple, column |
 | Supply current, skimming included | VDD, mean over a line | 71.2 | 84.9 | 100.8 | 90 (tt) | uA | func, column |
 | Phase margin, integrating | 2 pF line, worse range | 64.9 | 63.8 | 61.1 | 60 | deg | pm, column |
 | Gain margin, integrating | worse range | 10.7 | 11.1 | 11.4 | 10 (own check) | dB | pm, column |
@@ -103,7 +103,7 @@ capacitor bank and their wiring) from its extracted netlist and the other blocks
 | Reset plus auto-zero time | | 6.24 | 6.24 | 6.24 | 2 (stretch) | us | func, column |
 | IREF pin level, lowest over a run | | 0.312 | 0.870 | 1.427 | 0.3 (own check) | V | func, column |
 | COL impedance while integrating | 4 pF / 12 pF, 10 kHz | 3040 / 3046 | 2741 / 2754 | 2481 / 2482 | 2500 (own check, unmet) | ohm | noise, column |
-| Model against transistors, held output | five currents a range, worst | 0.108 | 0.042 | 0.054 | 2 | % of 1.5 V | model, model and column |
+| Model against transistors, held output | five currents a range, worst | 0.106 | 0.043 | 0.054 | 2 | % of 1.5 V | model, model and column |
 | Model range ratio | parameters from block decks | 2.975 | 2.977 | 2.978 | 2.97 to 3.03 (own check) | | model_range, model |
 | OTA g_m in the column | integrating, OUT at VREF | 342 | 379 | 422 | | uS | model (its model_core deck), block |
 | OTA g_m at its nominal 5 uA bias | OUT at VREF | 467.5 | 375.5 | 317.6 | 300 (own check) | uS | ota_gm in signoff/fbi_ota.toml, block |
@@ -153,8 +153,8 @@ Parameters and agreement from the model bench of the same run (block decks on th
 | A_sh | 0.9998 | 1.0000 | 1.0003 | | model_sh |
 | V_os | -0.21 | -0.31 | -0.48 | mV | model_sh |
 | I_skim | 10.000 | 10.000 | 10.000 | uA | skim_dc |
-| Largest difference, model - transistors | 1.62 | 0.63 | 0.81 | mV | the ten lines |
-| err_pct_fs | 0.108 | 0.042 | 0.054 | % of 1.5 V | limit 2 |
+| Largest difference, model - transistors | 1.59 | 0.64 | 0.81 | mV | the ten lines |
+| err_pct_fs | 0.106 | 0.043 | 0.054 | % of 1.5 V | limit 2 |
 
 The largest differences sit in the 4 pF range at ss, where the transistor column's zero line reads -1.7 mV
 against the model's V_os of -0.2 mV: the column's own offset after auto-zero is not in the model.

@@ -351,7 +351,7 @@ both settings, on copies of the CI run's own folders:
 | func, tt | 148 s | 133 s | held values within 28 uV, err_pct 3.99999 and 3.99998 |
 | ripple, ff | 321 s | 272 s | shift_mv 1.1432 and 1.1446 |
 
-The final CI run with this setting is recorded in the README.
+With it, `.ci/run` on a clean clone of commit 5f4d959 took 29.9 minutes and 194 CPU-minutes.
 
 ## Pulse end moved by 60 ns
 
