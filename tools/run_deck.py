@@ -27,6 +27,24 @@ def flatten(path, seen=()):
         yield line
 
 
+def simulate(deck, head, out, parameters=()):
+    """Run one deck in OUT with HEAD lines after its title and PARAMETERS ahead of its .end; returns whether
+    ngspice ran clean, and its log."""
+    out.mkdir(parents=True, exist_ok=True)
+    (out / ".spiceinit").write_text((ROOT / "bench" / "spiceinit").read_text().replace("@ROOT@", str(ROOT)))
+    body = list(flatten(Path(deck).resolve()))
+    lines = [body[0], *head, *body[1:]]
+    # ngspice takes the last .param, so these go after the deck, ahead of its .end
+    end = max((index for index, line in enumerate(lines) if line.strip().lower() == ".end"), default=len(lines))
+    lines[end:end] = [f".param {setting}" for setting in parameters]
+    (out / "run.sp").write_text("\n".join(lines) + "\n")
+    with open(out / "run.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT,
+                              env=os.environ | {"SIGNOFF_DIR": str(out)})
+    text = (out / "run.log").read_text()
+    return not (done.returncode or ERRORS.search(text)), text
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", type=Path)
@@ -41,23 +59,13 @@ def main():
     if not os.environ.get("PDK_ROOT"):
         raise SystemExit("run_deck: PDK_ROOT is not set")
     out = arguments.outdir or ROOT / "build" / "run" / f"{arguments.deck.stem}_{arguments.corner}"
-    out.mkdir(parents=True, exist_ok=True)
-    (out / ".spiceinit").write_text((ROOT / "bench" / "spiceinit").read_text().replace("@ROOT@", str(ROOT)))
     leaves = [leaf for leaf in sorted((ROOT / "spice").glob("fbi_*.spice")) if leaf.name != "fbi_column.spice"]
     leaves.append(Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-    body = list(flatten(arguments.deck.resolve()))
-    deck = [body[0], header.read_text(), *(f".include {leaf}" for leaf in leaves),
-            *(f".include {Path(extra).resolve()}" for extra in arguments.include), *body[1:]]
-    # ngspice takes the last .param, so these go after the deck, ahead of its .end
-    end = max((index for index, line in enumerate(deck) if line.strip().lower() == ".end"), default=len(deck))
-    deck[end:end] = [f".param {setting}" for setting in arguments.param]
-    (out / "run.sp").write_text("\n".join(deck) + "\n")
-    with open(out / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT,
-                              env=os.environ | {"SIGNOFF_DIR": str(out)})
-    text = (out / "run.log").read_text()
+    head = [header.read_text(), *(f".include {leaf}" for leaf in leaves),
+            *(f".include {Path(extra).resolve()}" for extra in arguments.include)]
+    clean, text = simulate(arguments.deck, head, out, arguments.param)
     print(text)
-    if done.returncode or ERRORS.search(text):
+    if not clean:
         print(f"run_deck: ngspice failed on {arguments.deck} at {arguments.corner} (see {out}/run.log)", file=sys.stderr)
         return 1
     return 0
