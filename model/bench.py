@@ -10,7 +10,7 @@ sys.path[:0] = [str(ROOT / "tools"), str(ROOT / "bench" / "post"), str(ROOT / "m
 
 import column  # noqa: E402
 import fit  # noqa: E402
-from run_deck import ERRORS, flatten  # noqa: E402
+import run_deck  # noqa: E402
 
 SOURCES = ["model/fbi_model_bench.sv", "model/fbi_column_model.sv", "rtl/fbi_seq.sv"]
 UNITS = {"GM": "S", "C_A": "F", "C_B": "F", "C_L": "F", "A_SH": "V/V", "V_OS": "V", "I_SKIM": "A"}
@@ -35,17 +35,9 @@ def environment():
 def simulate(settings, name, deck, parameters=()):
     """One deck with the corner's header and the cells' netlist in place of the project's own includes."""
     folder = Path(settings["SIGNOFF_DIR"]) / name
-    folder.mkdir(parents=True, exist_ok=True)
-    body = list(flatten((ROOT / deck).resolve()))
-    lines = [body[0], f".include {settings['SIGNOFF_HEADER']}", f".include {settings['SIGNOFF_NETLIST']}", *body[1:]]
-    end = max((index for index, line in enumerate(lines) if line.strip().lower() == ".end"), default=len(lines))
-    lines[end:end] = [f".param {setting}" for setting in parameters]
-    (folder / "run.sp").write_text("\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text((ROOT / "bench" / "spiceinit").read_text().replace("@ROOT@", str(ROOT)))
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text()
-    if done.returncode or ERRORS.search(text):
+    head = [f".include {settings['SIGNOFF_HEADER']}", f".include {settings['SIGNOFF_NETLIST']}"]
+    clean, text = run_deck.simulate(ROOT / deck, head, folder, parameters)
+    if not clean:
         raise BenchFailure(f"ngspice failed on {deck} ({folder / 'run.log'})")
     return folder, text
 
@@ -67,8 +59,12 @@ def run_model(settings, parameters, schedule):
     folder = Path(settings["SIGNOFF_DIR"]) / "model"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "lines.txt").write_text("".join(f"{range_index} {current:.9e}\n" for range_index, current in schedule))
-    overrides = [f"-Pfbi_model_bench.{name}={value:.9e}" for name, value in parameters.items()]
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", "model.vvp", *overrides,
+    (folder / "parameters.sv").write_text(
+        "// model parameters for this run, written by model/bench.py\n`timescale 1ns / 1ps\n"
+        "module fbi_model_parameters;\n"
+        + "".join(f"  defparam fbi_model_bench.column.{name} = {value:.9e};\n" for name, value in parameters.items())
+        + "endmodule\n")
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", "model.vvp", "parameters.sv",
                             *(str(ROOT / source) for source in SOURCES)], cwd=folder, capture_output=True, text=True)
     if build.returncode:
         raise BenchFailure(f"iverilog failed: {build.stderr.strip()}")
@@ -104,13 +100,23 @@ def model_bench(settings):
     print(f"err_pct_fs = {error:.4f}")
 
 
+def full_scale(mim):
+    """I_FS of each range at the corner's MIM factor."""
+    return {index: 1.5 * capacitance * mim / column.T_PIX for index, capacitance in column.C_RANGE.items()}
+
+
+def range_ratio(settings, parameters, mim):
+    """The model's gain ratio of the two ranges, from lines at +-I_FS/2 after a first line at zero."""
+    scale = full_scale(mim)
+    schedule = [(0, 0.0)] + [(index, sign * 0.5 * scale[index]) for index in (0, 1) for sign in (1, -1)]
+    held = run_model(settings, parameters, schedule)
+    gains = [(held[2 * index + 1] - held[2 * index + 2]) / scale[index] for index in (0, 1)]
+    return gains[0] / gains[1]
+
+
 def range_bench(settings):
     parameters, extra = fetch_parameters(settings)
-    full_scale = {index: 1.5 * capacitance * extra["mimk"] / column.T_PIX for index, capacitance in column.C_RANGE.items()}
-    schedule = [(0, 0.0)] + [(index, sign * 0.5 * full_scale[index]) for index in (0, 1) for sign in (1, -1)]
-    held = run_model(settings, parameters, schedule)
-    gains = [(held[2 * index + 1] - held[2 * index + 2]) / full_scale[index] for index in (0, 1)]
-    print(f"gain_ratio = {gains[0] / gains[1]:.5f}")
+    print(f"gain_ratio = {range_ratio(settings, parameters, extra['mimk']):.5f}")
 
 
 def main(argv):

@@ -2,21 +2,7 @@
 // "range net_current" pair a line, and each held value is printed as "held K = VOLTS".
 `timescale 1ns / 1ps
 
-module fbi_model_bench #(
-    parameter real GM      = 373e-6,
-    parameter real A0_N750 = 2000.0,
-    parameter real A0_N375 = 4000.0,
-    parameter real A0_0    = 5000.0,
-    parameter real A0_P375 = 4000.0,
-    parameter real A0_P750 = 2000.0,
-    parameter real C_A     = 4e-12,
-    parameter real C_B     = 8e-12,
-    parameter real C_L     = 1.5e-12,
-    parameter real A_SH    = 1.0,
-    parameter real V_OS    = 0.0,
-    parameter real R_BOLO  = 100e3,
-    parameter real I_SKIM  = 10e-6
-);
+module fbi_model_bench;
   localparam int MAX_LINES = 128;
 
   logic clk = 1'b0;
@@ -32,10 +18,8 @@ module fbi_model_bench #(
       .sel_o(sel), .trk_o(trk), .rng_o(rng), .valid_o(valid), .sync_o(sync)
   );
 
-  fbi_column_model #(
-      .GM(GM), .A0_N750(A0_N750), .A0_N375(A0_N375), .A0_0(A0_0), .A0_P375(A0_P375), .A0_P750(A0_P750),
-      .C_A(C_A), .C_B(C_B), .C_L(C_L), .A_SH(A_SH), .V_OS(V_OS), .R_BOLO(R_BOLO), .I_SKIM(I_SKIM)
-  ) column (
+  // parameters come from the fit, by defparam in a file that model/bench.py writes
+  fbi_column_model column (
       .rst(rst), .sel(sel), .trk(trk), .rng(rng), .i_bolo(i_bolo), .v_held(v_held), .t_pix(t_pix),
       .holds(holds)
   );
@@ -71,7 +55,7 @@ module fbi_model_bench #(
     #299 rst_n = 1'b1;
     for (int k = 0; k < count; k++) begin
       @(posedge sel);
-      i_bolo = I_SKIM + currents[k];
+      i_bolo = column.I_SKIM + currents[k];
       if (k + 1 < count) range_in = ranges[k+1][0];
       @(negedge trk);
       #1;

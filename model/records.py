@@ -32,12 +32,8 @@ def read_parameters(path):
     return {name: float(found[name]) for name in names}, float(mim[1])
 
 
-def full_scale(mim):
-    return {index: 1.5 * capacitance * mim / bench.column.T_PIX for index, capacitance in bench.column.C_RANGE.items()}
-
-
 def linearity(settings, parameters, mim):
-    scale = full_scale(mim)
+    scale = bench.full_scale(mim)
     fractions = np.linspace(-0.5, 0.5, POINTS)
     schedule = [(0, 0.0)] + [(index, fraction * scale[index]) for index in (0, 1) for fraction in fractions]
     held = np.array(bench.run_model(settings, parameters, schedule)[1:])
@@ -53,17 +49,12 @@ def linearity(settings, parameters, mim):
 
 
 def ratio_map(settings, parameters, mim):
-    scale = full_scale(mim)
-    schedule = [(0, 0.0)] + [(index, sign * 0.5 * scale[index]) for index in (0, 1) for sign in (1, -1)]
     header = "| g_m (uS) | " + " | ".join(f"C_L {value * 1e12:.1f} pF" for value in C_L_VALUES) + " |"
     rows, misses = [header, "|---" * (len(C_L_VALUES) + 1) + "|"], 0
     for factor in GM_FACTORS:
         cells = []
         for c_load in C_L_VALUES:
-            varied = dict(parameters, GM=parameters["GM"] * factor, C_L=c_load)
-            held = bench.run_model(settings, varied, schedule)
-            gains = [(held[2 * index + 1] - held[2 * index + 2]) / scale[index] for index in (0, 1)]
-            ratio = gains[0] / gains[1]
+            ratio = bench.range_ratio(settings, dict(parameters, GM=parameters["GM"] * factor, C_L=c_load), mim)
             missed = not RATIO_LIMITS[0] <= ratio <= RATIO_LIMITS[1]
             misses += missed
             cells.append(f"{ratio:.4f}{' (miss)' if missed else ''}")
