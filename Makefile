@@ -62,7 +62,8 @@ crossings:
 # sequencer through the kit's OpenROAD flow, its three figures, then the PNG of the routed layout
 flow:
 	bash flow/run.sh
-	$(PYTHON_EXE) doc/plots/flow_png.py build/flow/results/ihp-sg13g2/fbi_seq/base/6_final.gds doc/plots/sequencer_routed.png 600
+	$(PYTHON_EXE) doc/plots/layout_png.py --layers $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp \
+	  build/flow/results/ihp-sg13g2/fbi_seq/base/6_final.gds doc/plots/sequencer_routed.png 600
 
 # model records outside CI: the model's parameters from block decks at one corner, then a linearity sweep of
 # 41 currents a range and the range ratio over g_m and C_L

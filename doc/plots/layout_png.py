@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
-"""PNG of a drawn cell from its GDS, for the datasheet. Needs KLayout's Python module ($PYTHON_EXE).
+"""PNG of a layout from its GDS, for the datasheet. Needs KLayout's Python module ($PYTHON_EXE).
 
-usage: $PYTHON_EXE doc/plots/layout_png.py build/layout/fbi_core.gds doc/plots/core_layout.png [width_px]
+usage: $PYTHON_EXE doc/plots/layout_png.py [--layers LYP] build/layout/fbi_core.gds doc/plots/core_layout.png [width_px]
+
+--layers draws in a layer properties file's colours, without texts (the routed sequencer, in the flow
+platform's sg13g2.lyp).
 """
 import sys
 from pathlib import Path
@@ -10,6 +13,12 @@ import klayout.lay as lay
 
 
 def main(argv):
+    layers = None
+    if len(argv) > 2 and argv[1] == "--layers":
+        layers, argv = Path(argv[2]), [argv[0], *argv[3:]]
+        if not layers.is_file():
+            print(f"layout_png.py: no layer properties {layers}", file=sys.stderr)
+            return 1
     if len(argv) not in (3, 4):
         print(__doc__, file=sys.stderr)
         return 2
@@ -22,7 +31,11 @@ def main(argv):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.load_layout(str(gds), True)
+    if layers:
+        view.set_config("text-visible", "false")
+        view.load_layout(str(gds), str(layers), True)
+    else:
+        view.load_layout(str(gds), True)
     view.max_hier()
     view.zoom_fit()
     box = view.box()
