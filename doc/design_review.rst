@@ -40,7 +40,7 @@ run exists but the row is not met yet, and the row stands in ``signoff/pending``
        COL's impedance on the extracted core is 2.74 to 2.82 kOhm at tt and up to 3.18 kOhm at ss, above R/40
        (2.48 to 2.52 kOhm at ff; see the design notes).
      - ``func_typ`` and ``ratio``; the ``noise`` bench's .ac of COL's impedance at 10 and 100 kHz in both ranges
-       (rows ``zcol_*``, pending).
+       (rows ``zcol_*``, unmet and out of reach after three recorded attempts, pending; design notes, COL impedance).
    * - R5
      - The noise row fails at ff_3v6_85 with 0.8 V of skim degeneration.
      - serious
