@@ -23,7 +23,7 @@ XMN2H pgate ngate core VSS sg13_hv_nmos w=20u l=2u ng=2 ; unit
 XR1 core VSS VSS rppd w=1u l=246u b=0 ; 64 k sets 1.1 uA from n VT ln 8
 
 * start-up
-XMSP sense VSS VDD VDD sg13_hv_pmos w=0.3u l=100u ng=1 ; weak pull-up, about 0.3 uA
+XMSP sense VSS VDD VDD sg13_hv_pmos w=0.3u l=30u ng=1 ; pull-up, about 1 uA; at l=100u it was too weak at -40 C for the operating point to solve
 XMSN sense ngate VSS VSS sg13_hv_nmos w=80u l=2u ng=8 ; four units, overpowers XMSP once the core runs
 XMSI pgate sense ngate VSS sg13_hv_nmos w=1u l=1u ng=1 ; kicks the core when sense is high
 

@@ -8,7 +8,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-ERRORS = re.compile(r"(?im)^(error|.*fatal|.*could not find|.*simulation interrupted|.*timestep too small)")
+# A transient operating point is ngspice's fallback when gmin and source stepping fail, and leaves the column
+# in an unsettled state, so it fails a run too.
+ERRORS = re.compile(r"(?im)^(error|.*fatal|.*could not find|.*simulation interrupted|.*timestep too small"
+                    r"|note: transient op started)")
 
 
 def flatten(path, seen=()):

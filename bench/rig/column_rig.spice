@@ -201,8 +201,9 @@ VF fsch 0 PWL(
 + {trs12-2u} {f11} {trs12-2u+2n} {f12})
 VMIM mimk 0 {mimk}
 
-* Start Newton at the integrator's working point; at -40 C it can otherwise settle with OUT railed.
-.nodeset v(xcol.out)=1.2 v(col)=1.2 v(vref)=1.2
+* In the sequencer's reset state (auto-zero) every switch on OUT and CB is open and the OUT cascodes are
+* off, so both float and leakage takes them to VSS. Newton starts them there.
+.nodeset v(xcol.out)=0 v(xcol.cb)=0 v(col)=1.2 v(vref)=1.2
 
 * column line, 2 pF
 XLINE col vss cparasitic c=2p
