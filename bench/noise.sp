@@ -17,13 +17,16 @@ VRNG rng 0 0
 VMIM mimk 0 {mimk}
 
 * reference current, skim dump at VREF
-IREF iref 0 30u
+.param iref_a=30u
+IREF iref 0 {iref_a}
 
-* Noise of a real reference sink, off in signoff: iref_noise_pa is its white density (pA/rtHz). A resistor
-* held at 27 C carries no current and drives a transconductance, so .noise sees a noisy IREF.
-.param iref_noise_pa=0 rnoise=1meg
+* Reference probe: iref_noise_pa of white current noise at IREF (pA/rtHz). The budget takes its share out for
+* the ideal reference and scales it to a real sink's floor. A resistor held at 27 C carries no current and
+* drives a transconductance, so .noise sees a noisy IREF.
+.param iref_noise_pa=1 rnoise=1meg
 RNREF sink_noise 0 {rnoise} temp=27
 GNREF iref 0 sink_noise 0 {iref_noise_pa*1e-12/sqrt(4*1.380649e-23*300.15*rnoise)}
+VPROBE probe_pa 0 {iref_noise_pa}
 EDUMP dump_s 0 vref 0 1
 VAMM dump_s isk_dump 0
 
@@ -51,17 +54,18 @@ BHOLD col 0 I = V(servo_on) * 1e-9 * V(servo)
 XCOL col out_h vref iref isk_dump cref az rst sel trk rng vddl vdd 0 fbi_column
 XNEXT out_h 0 cap_cmim w=25.765u l=25.765u
 
-* nulling ratio N: short-circuit output current for a signal at INN and at AZN, OUT selected
+* nulling ratio N: short-circuit output current for a signal at INN and at AZN, OUT selected. Each copy
+* runs from its own copy of the bias block, so N follows the column's g_m over the corners.
 VNREF nref 0 1.2
 VNAZB nazb 0 {vdd}
+XNB1 n1ib vdd n1vref vdd 0 fbi_bias
 XN1 n1out nref n1inn nref 0 nazb n1ib vdd 0 fbi_ota
 VN1OUT n1out 0 1.2
 VN1IN n1inn 0 DC 1.2 AC 1
-IN1B n1ib 0 5u
+XNB2 n2ib vdd n2vref vdd 0 fbi_bias
 XN2 n2out n2azn nref nref 0 nazb n2ib vdd 0 fbi_ota
 VN2OUT n2out 0 1.2
 VN2AZ n2azn 0 DC 1.2 AC 1
-IN2B n2ib 0 5u
 .options sparse rshunt=1e11 itl1=1000
 
 .control
@@ -71,6 +75,10 @@ set logic_high = "$&logic"
 let out_error_mv = 1e3 * (v(xcol.out) - v(vref))
 echo "frozen integrate: OUT - VREF = $&out_error_mv mV"
 echo "mimk = $&v(mimk)"
+let iref_ua = 1e6 * @iref[dc]
+echo "iref_ua = $&iref_ua"
+echo "iref_v = $&v(iref)"
+echo "iref_noise_pa = $&v(probe_pa)"
 
 * frozen integrate, 4 pF
 noise v(out_h) vdd dec 20 0.1 1g 1
@@ -97,7 +105,7 @@ alter vcref dc = $logic_high
 alter vaz dc = $logic_high
 noise v(xcol.azn,vref) vdd dec 20 0.1 1g 1
 setplot previous
-write noise_autozero.raw onoise_spectrum
+write noise_autozero.raw
 
 * nulling ratio from the two open-loop copies
 ac dec 1 10 10

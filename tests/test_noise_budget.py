@@ -84,11 +84,61 @@ def test_extracted_core_is_one_term_and_schematic_blocks_stay_apart():
 
 def test_extracted_core_takes_the_autozero_highpass_as_the_ota_does():
     spectrum = 1e-12 / FREQ**2
-    as_ota = noise.estimate(FREQ, {"ota": spectrum}, FREQ, spectrum, 64.0, 27.0, C, 34.25e-6)
-    as_core = noise.estimate(FREQ, {"core": spectrum}, FREQ, spectrum, 64.0, 27.0, C, 34.25e-6)
-    as_skim = noise.estimate(FREQ, {"skim": spectrum}, FREQ, spectrum, 64.0, 27.0, C, 34.25e-6)
+    as_ota = noise.estimate(FREQ, {"ota": spectrum}, FREQ, spectrum, 64.0, 27.0, C, 34.25e-6, flicker={"ota": spectrum})
+    as_core = noise.estimate(FREQ, {"core": spectrum}, FREQ, spectrum, 64.0, 27.0, C, 34.25e-6,
+                             flicker={"core": spectrum})
+    as_skim = noise.estimate(FREQ, {"skim": spectrum}, FREQ, spectrum, 64.0, 27.0, C, 34.25e-6,
+                             flicker={"skim": spectrum})
     assert as_core["core"] == pytest.approx(as_ota["ota"])
     assert as_skim["skim"] > 1.2 * as_core["core"]
+
+
+def test_white_noise_passes_the_autozero_window_unreduced():
+    white = white_integrated()
+    terms = noise.estimate(FREQ, {"core": white}, FREQ, np.full_like(FREQ, 1e-30), 64.0, 27.0, C, 34.25e-6,
+                           flicker={"core": np.zeros_like(FREQ)})
+    assert terms["core"] ** 2 == pytest.approx(2 * K * 300 * T / (R * C**2), rel=0.01)
+
+
+def test_only_the_flicker_part_takes_the_highpass():
+    white = white_integrated()
+    flicker = (1e-24 / FREQ) / (2 * math.pi * FREQ * C) ** 2
+    terms = noise.estimate(FREQ, {"ota": white + flicker}, FREQ, np.full_like(FREQ, 1e-30), 64.0, 27.0, C, 34.25e-6,
+                           flicker={"ota": flicker})
+    passed = noise.windowed_power(FREQ, flicker, weight=noise.autozero_highpass(34.25e-6))
+    assert passed < 0.5 * noise.windowed_power(FREQ, flicker)
+    assert terms["ota"] ** 2 == pytest.approx(2 * K * 300 * T / (R * C**2) + passed, rel=0.01)
+
+
+def test_white_store_noise_passes_and_its_flicker_is_cut():
+    n_f, null_ratio, c_az, g_m, kelvin = 1.6, 64.0, 32e-12, 600e-6, 300.15
+    corner = g_m / (2 * math.pi * null_ratio * c_az)
+    white = null_ratio**2 * 4 * K * kelvin * n_f / g_m / (1 + (FREQ / corner) ** 2)
+    flicker = white * 1e3 / FREQ
+    gain = T / (R * C)
+    plain = noise.estimate(FREQ, {}, FREQ, white, null_ratio, 27.0, C, 34.25e-6)
+    assert plain["autozero"] ** 2 == pytest.approx(gain**2 * n_f * K * kelvin / (null_ratio * c_az), rel=0.01)
+    split = noise.estimate(FREQ, {}, FREQ, white + flicker, null_ratio, 27.0, C, 34.25e-6, az_flicker=flicker)
+    cut = noise.autozero_power(FREQ, flicker, null_ratio, noise.autozero_highpass(34.25e-6))
+    assert cut < 0.5 * noise.autozero_power(FREQ, flicker, null_ratio)
+    assert split["autozero"] ** 2 == pytest.approx(plain["autozero"] ** 2 + gain**2 * cut, rel=0.01)
+
+
+def test_sink_floor_at_the_pin_level():
+    assert noise.sink_floor(30e-6, 0.87, 300.15) == pytest.approx(0.756e-12, rel=0.01)
+    assert noise.sink_floor(30e-6, 1.43, 358.15) == pytest.approx(0.644e-12, rel=0.01)
+    with pytest.raises(noise.BudgetError, match="no noise floor"):
+        noise.sink_floor(30e-6, 0.0, 300.15)
+
+
+def test_sink_term_adds_in_quadrature_to_the_ideal_total():
+    current = (0.3e-12) ** 2
+    sink = current / (2 * math.pi * FREQ * C) ** 2
+    terms = noise.estimate(FREQ, {"skim": white_integrated()}, FREQ, np.full_like(FREQ, 1e-30), 64.0, 27.0, C,
+                           34.25e-6, reference=(sink, np.zeros_like(FREQ)))
+    assert terms["sink"] ** 2 == pytest.approx(current * T / (2 * C**2), rel=0.01)
+    assert terms["total_sink"] == pytest.approx(math.hypot(terms["total"], terms["sink"]))
+    assert terms["total"] == pytest.approx(math.hypot(terms["skim"], terms["autozero"], terms["reset"]))
 
 
 def test_groups_must_add_up():
@@ -155,6 +205,62 @@ def test_empty_setting_fails(tmp_path):
     (tmp_path / "run.log").write_text("null_ratio = 64\nmimk = \n")
     with pytest.raises(noise.BudgetError, match="mimk is not a number"):
         noise.read_settings(tmp_path / "run.log")
+
+
+def test_duplicate_flicker_names_add_up(tmp_path):
+    frequency = np.geomspace(1, 1e6, 30)
+    names = ["frequency", "onoise_spectrum", "onoise_n.x.m1", "onoise_n.x.m1_flicker", "onoise_n.x.m1_flicker",
+             "onoise_n.x.m1_idid", "onoise_n.x.r1", "onoise_n.x.r1_body 1/f noise", "onoise_n.x.r1_body thermal noise"]
+    densities = [frequency] + [np.full(30, value) for value in (3.0, 2.0, 1.0, 1.0, np.sqrt(2), np.sqrt(5), 2.0, 1.0)]
+    write_raw(tmp_path / "n.raw", names, np.column_stack(densities))
+    _, spectra = noise.read_raw(tmp_path / "n.raw")
+    flicker = noise.flicker_spectra(spectra)
+    assert flicker["onoise_n.x.m1"] == pytest.approx(np.full(30, 2.0))
+    assert flicker["onoise_n.x.r1"] == pytest.approx(np.full(30, 4.0))
+
+
+def write_folder(folder, probe_pa=2.0, iref_v=0.75):
+    """A run folder whose core is white plus flicker and whose reference probe gives a known share."""
+    frequency = np.geomspace(0.1, 1e9, 2001)
+    white = white_integrated()
+    flicker = (1e-24 / frequency) / (2 * math.pi * frequency * C) ** 2
+    probe = (probe_pa * 1e-12) ** 2 / (2 * math.pi * frequency * C) ** 2
+    small = np.full_like(frequency, 1e-30)
+    spectra = {"noise_integrate.raw": (white, flicker, probe), "noise_autozero.raw": (small, small, small)}
+    for name, (device_white, device_flicker, device_probe) in spectra.items():
+        columns = {"onoise_spectrum": device_white + device_flicker + device_probe,
+                   "onoise_n.xcol.xcore.x1.nsg13_hv_pmos": device_white + device_flicker,
+                   "onoise_n.xcol.xcore.x1.nsg13_hv_pmos_flicker": device_flicker,
+                   "onoise_n.xcol.xcore.x1.nsg13_hv_pmos_idid": device_white,
+                   "onoise_rnref": device_probe, "onoise_rnref_thermal": device_probe}
+        write_raw(folder / name, ["frequency", *columns], np.column_stack([frequency, *np.sqrt(list(columns.values()))]))
+    (folder / "run.log").write_text(f"null_ratio = 64\nmimk = 1\niref_ua = 30\niref_v = {iref_v}\n"
+                                    f"iref_noise_pa = {probe_pa}\n")
+    return white, flicker
+
+
+def test_folder_takes_the_probe_out_and_scales_it_to_the_floor(tmp_path):
+    white, flicker = write_folder(tmp_path)
+    terms, settings, _ = noise.estimate_folder(tmp_path, 27.0, 34.25e-6)
+    floor = math.sqrt(4 * K * 300.15 * 30e-6 / 0.75)
+    assert settings["sink_floor_pa"] == pytest.approx(floor * 1e12)
+    assert terms["sink"] ** 2 == pytest.approx(floor**2 * T / (2 * C**2), rel=0.02)
+    highpassed = noise.windowed_power(FREQ, flicker, weight=noise.autozero_highpass(34.25e-6))
+    assert terms["core"] ** 2 == pytest.approx(2 * K * 300 * T / (R * C**2) + highpassed, rel=0.01)
+    assert "reference" not in terms
+
+
+def test_folder_without_flicker_parts_or_probe_fails(tmp_path):
+    write_folder(tmp_path, probe_pa=0.0)
+    with pytest.raises(noise.BudgetError, match="probe"):
+        noise.estimate_folder(tmp_path, 27.0)
+    write_folder(tmp_path)
+    frequency, spectra = noise.read_raw(tmp_path / "noise_integrate.raw")
+    names = [name for name in spectra if not name.endswith("_flicker")]
+    write_raw(tmp_path / "noise_integrate.raw", ["frequency", *names],
+              np.column_stack([frequency, *[np.sqrt(spectra[name]) for name in names]]))
+    with pytest.raises(noise.BudgetError, match="flicker"):
+        noise.estimate_folder(tmp_path, 27.0)
 
 
 def test_missing_settings_fail(tmp_path):

@@ -102,7 +102,7 @@ def noise_terms(spec, out):
     terms = {}
     for corner, temp in CORNERS.items():
         terms[corner] = noise.estimate_folder(spec / "noise" / corner, temp)[0]
-    names = [name for name in terms["tt_3v3_27"] if name not in ("total", "other", "switches")]
+    names = [name for name in terms["tt_3v3_27"] if name not in ("total", "total_sink", "other", "switches")]
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
     width = 0.25
     for offset, corner in enumerate(CORNERS):
