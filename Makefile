@@ -4,7 +4,7 @@ CORNER ?= tt_3v3_27
 CONFIG := signoff/fbi_column.toml
 PYTHON ?= python3
 
-.PHONY: all rtl layout func test sim seq-check overlap plots crossings flow model-records clean
+.PHONY: all rtl layout func test sim seq-check overlap plots crossings flow model-records settling clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS := fbi_ota fbi_switches fbi_capbank
@@ -12,11 +12,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: rtl layout
 
-rtl: build/rtl/fbi_seq.vvp
+rtl: build/rtl/fbi_seq.vvp build/rtl/fbi_seq_deck.vvp
 
 build/rtl/fbi_seq.vvp: rtl/fbi_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# The column decks start from a solved operating point, with the store already at its null, so their
+# sequencer keeps a 64-cycle first auto-zero and the decks keep their line timing.
+build/rtl/fbi_seq_deck.vvp: rtl/fbi_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -P fbi_seq.AZ_FIRST_CYCLES=64 -o $@ $<
 
 # drawn blocks, then the core that places them; the GDS goes to build/layout, never into git
 layout: $(BLOCKS:%=build/layout/%.gds) build/layout/fbi_core.gds
@@ -72,6 +78,12 @@ model-records: rtl layout
 	$(PYTHON) model/records.py build/signoff/fbi_column.sim.model_range/spec/model_range/$(CORNER)/command.log \
 	  build/records_$(CORNER) | tee build/records_$(CORNER).md
 
+# the auto-zero store over twelve zero lines, outside CI, for the settling ratios in bench/post/column.py:
+# make settling CORNER=ss_3v0_m40, or SAMPLES=2 for two mismatch samples at tt
+SAMPLES ?= 0
+settling: rtl layout
+	signoff sim bench/records.toml settle --corner $(CORNER) --samples $(SAMPLES)
+
 clean:
 	rm -rf build
 
@@ -87,5 +99,5 @@ overlap: rtl
 	for bench in func offset; do for shift in -60n 60n; do \
 	  out=build/run/$${bench}_shift$${shift}_$(CORNER); \
 	  $(PYTHON) tools/run_deck.py bench/$$bench.sp $(CORNER) $$out --param tshift=$$shift > $$out.log || exit 1; \
-	  (cd $$out && SIGNOFF_DIR=. $(PYTHON) ../../../bench/post/column.py $$bench) || exit 1; \
+	  (cd $$out && SIGNOFF_DIR=. SIGNOFF_CORNER=$(CORNER) $(PYTHON) ../../../bench/post/column.py $$bench) || exit 1; \
 	done; done

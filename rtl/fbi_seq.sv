@@ -1,11 +1,12 @@
 // Line sequencer of the column readout. A line runs idle, auto-zero, gap, reset and integrate, and the
 // held sample stays valid from the end of integration until the next reset. Every phase boundary is a
 // clock edge on which outputs only close or only open, so level-shifter skew cannot overlap two phases.
-// The reset state is auto-zero, and the first line after reset auto-zeroes for 64 cycles instead of 16.
+// The reset state is auto-zero. After a reset the first auto-zero lasts 1024 cycles, about nine time constants
+// of the store, and the first line's sample is not marked valid, because it reads a few mV off at -40 C.
 `timescale 1ns / 1ps
 
 module fbi_seq #(
-    parameter int unsigned AZ_FIRST_CYCLES = 64,
+    parameter int unsigned AZ_FIRST_CYCLES = 1024,
     parameter int unsigned AZ_CYCLES       = 16,
     parameter int unsigned RESET_CYCLES    = 8,
     parameter int unsigned INT_CYCLES      = 128
@@ -32,17 +33,21 @@ module fbi_seq #(
     INTEGRATE  = 3'd5
   } phase_t;
 
+  localparam int unsigned COUNT_BITS = $clog2(AZ_FIRST_CYCLES > INT_CYCLES ? AZ_FIRST_CYCLES : INT_CYCLES);
+
   phase_t phase_q, phase_d;
-  logic [7:0] count_q, count_d;
+  logic [COUNT_BITS-1:0] count_q, count_d;
   logic first_q, first_d;
+  logic settling_q, settling_d;
   logic have_sample_q, have_sample_d;
   logic rng_q, rng_d;
 
   // phase counter
   always_comb begin
     phase_d       = phase_q;
-    count_d       = count_q + 8'd1;
+    count_d       = count_q + 1'b1;
     first_d       = first_q;
+    settling_d    = settling_q;
     have_sample_d = have_sample_q;
     rng_d         = rng_q;
 
@@ -57,8 +62,8 @@ module fbi_seq #(
       end
       AUTOZERO: begin
         // The range moves one cycle after CREF has closed, on an edge of its own.
-        if (count_q == 8'd0) rng_d = range_i;
-        if (count_q == 8'((first_q ? AZ_FIRST_CYCLES : AZ_CYCLES) - 1)) begin
+        if (count_q == '0) rng_d = range_i;
+        if (count_q == COUNT_BITS'((first_q ? AZ_FIRST_CYCLES : AZ_CYCLES) - 1)) begin
           phase_d = GAP;
           count_d = '0;
           first_d = 1'b0;
@@ -69,16 +74,17 @@ module fbi_seq #(
         count_d = '0;
       end
       RESET: begin
-        if (count_q == 8'(RESET_CYCLES - 1)) begin
+        if (count_q == COUNT_BITS'(RESET_CYCLES - 1)) begin
           phase_d = INTEGRATE;
           count_d = '0;
         end
       end
       INTEGRATE: begin
-        if (count_q == 8'(INT_CYCLES - 1)) begin
+        if (count_q == COUNT_BITS'(INT_CYCLES - 1)) begin
           phase_d       = IDLE_TRACK;
           count_d       = '0;
-          have_sample_d = 1'b1;
+          have_sample_d = !settling_q;
+          settling_d    = 1'b0;
         end
       end
       default: begin
@@ -94,6 +100,7 @@ module fbi_seq #(
       phase_q       <= AUTOZERO;
       count_q       <= '0;
       first_q       <= 1'b1;
+      settling_q    <= 1'b1;
       have_sample_q <= 1'b0;
       rng_q         <= 1'b0;
       cref_o        <= 1'b1;
@@ -107,6 +114,7 @@ module fbi_seq #(
       phase_q       <= phase_d;
       count_q       <= count_d;
       first_q       <= first_d;
+      settling_q    <= settling_d;
       have_sample_q <= have_sample_d;
       rng_q         <= rng_d;
       cref_o        <= (phase_d == AUTOZERO);
@@ -115,7 +123,7 @@ module fbi_seq #(
       trk_o         <= (phase_d == RESET) || (phase_d == INTEGRATE);
       sel_o         <= (phase_d == RESET) || (phase_d == INTEGRATE) || (phase_d == IDLE_TRACK);
       valid_o       <= have_sample_d && (phase_d == IDLE_STOP || phase_d == AUTOZERO || phase_d == GAP);
-      sync_o        <= (phase_d == RESET) && (count_d == 8'd0);
+      sync_o        <= (phase_d == RESET) && (count_d == '0);
     end
   end
 

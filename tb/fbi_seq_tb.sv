@@ -3,7 +3,7 @@
 
 module fbi_seq_tb;
   localparam realtime PERIOD = 250.0;
-  localparam int AZ_FIRST_CYCLES = 64;
+  localparam int AZ_FIRST_CYCLES = 1024;
   localparam int AZ_CYCLES = 16;
   localparam int RESET_CYCLES = 8;
   localparam int INT_CYCLES = 128;
@@ -135,6 +135,7 @@ module fbi_seq_tb;
   bit sel_due = 1'b0;
   bit valid_due = 1'b0;
   bit valid_expected = 1'b0;
+  bit first_hold = 1'b1;
   bit integrating = 1'b0;
   logic range_latched = 1'b0, line_range;
   int line_pulse = 0, holds_at_start = 0;
@@ -165,6 +166,7 @@ module fbi_seq_tb;
     sel_due = 1'b0;
     valid_due = 1'b0;
     valid_expected = 1'b0;
+    first_hold = 1'b1;
     first_autozero = 1'b1;
     last_closed = CREF | AZ;
     phase_edges = 0;
@@ -256,10 +258,12 @@ module fbi_seq_tb;
       if (closed & CREF) ->autozero_started;
       if (opened & SEL) ->idle_stop_started;
 
-      // VALID rises one cycle after TRK opens, with SEL, and falls when RST closes.
+      // VALID rises one cycle after TRK opens, with SEL, and falls when RST closes. The first hold after a
+      // reset is never valid.
       if (valid_due) valid_expected = 1'b1;
       if (closed & RST) valid_expected = 1'b0;
-      valid_due = |(opened & TRK);
+      valid_due = |(opened & TRK) && !first_hold;
+      if (opened & TRK) first_hold = 1'b0;
       if (valid !== valid_expected) fail($sformatf("VALID is %b, expected %b", valid, valid_expected));
 
       if (sync !== |(closed & RST)) fail("SYNC is not high for exactly the first reset cycle");
@@ -344,7 +348,7 @@ module fbi_seq_tb;
   end
 
   initial begin
-    #(3000 * PERIOD);
+    #(3000 * PERIOD + 3 * AZ_FIRST_CYCLES * PERIOD);
     fail("the run did not reach its end");
     report();
   end

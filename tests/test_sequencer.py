@@ -14,11 +14,12 @@ MUTATIONS = [
     ("sel_with_trk", "(phase_d == INTEGRATE) || (phase_d == IDLE_TRACK);", "(phase_d == INTEGRATE);",
      "TRK does not open alone"),
     ("t_pix_short", "INT_CYCLES      = 128", "INT_CYCLES      = 127", "integrate lasted 127 cycles"),
-    ("range_late", "if (count_q == 8'd0) rng_d = range_i;", "if (count_q == 8'd1) rng_d = range_i;",
+    ("range_late", "if (count_q == '0) rng_d = range_i;", "if (count_q == 1) rng_d = range_i;",
      "RNG moves after the first auto-zero cycle"),
     ("valid_kept_over_reset", "      have_sample_q <= 1'b0;\n", "", "VALID is 1, expected 0"),
     ("short_autozero_after_reset", "      first_q       <= 1'b1;", "      first_q       <= 1'b0;",
-     "auto-zero lasted 16 cycles, expected 64"),
+     "auto-zero lasted 16 cycles, expected 1024"),
+    ("first_line_valid", "      settling_q    <= 1'b1;", "      settling_q    <= 1'b0;", "VALID is 1, expected 0"),
 ]
 
 

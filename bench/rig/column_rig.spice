@@ -116,9 +116,11 @@ aseq [d_clk d_rstn d_rng] [d_cref d_az d_rst d_sel d_trk d_rngo d_valid d_sync] 
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["fbi_seq.vvp"]
 
 * ngspice lowercases d_cosim's file name, so a checkout under a path with capitals would lose the
-* sequencer. d_cosim gets a name in the run folder, linked to the build before the first analysis.
+* sequencer. d_cosim gets a name in the run folder, linked to the build before the first analysis. The
+* build is the deck variant with a 64-cycle first auto-zero: the operating point has already settled the
+* store, which the product's 1024 cycles do from a supply ramp.
 .control
-shell ln -sf $ROOT/build/rtl/fbi_seq.vvp fbi_seq.vvp
+shell ln -sf $ROOT/build/rtl/fbi_seq_deck.vvp fbi_seq.vvp
 .endc
 aout [d_cref d_az d_rst d_sel d_trk d_rngo d_valid d_sync] [s_cref s_az s_rst s_sel s_trk s_rng valid sync] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vddl} t_rise=200p t_fall=200p
