@@ -16,7 +16,8 @@ SKIM_UA = 10.0
 
 def build(lines, supply_ua=50.0, gain_error=0.0, offset=0.0, swap_edges=False):
     """Waves of consecutive lines. Each line is (range_index, fraction); the held output is
-    fraction * 1.5 V * (1 - gain_error) + offset, so the answers are known in closed form."""
+    fraction * 1.5 V * (1 - gain_error) + offset, so the answers are known in closed form. offset may
+    also be a list with one value a line."""
     t_line, t_reset, t_int, t_autozero = 38.75e-6, 2e-6, 32e-6, 4e-6
     first = 5e-6
     total = first + len(lines) * t_line + 5e-6
@@ -46,7 +47,7 @@ def build(lines, supply_ua=50.0, gain_error=0.0, offset=0.0, swap_edges=False):
         wave["v(rst)"][(time >= reset) & (time < start)] = VDDL
         wave["v(trk)"][(time >= reset) & (time < end)] = VDDL
         wave["v(cref)"][(time >= autozero) & (time < autozero + t_autozero)] = VDDL
-        held = fraction * 1.5 * (1 - gain_error) + offset
+        held = fraction * 1.5 * (1 - gain_error) + (offset[number] if np.ndim(offset) else offset)
         ramp = (time >= start) & (time < end)
         wave["v(out_h)"][ramp] = 1.2 + held * (time[ramp] - start) / t_int
         wave["v(out_h)"][(time >= end) & (time < end + 4e-6)] = 1.2 + held
@@ -152,9 +153,72 @@ def test_ratio_with_a_gain_error_in_one_range(tmp_path):
     assert column.range_gain(lines, 0) / column.range_gain(lines, 1) == pytest.approx(3.0 * 0.98, rel=1e-3)
 
 
-def test_offset_reads_the_last_zero_line(tmp_path):
-    write(tmp_path, *build([(0, 0.0), (0, 0.0)], offset=-0.004))
-    assert column.offset(tmp_path)["offset_mv"] == pytest.approx(-4.0, abs=0.01)
+def geometric(steady, first_step, ratio, count):
+    """Held values that settle toward steady by ratio a line, the first line off the curve."""
+    held = [steady + first_step * ratio ** k for k in range(count)]
+    held[0] += 0.008
+    return held
+
+
+def test_offset_extrapolates_to_steady_state(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_3v3_27")
+    ratio = column.SETTLING_RATIO["tt_3v3_27"]
+    held = geometric(-0.004, 0.003, ratio, 3)
+    write(tmp_path, *build([(0, 0.0)] * 3, offset=held))
+    figures = column.offset(tmp_path)
+    assert figures["offset_mv"] == pytest.approx(-4.0, abs=0.01)
+    assert figures["offset_line3_mv"] == pytest.approx(1e3 * held[2], abs=0.01)
+
+
+def test_offset_settling_from_either_side(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_3v0_m40")
+    ratio = column.SETTLING_RATIO["ss_3v0_m40"]
+    for step in (0.002, -0.002):
+        write(tmp_path, *build([(0, 0.0)] * 3, offset=geometric(0.001, step, ratio, 3)))
+        assert column.offset(tmp_path)["offset_mv"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_offset_without_a_recorded_corner_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "nokit_corner")
+    write(tmp_path, *build([(0, 0.0)] * 3))
+    with pytest.raises(column.BenchError, match="no settling ratio"):
+        column.offset(tmp_path)
+
+
+def test_steady_state_is_sensitive_to_the_ratio():
+    exact = column.steady_state(-1.0, -1.5, 0.8)
+    assert exact == pytest.approx(-3.5)
+    assert column.steady_state(-1.0, -1.5, 0.4) == pytest.approx(-1.8333, abs=1e-3)
+    with pytest.raises(column.BenchError):
+        column.steady_state(-1.0, -1.5, 1.0)
+
+
+def test_settling_ratio_and_steady_state_of_a_known_curve():
+    ratio, steady = column.settling(geometric(0.5, -0.3, 0.85, 12))
+    assert ratio == pytest.approx(0.85, abs=0.002)
+    assert steady == pytest.approx(0.5, abs=0.002)
+    ratio, steady = column.settling(geometric(-1.0, 0.4, 0.7, 12))
+    assert ratio == pytest.approx(0.7, abs=0.002)
+    assert steady == pytest.approx(-1.0, abs=0.002)
+
+
+def test_settling_needs_enough_lines():
+    with pytest.raises(column.BenchError, match="six or more"):
+        column.settling([0.1, 0.2, 0.3, 0.35])
+
+
+def test_extrapolation_matches_a_long_run_of_one_sample():
+    """Mismatch sample 2 at tt, twelve zero lines: lines two and three, extrapolated with the nominal ratio,
+    land within 0.2 mV of the steady state that the whole run settles to (about -3.6 mV)."""
+    words = [word for line in (CASES / "settle_tt_sample2.txt").read_text().split("\n")
+             if not line.startswith("#") for word in line.split()]
+    held = [float(word) for word in words]
+    assert len(held) == 12
+    _, steady = column.settling(held)
+    extrapolated = column.steady_state(held[1], held[2], column.SETTLING_RATIO["tt_3v3_27"])
+    assert steady == pytest.approx(-3.6, abs=0.1)
+    assert extrapolated == pytest.approx(steady, abs=0.2)
+    assert abs(held[1] - steady) > 2.0
 
 
 def test_ripple_peak_from_quadrature_phases_in_either_order():

@@ -234,11 +234,65 @@ def ratio(folder):
 
 
 def offset(folder):
+    """Offset in periodic steady state, extrapolated from the second and third zero lines."""
+    ratio = corner_ratio()
     waves = read_waves(folder / "waves.txt")
-    found = expect(waves, 2)
+    found = expect(waves, 3)
     if any(line.fraction != 0 for line in found):
         raise BenchError("the offset lines must have zero net current")
-    return {"offset_mv": 1e3 * found[-1].held}
+    return {"offset_mv": 1e3 * steady_state(found[1].held, found[2].held, ratio),
+            "offset_line3_mv": 1e3 * found[2].held}
+
+
+# Settling ratio of the auto-zero store per line, nominal sample, from `make settling CORNER=...` on the
+# extracted core (twelve zero lines, fitted from the second line on).
+SETTLING_RATIO = {"tt_3v3_27": 0.865, "ss_3v0_m40": 0.841, "ff_3v6_85": 0.834}
+
+
+def settling(held):
+    """Settling ratio r of the store per line, and the periodic steady state, from a run of zero lines.
+
+    The store moves a fixed share of its remaining error in each auto-zero, so the held values follow
+    y_k = y_inf + a r^k. The first line after the operating point is left out, because it reads apart from
+    the others at -40 C. r is found on a grid, with y_inf and a by least squares at each r."""
+    held = np.asarray(held, float)[1:]
+    if len(held) < 5:
+        raise BenchError(f"{len(held) + 1} lines, six or more needed for a settling ratio")
+    best = None
+    for ratio in np.arange(0.300, 0.9905, 0.001):
+        basis = np.vstack([ratio ** np.arange(len(held)), np.ones(len(held))]).T
+        solution, *_ = np.linalg.lstsq(basis, held, rcond=None)
+        residual = np.sum((basis @ solution - held) ** 2)
+        if best is None or residual < best[0]:
+            best = (residual, ratio, solution[1])
+    _, ratio, steady = best
+    if not 0.3 < ratio < 0.99:
+        raise BenchError(f"the lines do not settle geometrically (ratio {ratio:.3g})")
+    return ratio, steady
+
+
+def steady_state(before, last, ratio):
+    """Periodic steady state extrapolated from two consecutive lines of a geometric settling."""
+    if not 0 < ratio < 1:
+        raise BenchError(f"settling ratio {ratio:g} is not between 0 and 1")
+    return last + (last - before) * ratio / (1 - ratio)
+
+
+def corner_ratio():
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    if corner not in SETTLING_RATIO:
+        raise BenchError(f"no settling ratio recorded for corner {corner!r}")
+    return SETTLING_RATIO[corner]
+
+
+def settle(folder):
+    waves = read_waves(folder / "waves.txt")
+    found = expect(waves, 12)
+    if any(line.fraction != 0 for line in found):
+        raise BenchError("the settling lines must have zero net current")
+    ratio, steady = settling([line.held for line in found])
+    return {"settle_ratio": ratio, "steady_mv": 1e3 * steady, "first_mv": 1e3 * found[0].held,
+            "second_mv": 1e3 * found[1].held}
 
 
 RIPPLE_RUNS = ("none", "f1_p0", "f1_p90", "f2_p0", "f2_p90")
@@ -258,7 +312,7 @@ def ripple(folder):
     return {"shift_mv": 1e3 * ripple_shift(held)}
 
 
-BENCHES = {"func": func, "inl": inl, "ratio": ratio, "offset": offset, "ripple": ripple}
+BENCHES = {"func": func, "inl": inl, "ratio": ratio, "offset": offset, "ripple": ripple, "settle": settle}
 
 
 def main(argv):
