@@ -262,3 +262,46 @@ def test_wrong_line_count_fails(tmp_path):
     write(tmp_path, *build([(0, 0.5), (1, -0.5)]))
     with pytest.raises(column.BenchError, match="3 expected"):
         column.func(tmp_path)
+
+
+def with_valid(time, wave, rise):
+    """The waves with a VALID column that rises at one time and stays high."""
+    names = ["time", *column.COLUMNS, "v(valid)"]
+    valid = np.where(time >= rise, VDDL, 0.0)
+    return names, [time, *(wave[name] for name in column.COLUMNS), valid]
+
+
+def write_with_valid(folder, time, wave, rise):
+    names, columns = with_valid(time, wave, rise)
+    rows = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns)]
+    (folder / "waves.txt").write_text("\n".join(rows) + "\n")
+
+
+def test_first_line_reads_the_first_valid_line_against_steady_state(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_3v0_m40")
+    ratio = column.SETTLING_RATIO["ss_3v0_m40"]
+    held = [0.0005 + 0.0004 * ratio ** k for k in range(4)]
+    held[0] = 0.003
+    time, wave = build([(0, 0.0)] * 4, offset=held)
+    rise = 5e-6 + 38.75e-6 + 2e-6 + 32e-6 + 0.25e-6
+    write_with_valid(tmp_path, time, wave, rise)
+    figures = column.first_line(tmp_path)
+    assert figures["t_first_line_us"] == pytest.approx(1e6 * rise, abs=0.05)
+    assert figures["first_valid_mv"] == pytest.approx(1e3 * held[1], abs=0.01)
+    assert figures["steady_mv"] == pytest.approx(0.5, abs=0.01)
+    assert figures["first_valid_error_mv"] == pytest.approx(0.4 * ratio, abs=0.01)
+
+
+def test_first_line_fails_when_valid_marks_the_first_line(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_3v3_27")
+    time, wave = build([(0, 0.0)] * 4)
+    write_with_valid(tmp_path, time, wave, 5e-6 + 2e-6 + 32e-6 + 0.25e-6)
+    with pytest.raises(column.BenchError, match="before the second line"):
+        column.first_line(tmp_path)
+
+
+def test_first_line_needs_valid(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_3v3_27")
+    write(tmp_path, *build([(0, 0.0)] * 4))
+    with pytest.raises(column.BenchError, match="v\\(valid\\)"):
+        column.first_line(tmp_path)

@@ -295,6 +295,25 @@ def settle(folder):
             "second_mv": 1e3 * found[1].held}
 
 
+def first_line(folder):
+    """From a supply ramp: when VALID first rises, and how far the first valid line reads from steady state."""
+    waves = read_waves(folder / "waves.txt")
+    if "v(valid)" not in waves:
+        raise BenchError("no column v(valid)")
+    found = expect(waves, 4)
+    if any(line.fraction != 0 for line in found):
+        raise BenchError("the first-line lines must have zero net current")
+    rises = crossings(waves["time"], waves["v(valid)"], "rise")
+    if not len(rises):
+        raise BenchError("VALID never rises")
+    if rises[0] < found[1].end:
+        raise BenchError(f"VALID rises at {rises[0] * 1e6:.3f} us, before the second line's hold")
+    steady = steady_state(found[2].held, found[3].held, corner_ratio())
+    return {"t_first_line_us": 1e6 * rises[0], "first_line_mv": 1e3 * found[0].held,
+            "first_valid_mv": 1e3 * found[1].held, "steady_mv": 1e3 * steady,
+            "first_valid_error_mv": 1e3 * (found[1].held - steady)}
+
+
 RIPPLE_RUNS = ("none", "f1_p0", "f1_p90", "f2_p0", "f2_p90")
 
 
@@ -312,7 +331,8 @@ def ripple(folder):
     return {"shift_mv": 1e3 * ripple_shift(held)}
 
 
-BENCHES = {"func": func, "inl": inl, "ratio": ratio, "offset": offset, "ripple": ripple, "settle": settle}
+BENCHES = {"func": func, "inl": inl, "ratio": ratio, "offset": offset, "ripple": ripple, "settle": settle,
+           "first_line": first_line}
 
 
 def main(argv):

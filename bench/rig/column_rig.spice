@@ -5,6 +5,7 @@
 
 * bench settings
 .param tclk=250n t0=16.375u tline={155*tclk} tend={34.375u+tshift} tpix_us=32 tshift=0
+.param tramp=0 tskim=10u
 .param vpulse=1.0 rdrv=100 rdrv_meg={rdrv*1e-6}
 .param mimk={cap_carea/1.5e-15}
 .param nline=1
@@ -29,8 +30,9 @@
 .param trs12={t0+11*tline} a12={vpulse*(12<=nline)} in12={f12*1.5*(4+8*r12)*mimk/tpix_us}
 
 * supply with the logic's ripple, set per line: the envelope ramps down after the last line is read and up
-* again within 1 us each, during auto-zero, so the supply never steps
-BVDD vdd_s 0 V = {vdd} + V(ripple_amp) * sin(6.283185307 * V(ripple_freq) * (time - V(ripple_t0)) + V(ripple_phase) * 0.017453293)
+* again within 1 us each, during auto-zero, so the supply never steps. A deck that sets tramp ramps the
+* supply up from zero instead of starting at its operating point.
+BVDD vdd_s 0 V = {vdd} * (time < tramp ? time / tramp : 1) + V(ripple_amp) * sin(6.283185307 * V(ripple_freq) * (time - V(ripple_t0)) + V(ripple_phase) * 0.017453293)
 VIDD vdd_s vdd_m 0
 RVDD vdd_m vdd 0.5
 VRA ripple_amp 0 PWL(
@@ -150,7 +152,7 @@ VAMM dump_s isk_dump 0
 HSKIM isk_sense 0 VAMM -1e4
 SHOLD isk_sense isk_held hold_read 0 skim_hold
 .model skim_hold sw vt=0.5 vh=0.1 ron=1k roff=1e16
-VHOLD hold_read 0 PWL(0 1 10u 1 10.01u 0)
+VHOLD hold_read 0 PWL(0 1 {tskim} 1 {tskim+10n} 0)
 CHOLD isk_held 0 1n
 
 * row driver, VDET = VREF - vpulse, 20 ns edges through its output resistance

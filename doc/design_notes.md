@@ -512,3 +512,93 @@ extracted (20 of the 42 points miss 2.97 to 3.03, marked):
 The ratio depends on g_m and C_L alone, within 0.001 between corners, and the column sits at 342 to 422 uS and
 1.6 to 1.8 pF, where about 0.005 is left. Any C_L above 2.5 pF, or g_m below about 250 uS at today's C_L,
 loses the ratio row; C_p does not enter.
+
+## Operating point at -40 C
+
+Every column deck at ss_3v0_m40 started from ngspice's transient fallback: gmin and source stepping both
+failed, and the pseudo-transient left VREF at 0.97 V and the store 11 mV off at t = 0. Nodesets alone did not
+mend it. On copies of the func deck reduced to an operating point (`op`), we counted how many of eight starts,
+differing only in the nodeset of VREF and COL (1.14 to 1.23 V), solved by gmin stepping:
+
+| Attempt | Solved |
+|---|---|
+| nodesets on OUT and CB at 0 V (they float in the reset state), COL and VREF | 1 to 2 of 4 |
+| the same and the bias lines, the follower gate filter, the store, HOLD and OUT_H | 2 to 5 of 8 |
+| more gmin steps, itl1 500 to 1000, other reltol, abstol, vntol or pivot settings, KLU | no better |
+| rshunt 1e11 or 3e11 | 3 of 4 each, the same lottery |
+
+A run with `set ngdebug` showed the cause. Dynamic gmin stepping stalled at a gmin of 5.4e-8 S, and source
+stepping stalled at 13 % of the supplies, which are folds of the two continuation paths. A temperature
+sweep (`dc temp 27 -40 -1`) of the same circuit reached -40 C in 4 s and landed on the same solution as the
+runs that did solve, so the operating point is unique and the trouble was the path to it. The fold's gmin
+times a volt is about the current of the bias block's start-up pull-up XMSP (w 0.3 um, l 100 um), which at
+-40 C and ss is a few tens of nA: the conductance that gmin stepping adds overpowers the start-up until it
+is nearly gone, and the core's on state then has to be found in one jump. XMSP at l = 50 um and 30 um solved
+8 of 8 starts on the schematic and 4 of 4 on the extracted core at ss; it now has l = 30 um for margin, which
+costs about 0.7 uA at tt (`i(vidd)` at the schematic's operating point, 85.2 to 85.9 uA). The rig's nodesets put OUT and CB at
+0 V, where leakage takes them in the reset state. A diagnostic copy with the follower's well on VDD also
+solved 8 of 8, but the follower needs its well on its source for unit gain, so that was not a fix. KLU was
+tried for the run time and solved 4 of 4 extracted starts but none of 2 schematic ones at ss, so the decks
+keep ngspice's default solver. `tools/run_deck.py` now fails on a transient fallback, so `make func` at
+every corner shows a solved operating point or stops.
+
+## Steady state of the store
+
+The offset bench read its second line, while the store still moves a share of its remaining error in every
+line's auto-zero. `make settling CORNER=...` runs twelve zero lines at 4 pF (bench/records.toml, bench
+`settle`, extracted core, nominal sample, or with SAMPLES=2 the first two mismatch samples at tt) and fits
+y_k = y_inf + a r^k from the second line on:
+
+| Run | r per line | Loop time constant | Line 1 | Line 2 | Steady state |
+|---|---|---|---|---|---|
+| tt_3v3_27 | 0.865 | 27.6 us | 0.136 mV | -0.022 mV | -0.638 mV |
+| ss_3v0_m40 | 0.841 | 23.1 us | 7.951 mV | 0.359 mV | 0.506 mV |
+| ff_3v6_85 | 0.834 | 22.0 us | -0.074 mV | -0.279 mV | -1.057 mV |
+| tt, sample 1 | 0.835 | | -0.475 mV | -0.496 mV | -0.269 mV |
+| tt, sample 2 | 0.857 | | -0.766 mV | -1.234 mV | -3.620 mV |
+
+Sample 2 is the one that the review ran for eight lines, and it does head to about -3.6 mV. The first line
+after the operating point lies off the curve at every corner, by 7.6 mV at ss, so neither the fit nor the
+offset reads it. The offset bench now runs three zero lines and extrapolates the second and third with the
+corner's ratio, y_inf = y_3 + (y_3 - y_2) r / (1 - r). On sample 2 that gives -3.74 mV against the long run's
+-3.62, and the nominal sample at tt reads -0.623 mV against -0.638 (`signoff sim signoff/fbi_column.toml
+offset --corner tt_3v3_27 --samples 0`). A test holds the extrapolation to the long run of sample 2. The
+ratios differ by a few hundredths between samples, which moves an extrapolated offset by about 0.1 mV.
+
+The other line figures take differences of lines a few lines apart, and the nominal store moves 0.01 to
+0.13 mV a line after the second line, against 720 mV full-scale lines, so gains, INL and the range ratio are
+not measurably moved. A mismatch sample that moves 0.3 mV a line shifts a ratio sample by about 0.0005.
+
+## The noise budget and the reference sink
+
+The budget applied the auto-zero high-pass to the whole spectrum of the OTA (the whole core, once extracted)
+and of the store, though the store cancels only what it holds alike at auto-zero and at the hold, which is
+the flicker floor. ngspice's .noise lists each OSDI device's noise by source, named after the model's noise
+contributions (PSP103 `flicker` for the channel and the edge, r3_cmc `body 1/f noise`), so the budget now
+takes the flicker parts by name and lets the white rest pass unreduced. The raw-file reader had kept only
+the second of PSP103's two `flicker` columns; duplicate names now add. N came from two OTA copies on an ideal
+5 uA, while the bias block gives 3.55 to 6.80 uA over the corners, so each copy now runs from its own copy of
+fbi_bias. Before and after, on the extracted core (`signoff sim signoff/fbi_column.toml noise --corner C`):
+
+| Corner | N before | N after | Estimate before | Estimate after | With a sink at its floor |
+|---|---|---|---|---|---|
+| ss_3v0_m40 | 263 | 199 | 374.9 uV | 389.0 uV | 509.1 uV |
+| tt_3v3_27 | 202 | 204 | 489.7 uV | 498.6 uV | 556.5 uV |
+| ff_3v6_85 | 163 | 208 | 632.9 uV | 626.4 uV | 669.2 uV |
+
+A real 30 uA sink with the IREF pin's level V across it has at least sqrt(4kT I / V) of white current noise
+(1.11, 0.76 and 0.64 pA/rtHz at ss, tt and ff). The noise deck keeps a 1 pA/rtHz probe at IREF in the same
+.noise, and the budget takes it out for the specification's row and scales it to that floor for
+`noise_4p_sink_uv`. Each pA/rtHz at IREF adds 365 uV in quadrature at ff. The project row `noise_4p_sink`
+(650 uV) misses at ff: the other terms would have to fall from 626 to 606 uV. Three attempts, each
+`signoff sim ... noise --corner ff_3v6_85` on the extracted core with the change in the schematic blocks:
+
+| Attempt | Change | With the sink | Outcome |
+|---|---|---|---|
+| 1 | skim mirror and cascode wells on their own sources, degeneration 1.1 to 1.3 V | 637.1 uV; IREF pin 0.58, 1.12 and 1.66 V | the wells' capacitance on the degenerated sources raised the block's 1 MHz ripple current from 9.4 to 115 nA, and ripple read 8.58 mV at tt against 2; rejected |
+| 2 | follower output capacitor 1 to 2 pF | 665.9 uV | too small; not kept |
+| 3 | 4:1 reference (40 uA, a fourth reference unit) | 646.5 uV | 10 uA more supply, about 95 uA at tt against 90; not kept |
+
+The skim source's twelve degeneration resistors hold 262,000 of the 392,000 uV^2 at ff and are at the floor
+of the topology; the drawn core's OTA flicker and store hold 94,000 uV^2. The row stays pending with these
+attempts. Closing it needs less OTA flicker in the drawn OTA or the supply for a 4:1 reference.
