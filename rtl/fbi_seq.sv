@@ -2,14 +2,16 @@
 // held sample stays valid from the end of integration until the next reset. Every phase boundary is a
 // clock edge on which outputs only close or only open, so level-shifter skew cannot overlap two phases.
 // The reset state is auto-zero. After a reset the first auto-zero lasts 1024 cycles, about nine time constants
-// of the store, and the first line's sample is not marked valid, because it reads a few mV off at -40 C.
+// of the store, and the samples of the first four lines are not marked valid: the first reads a few mV off
+// at -40 C, and the store then settles toward its periodic steady state by about a sixth a line.
 `timescale 1ns / 1ps
 
 module fbi_seq #(
     parameter int unsigned AZ_FIRST_CYCLES = 1024,
     parameter int unsigned AZ_CYCLES       = 16,
     parameter int unsigned RESET_CYCLES    = 8,
-    parameter int unsigned INT_CYCLES      = 128
+    parameter int unsigned INT_CYCLES      = 128,
+    parameter int unsigned SETTLE_LINES    = 4
 ) (
     input  logic clk_i,
     input  logic rst_ni,
@@ -38,7 +40,7 @@ module fbi_seq #(
   phase_t phase_q, phase_d;
   logic [COUNT_BITS-1:0] count_q, count_d;
   logic first_q, first_d;
-  logic settling_q, settling_d;
+  logic [2:0] settling_q, settling_d;
   logic have_sample_q, have_sample_d;
   logic rng_q, rng_d;
 
@@ -83,8 +85,8 @@ module fbi_seq #(
         if (count_q == COUNT_BITS'(INT_CYCLES - 1)) begin
           phase_d       = IDLE_TRACK;
           count_d       = '0;
-          have_sample_d = !settling_q;
-          settling_d    = 1'b0;
+          have_sample_d = (settling_q == '0);
+          if (settling_q != '0) settling_d = settling_q - 1'b1;
         end
       end
       default: begin
@@ -100,7 +102,7 @@ module fbi_seq #(
       phase_q       <= AUTOZERO;
       count_q       <= '0;
       first_q       <= 1'b1;
-      settling_q    <= 1'b1;
+      settling_q    <= 3'(SETTLE_LINES);
       have_sample_q <= 1'b0;
       rng_q         <= 1'b0;
       cref_o        <= 1'b1;

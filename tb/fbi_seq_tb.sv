@@ -7,6 +7,7 @@ module fbi_seq_tb;
   localparam int AZ_CYCLES = 16;
   localparam int RESET_CYCLES = 8;
   localparam int INT_CYCLES = 128;
+  localparam int SETTLE_LINES = 4;
   localparam real TOLERANCE = 1e-6;
   localparam real FLOOR = 1e-9;  // V, for the pulse at zero net current
   localparam int PULSES = 12;
@@ -135,7 +136,7 @@ module fbi_seq_tb;
   bit sel_due = 1'b0;
   bit valid_due = 1'b0;
   bit valid_expected = 1'b0;
-  bit first_hold = 1'b1;
+  int holds_since_reset = 0;
   bit integrating = 1'b0;
   logic range_latched = 1'b0, line_range;
   int line_pulse = 0, holds_at_start = 0;
@@ -166,7 +167,7 @@ module fbi_seq_tb;
     sel_due = 1'b0;
     valid_due = 1'b0;
     valid_expected = 1'b0;
-    first_hold = 1'b1;
+    holds_since_reset = 0;
     first_autozero = 1'b1;
     last_closed = CREF | AZ;
     phase_edges = 0;
@@ -258,12 +259,12 @@ module fbi_seq_tb;
       if (closed & CREF) ->autozero_started;
       if (opened & SEL) ->idle_stop_started;
 
-      // VALID rises one cycle after TRK opens, with SEL, and falls when RST closes. The first hold after a
-      // reset is never valid.
+      // VALID rises one cycle after TRK opens, with SEL, and falls when RST closes. The first SETTLE_LINES
+      // holds after a reset are never valid.
       if (valid_due) valid_expected = 1'b1;
       if (closed & RST) valid_expected = 1'b0;
-      valid_due = |(opened & TRK) && !first_hold;
-      if (opened & TRK) first_hold = 1'b0;
+      valid_due = |(opened & TRK) && holds_since_reset >= SETTLE_LINES;
+      if (opened & TRK) holds_since_reset++;
       if (valid !== valid_expected) fail($sformatf("VALID is %b, expected %b", valid, valid_expected));
 
       if (sync !== |(closed & RST)) fail("SYNC is not high for exactly the first reset cycle");

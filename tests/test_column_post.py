@@ -280,28 +280,31 @@ def write_with_valid(folder, time, wave, rise):
 def test_first_line_reads_the_first_valid_line_against_steady_state(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "ss_3v0_m40")
     ratio = column.SETTLING_RATIO["ss_3v0_m40"]
-    held = [0.0005 + 0.0004 * ratio ** k for k in range(4)]
+    count = column.SETTLE_LINES + 2
+    held = [0.0005 + 0.0004 * ratio ** k for k in range(count)]
     held[0] = 0.003
-    time, wave = build([(0, 0.0)] * 4, offset=held)
-    rise = 5e-6 + 38.75e-6 + 2e-6 + 32e-6 + 0.25e-6
+    time, wave = build([(0, 0.0)] * count, offset=held)
+    rise = 5e-6 + (count - 3) * 38.75e-6 + 2e-6 + 32e-6 + 0.25e-6
     write_with_valid(tmp_path, time, wave, rise)
     figures = column.first_line(tmp_path)
     assert figures["t_first_line_us"] == pytest.approx(1e6 * rise, abs=0.05)
-    assert figures["first_valid_mv"] == pytest.approx(1e3 * held[1], abs=0.01)
+    assert figures["first_valid_mv"] == pytest.approx(1e3 * held[column.SETTLE_LINES], abs=0.01)
     assert figures["steady_mv"] == pytest.approx(0.5, abs=0.01)
-    assert figures["first_valid_error_mv"] == pytest.approx(0.4 * ratio, abs=0.01)
+    assert figures["first_valid_error_mv"] == pytest.approx(0.4 * ratio ** column.SETTLE_LINES, abs=0.01)
 
 
-def test_first_line_fails_when_valid_marks_the_first_line(tmp_path, monkeypatch):
+def test_first_line_fails_when_valid_comes_early_or_late(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt_3v3_27")
-    time, wave = build([(0, 0.0)] * 4)
-    write_with_valid(tmp_path, time, wave, 5e-6 + 2e-6 + 32e-6 + 0.25e-6)
-    with pytest.raises(column.BenchError, match="before the second line"):
-        column.first_line(tmp_path)
+    count = column.SETTLE_LINES + 2
+    time, wave = build([(0, 0.0)] * count)
+    for line in (count - 3, count - 1):
+        write_with_valid(tmp_path, time, wave, 5e-6 + (line - 1) * 38.75e-6 + 2e-6 + 32e-6 + 0.25e-6)
+        with pytest.raises(column.BenchError, match="VALID rises"):
+            column.first_line(tmp_path)
 
 
 def test_first_line_needs_valid(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt_3v3_27")
-    write(tmp_path, *build([(0, 0.0)] * 4))
+    write(tmp_path, *build([(0, 0.0)] * (column.SETTLE_LINES + 2)))
     with pytest.raises(column.BenchError, match="v\\(valid\\)"):
         column.first_line(tmp_path)

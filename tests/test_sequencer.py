@@ -19,7 +19,8 @@ MUTATIONS = [
     ("valid_kept_over_reset", "      have_sample_q <= 1'b0;\n", "", "VALID is 1, expected 0"),
     ("short_autozero_after_reset", "      first_q       <= 1'b1;", "      first_q       <= 1'b0;",
      "auto-zero lasted 16 cycles, expected 1024"),
-    ("first_line_valid", "      settling_q    <= 1'b1;", "      settling_q    <= 1'b0;", "VALID is 1, expected 0"),
+    ("settling_lines_valid", "      settling_q    <= 3'(SETTLE_LINES);", "      settling_q    <= 3'(SETTLE_LINES - 1);",
+     "VALID is 1, expected 0"),
 ]
 
 

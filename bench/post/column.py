@@ -295,23 +295,30 @@ def settle(folder):
             "second_mv": 1e3 * found[1].held}
 
 
+# lines after a reset whose samples the sequencer does not mark valid (SETTLE_LINES in rtl/fbi_seq.sv)
+SETTLE_LINES = 4
+
+
 def first_line(folder):
-    """From a supply ramp: when VALID first rises, and how far the first valid line reads from steady state."""
+    """From a supply ramp: when VALID first rises, and how far the first valid line reads from steady state,
+    which the first valid line and the one after it give by extrapolation."""
     waves = read_waves(folder / "waves.txt")
     if "v(valid)" not in waves:
         raise BenchError("no column v(valid)")
-    found = expect(waves, 4)
+    found = expect(waves, SETTLE_LINES + 2)
     if any(line.fraction != 0 for line in found):
         raise BenchError("the first-line lines must have zero net current")
     rises = crossings(waves["time"], waves["v(valid)"], "rise")
     if not len(rises):
         raise BenchError("VALID never rises")
-    if rises[0] < found[1].end:
-        raise BenchError(f"VALID rises at {rises[0] * 1e6:.3f} us, before the second line's hold")
-    steady = steady_state(found[2].held, found[3].held, corner_ratio())
+    first, after = found[SETTLE_LINES], found[SETTLE_LINES + 1]
+    if not found[SETTLE_LINES - 1].end < rises[0] < first.end:
+        raise BenchError(f"VALID rises at {rises[0] * 1e6:.3f} us, not between line {SETTLE_LINES}'s hold and "
+                         f"line {SETTLE_LINES + 1}'s")
+    steady = steady_state(first.held, after.held, corner_ratio())
     return {"t_first_line_us": 1e6 * rises[0], "first_line_mv": 1e3 * found[0].held,
-            "first_valid_mv": 1e3 * found[1].held, "steady_mv": 1e3 * steady,
-            "first_valid_error_mv": 1e3 * (found[1].held - steady)}
+            "first_valid_mv": 1e3 * first.held, "steady_mv": 1e3 * steady,
+            "first_valid_error_mv": 1e3 * (first.held - steady)}
 
 
 RIPPLE_RUNS = ("none", "f1_p0", "f1_p90", "f2_p0", "f2_p90")
