@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
-A second review of the plan added three cases (S1 to S3), and a review of the first whole column added eight
-(T1 to T8). The table keeps each finding with its failing case,
+A second review of the plan added three cases (S1 to S3), a review of the first whole column added eight
+(T1 to T8), and a review of the drawn core, the model and the flow added eight more (V1 to V8). The table keeps each finding with its failing case,
 its severity, the fix that the design carries and the test or run that covers it. "Pending" means the covering
 run exists but the row is not met yet, and the row stands in ``signoff/pending``.
 
@@ -161,3 +161,67 @@ run exists but the row is not met yet, and the row stands in ``signoff/pending``
      - minor
      - ``make plots`` installs matplotlib and makes the plots from the last signoff run.
      - ``make plots`` on a clean clone (outside CI).
+   * - V1
+     - The noise row at ff held only with a noiseless reference: a 30 uA sink at the IREF pin's level has at
+       least sqrt(4kT I / V) of current noise (0.76 pA/rtHz at tt, 0.64 at ff), against the 0.3 pA/rtHz the
+       datasheet asked for.
+     - serious
+     - The noise bench keeps a probe at IREF and the budget prints ``noise_4p_sink_uv`` with the sink at its
+       floor for the corner's pin level; project row ``noise_4p_sink`` at 650 uV. It misses at ff (669 uV)
+       after three recorded attempts, and the datasheet gives the estimate against the sink's density.
+     - ``noise`` at three corners; ``test_sink_floor_at_the_pin_level`` and
+       ``test_folder_takes_the_probe_out_and_scales_it_to_the_floor``; pending, with the
+       attempts in the design notes (The noise budget and the reference sink).
+   * - V2
+     - Offset was read on the second line while the store still settles: one sample read -1.23 mV there and
+       heads to -3.6 mV.
+     - serious
+     - The offset bench runs three zero lines and extrapolates the second and third with the corner's settling
+       ratio, recorded by ``make settling`` (0.865, 0.841 and 0.834 a line at tt, ss and ff). The sequencer
+       marks no sample of the first four lines after a reset.
+     - ``offset`` (20 samples at tt); ``test_extrapolation_matches_a_long_run_of_one_sample`` against the
+       twelve-line run of that sample; the settling records in the design notes.
+   * - V3
+     - Every column deck at ss_3v0_m40 started from ngspice's transient fallback (VREF 0.97 V, the store 11 mV
+       off at t = 0), and ``make func CORNER=ss_3v0_m40`` found no operating point.
+     - serious
+     - The bias start-up's pull-up was too weak at -40 C for gmin stepping, which stalled at a fold; it is
+       three times stronger (l 30 um). The rig starts OUT and CB at VSS, where they float in the reset state.
+       ``tools/run_deck.py`` fails on a transient fallback. From a supply ramp the product's sequencer
+       auto-zeroes for 1024 cycles.
+     - ``signoff run`` with no transient-fallback note at any corner; ``make func CORNER=...`` at three
+       corners; ``startup`` runs the column from a supply ramp (project row ``first_valid_line``, 1 mV).
+   * - V4
+     - The budget high-passed white noise with the flicker, and took N from OTA copies on an ideal 5 uA.
+     - serious
+     - Only the flicker parts (by PSP103's and r3_cmc's noise source names) take the auto-zero high-pass, in the
+       OTA, the core and the store; the N copies run from copies of fbi_bias.
+     - ``test_white_noise_passes_the_autozero_window_unreduced``, ``test_only_the_flicker_part_takes_the_highpass``
+       and ``test_white_store_noise_passes_and_its_flicker_is_cut``; ``noise`` prints N at three
+       corners.
+   * - V5
+     - The core's OUT and AZN wires were not drawn: fbi_column joined them ideally.
+     - serious
+     - Both wires are drawn in the core through an rsil break resistor each; the stability bench opens the
+       breaks by driving its injection source across them.
+     - ``signoff run signoff/fbi_core.toml`` (DRC, LVS); ``pm`` on the extracted core; the coupling from COL
+       to OUT and CB read again (design notes, Drawn wires and the range ratio).
+   * - V6
+     - Reset's loop, at unity feedback with the highest loop gain, was never measured.
+     - minor
+     - pm also breaks the loop in reset, in both ranges.
+     - ``pm`` prints ``pm_reset_deg``; project row ``pm_reset`` (at least 45 degrees).
+   * - V7
+     - The range ratio had 0.004 of margin at ss, every corner below 3.000.
+     - serious
+     - The C_A units are 1.2 % smaller, so the bank's capacitive ratio is about 3.023 and the column's ratio
+       sits near 3.000; the bank and core rows are centred on the new ratio.
+     - ``ratio`` (20 samples at tt, nominal at ss and ff) with at least 0.015 to spare; ``bank_ratio`` and
+       ``core_ratio``.
+   * - V8
+     - CI's cost left little room: 155 CPU-minutes on 8 cores, and a machine may have two cores.
+     - serious
+     - No KLU (it broke the operating point at -40 C on the schematic); the deck times are recorded in the design
+       notes.
+     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, timed in the design notes.
+

@@ -284,7 +284,7 @@ def test_first_line_reads_the_first_valid_line_against_steady_state(tmp_path, mo
     held = [0.0005 + 0.0004 * ratio ** k for k in range(count)]
     held[0] = 0.003
     time, wave = build([(0, 0.0)] * count, offset=held)
-    rise = 5e-6 + (count - 3) * 38.75e-6 + 2e-6 + 32e-6 + 0.25e-6
+    rise = 5e-6 + (count - 2) * 38.75e-6 + 2e-6 + 32e-6 + 0.25e-6
     write_with_valid(tmp_path, time, wave, rise)
     figures = column.first_line(tmp_path)
     assert figures["t_first_line_us"] == pytest.approx(1e6 * rise, abs=0.05)
@@ -297,7 +297,7 @@ def test_first_line_fails_when_valid_comes_early_or_late(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "tt_3v3_27")
     count = column.SETTLE_LINES + 2
     time, wave = build([(0, 0.0)] * count)
-    for line in (count - 3, count - 1):
+    for line in (count - 2, count):
         write_with_valid(tmp_path, time, wave, 5e-6 + (line - 1) * 38.75e-6 + 2e-6 + 32e-6 + 0.25e-6)
         with pytest.raises(column.BenchError, match="VALID rises"):
             column.first_line(tmp_path)

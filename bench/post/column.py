@@ -312,9 +312,9 @@ def first_line(folder):
     if not len(rises):
         raise BenchError("VALID never rises")
     first, after = found[SETTLE_LINES], found[SETTLE_LINES + 1]
-    if not found[SETTLE_LINES - 1].end < rises[0] < first.end:
-        raise BenchError(f"VALID rises at {rises[0] * 1e6:.3f} us, not between line {SETTLE_LINES}'s hold and "
-                         f"line {SETTLE_LINES + 1}'s")
+    if not first.end < rises[0] < after.end:
+        raise BenchError(f"VALID rises at {rises[0] * 1e6:.3f} us, not between line {SETTLE_LINES + 1}'s hold and "
+                         f"line {SETTLE_LINES + 2}'s")
     steady = steady_state(first.held, after.held, corner_ratio())
     return {"t_first_line_us": 1e6 * rises[0], "first_line_mv": 1e3 * found[0].held,
             "first_valid_mv": 1e3 * first.held, "steady_mv": 1e3 * steady,

@@ -32,14 +32,14 @@ when the bolometer current exceeds the skim current. Full scale is 1.5 V, centre
 | rst_ni | input | asynchronous reset, active low; the reset state is auto-zero |
 | range_i | input | range of the next line, latched during auto-zero |
 | cref_o, az_o, rst_o, sel_o, trk_o, rng_o | output | switch controls, each from a flip-flop |
-| valid_o | output | high while OUT_H holds a sample |
+| valid_o | output | high while OUT_H holds a sample in steady state |
 | sync_o | output | high for the first cycle of reset |
 
 | Phase | Cycles | Closed or selected | SEL |
 |---|---|---|---|
 | Idle, track open | 1 | none | 1 |
 | Idle, stop | 1 | none (the row driver ends its pulse mid-cycle) | 0 |
-| Auto-zero | 16 (64 on the first line) | CREF, AZN cascodes; RNG moves in its second cycle | 0 |
+| Auto-zero | 16 (1024 on the first line after a reset) | CREF, AZN cascodes; RNG moves in its second cycle | 0 |
 | Gap | 1 | OUT cascodes | 0 |
 | Reset | 8 | RST, TRK (the row driver starts its pulse) | 1 |
 | Integrate | 128 | TRK | 1 |
@@ -60,21 +60,27 @@ VALID     ______/==============================\________________________________
 bolometer _________________________________________/===========================================\___
 ```
 
-RNG moves only at the X, on the edge after CREF closes, to the range that range_i asked for. The first
-auto-zero after rst_ni is released, or after a reset in the middle of a line, lasts 64 cycles; VALID stays low
-until a whole line has been integrated.
+RNG moves only at the X, on the edge after CREF closes, to the range that range_i asked for.
+
+After rst_ni is released, or after a reset in the middle of a line, the first auto-zero lasts 1024 cycles
+(256 us), about nine time constants of the auto-zero store, so it settles from a supply ramp. The store then
+moves toward its periodic steady state by a sixth of the remaining error a line (settling ratios of 0.865,
+0.841 and 0.834 a line at tt, ss and ff, from `make settling`), and the first line after a reset reads a few mV
+off at -40 C. VALID therefore stays low over the first four lines after a reset and first rises on the fifth,
+446 us after the start of a 10 us supply ramp (startup bench, ff). Lines after that read within 1 mV of steady state at
+zero current (startup bench, `first_valid_line`); a mismatch sample can take about eight lines to come within
+1 mV, so an offset calibration should start after some ten lines.
 
 ## System requirements
 
 - The row driver biases the bolometer at VREF - 1.0 V, so VREF's spread and noise cancel across the bolometer.
-- IREF must sink 30 uA at the pin's own level, which is 0.87 V at tt and as low as 0.31 V at ss_3v0_m40
-  (`func.iref_v`). The sink's own noise reaches COL at a ninth of its power through the 3:1 mirror, so it
-  must stay under 0.3 pA/rtHz (white, up to 20 kHz). At that density the readout noise rises from 493 to
-  503 uV at tt and from 637 to 647 uV at ff; at 0.6 pA/rtHz it would read 531 and 674 uV (noise bench with a
-  noisy sink, schematic, recorded in the design notes).
+- IREF must sink 30 uA at the pin's own level: about 0.31 V at ss_3v0_m40, 0.87 V at tt and 1.43 V at ff
+  (`func.iref_v`). A sink with that voltage across it has at least sqrt(4kT I / V) of white current noise
+  (1.11, 0.76 and 0.64 pA/rtHz), and a ninth of its power reaches COL through the 3:1 mirror. With a sink at
+  that floor the readout noise estimate is in the characteristics below (noise with the sink); each pA/rtHz at
+  IREF adds about 365 uV rms in quadrature at ff. A quieter sink needs more voltage across it.
 - ISK_DUMP must be held at VREF, so the skim source sees the same voltage in and out of integration.
-- The first line after reset can read up to 8 mV off (ss, -40 C) and should be discarded; the lines after it
-  are in steady state.
+- Samples that VALID does not mark (the first four lines after a reset) must be discarded.
 
 ## Characteristics
 
