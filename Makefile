@@ -8,6 +8,7 @@ PYTHON ?= python3
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS := fbi_ota fbi_switches fbi_capbank
+SHIFTER_BIAS := fbi_lvlshift
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: rtl layout
@@ -18,8 +19,9 @@ build/rtl/fbi_seq.vvp: rtl/fbi_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# drawn blocks, then the core that places them; the GDS goes to build/layout, never into git
-layout: $(BLOCKS:%=build/layout/%.gds) build/layout/fbi_core.gds
+# drawn blocks, the core that places them, then the shifter and bias that sit outside it; the GDS goes to
+# build/layout, never into git
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/fbi_core.gds $(SHIFTER_BIAS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $<
