@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS := fbi_ota fbi_switches fbi_capbank
-SHIFTER_BIAS := fbi_lvlshift
+STANDALONE := fbi_lvlshift fbi_bias
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: rtl layout
@@ -21,12 +21,12 @@ build/rtl/fbi_seq.vvp: rtl/fbi_seq.sv
 
 # drawn blocks, the core that places them, then the shifter and bias that sit outside it; the GDS goes to
 # build/layout, never into git
-layout: $(BLOCKS:%=build/layout/%.gds) build/layout/fbi_core.gds $(SHIFTER_BIAS:%=build/layout/%.gds)
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/fbi_core.gds $(STANDALONE:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $<
 
-build/layout/fbi_ota.gds: layout/fbi_ota_markers.py
+build/layout/fbi_ota.gds build/layout/fbi_bias.gds: layout/resistor_markers.py
 build/layout/fbi_core.gds: $(BLOCKS:%=build/layout/%.gds)
 
 # whole column with its sequencer at one corner, held outputs printed

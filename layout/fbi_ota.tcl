@@ -698,4 +698,4 @@ if {[info exists env(PYTHON_EXE)]} {
 } else {
     set python python3
 }
-exec $python layout/fbi_ota_markers.py build/layout/fbi_ota.gds >@ stdout 2>@ stderr
+exec $python layout/resistor_markers.py build/layout/fbi_ota.gds >@ stdout 2>@ stderr

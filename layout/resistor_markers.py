@@ -3,7 +3,7 @@ import sys
 
 import klayout.db as db
 
-GATPOLY, POLYRES, NSD, EXTBLOCK = (5, 0), (128, 0), (7, 0), (111, 0)
+GATPOLY, POLYRES, NSD, PSD, EXTBLOCK = (5, 0), (128, 0), (7, 0), (14, 0), (111, 0)
 
 # Both poly resistors need EXTBlock over heads and body, and rhigh needs nSD there as well, with the
 # kit cell's 0.18 um overlap.
@@ -24,7 +24,10 @@ for cell in layout.each_cell():
     if body.is_empty():
         sys.exit(f"{path}: {cell.name} has no resistor body")
     cover = db.Region(body.bbox()).sized(overlap)
+    # nSD must equal pSD on rhigh, so a bent body takes the shape of its own pSD (Rhi.b).
+    implant = db.Region(cell.shapes(layout.layer(*PSD)))
     for layer in MARKERS[kind]:
-        cell.shapes(layout.layer(*layer)).insert(cover)
+        shape = implant if layer == NSD and not implant.is_empty() else cover
+        cell.shapes(layout.layer(*layer)).insert(shape)
 
 layout.write(path)
