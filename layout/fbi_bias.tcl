@@ -85,9 +85,15 @@ set capacitors {
     XCD3b 28.285 VREF     VSS
 }
 
+# Order of the tracks in every band and of the trunks, which lie 1.2 um apart. At 0.4 um apart and in
+# alphabetical order, pgate and ngate shared 49 fF, and the start-up at ss took 20.7 us against 16.7 us
+# on the schematic. The core's two gates now lie far apart, with the supplies next to them.
+set order {pgate VDD srca srcb srcc cleft cright bypass filtered VREF IB_OTA IB_SH cota csh ctail core ptat
+    vbe replica sense VSS ngate}
+
 # spacing (um)
 set gap 1.2
-set track 0.8
+set track 1.6
 set band_margin 1.0
 set res_space 0.48
 
@@ -301,6 +307,13 @@ proc gate_nets {rowlist} {
     foreach {name device w l nf drain control source} $rowlist { lappend nets $control }
     return $nets
 }
+proc ordered {nets} {
+    global order
+    lsort -command {apply {{a b} {
+        global order
+        expr {[lsearch $order $a] - [lsearch $order $b]}
+    }}} [lsort -unique $nets]
+}
 set bands [dict create]
 set res_nets {VSS vbe}
 set n_res_nets {}
@@ -312,11 +325,11 @@ foreach {name type w l legs one two where} $resistors {
         p { lappend p_res_nets $one $two }
     }
 }
-dict set bands res [lsort -unique $res_nets]
-dict set bands nlead [lsort -unique [concat [band_nets [concat $nrow $nrow_right] VSS] $n_res_nets]]
-dict set bands ngate [lsort -unique [gate_nets [concat $nrow $nrow_right]]]
-dict set bands plead [lsort -unique [concat [band_nets $prow VDD] $p_res_nets]]
-dict set bands pgate [lsort -unique [gate_nets $prow]]
+dict set bands res [ordered $res_nets]
+dict set bands nlead [ordered [concat [band_nets [concat $nrow $nrow_right] VSS] $n_res_nets]]
+dict set bands ngate [ordered [gate_nets [concat $nrow $nrow_right]]]
+dict set bands plead [ordered [concat [band_nets $prow VDD] $p_res_nets]]
+dict set bands pgate [ordered [gate_nets $prow]]
 
 # y of every track, band by band
 proc lay_band {band base} {
@@ -428,11 +441,10 @@ proc res_heads {band name x0 y0 up} {
     }
 }
 
-# one row of transistors and in-row resistors, left to right from x0
+# one row of transistors, left to right from x0; returns the x where the next one would go
 proc lay_row {rowlist cy x0 leadband gateband body} {
-    global gap res resistors
+    global gap
     set x $x0
-    set place_res {}
     foreach {name device w l nf drain control source} $rowlist {
         put $name [expr {$x + [prop $name hx]}] $cy
         set x [expr {$x + 2 * [prop $name hx] + $gap}]
@@ -461,7 +473,7 @@ lassign $res(XR1) width height
 set xr1 [expr {$x + 1.0}]
 drop $rescell(XR1) $xr1 [expr {$n_cy - $height / 2.0}]
 res_heads nlead XR1 $xr1 [expr {$n_cy - $height / 2.0}] 0
-set n_end [lay_row $nrow_right $n_cy [expr {$xr1 + $width + $gap + 1.0}] nlead ngate VSS]
+lay_row $nrow_right $n_cy [expr {$xr1 + $width + $gap + 1.0}] nlead ngate VSS
 
 # PMOS row: the transistors, then the four rhigh in one well tied to VDD
 set p_end [lay_row $prow $p_cy $x0 plead pgate VDD]
@@ -576,7 +588,7 @@ dict for {band list} $bands {
     foreach net $list { lappend trunk_nets $net }
 }
 foreach {net x y} $cap_lines { lappend trunk_nets $net }
-set trunk_nets [lsort -unique $trunk_nets]
+set trunk_nets [ordered $trunk_nets]
 set trunk_x [dict create]
 set k 0
 set pins {VDD VSS VREF IB_OTA IB_SH}
