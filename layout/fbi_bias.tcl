@@ -13,7 +13,7 @@ if {![info exists building]} {
 # PMOS row, left to right: name, model, per-finger w, l, fingers, drain, gate, source
 # XMPC1 XMPA XMPB XMPC2 is common centroid, and their rhigh degenerations lie in the same order beside them.
 set prow {
-    XMSP  sg13_hv_pmos 0.3 100 1 sense    VSS      VDD
+    XMSP  sg13_hv_pmos 0.3 30  1 sense    VSS      VDD
     XMCL  sg13_hv_pmos 2   2   1 cleft    cleft    VDD
     XMCR  sg13_hv_pmos 2   2   1 cright   cleft    VDD
     XMCO  sg13_hv_pmos 2   2   1 bypass   cright   VDD
