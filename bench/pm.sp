@@ -1,9 +1,8 @@
-* pm: loop gain in the column's own wiring, integrate (4 pF and 12 pF) and auto-zero
+* pm: loop gain in the column's own wiring, integrate (4 pF and 12 pF), auto-zero and reset
 
-* A copy of fbi_column's body in which the core's OTA outputs (OTA_OUT, OTA_AZN) get nets of their own, so
-* the loops can be broken at the amplifier's outputs. tests/test_decks.py holds every other line to
-* spice/fbi_column.spice.
-.subckt pm_column COL OUT_H VREF IREF ISK_DUMP CREF AZ RST SEL TRK RNG VDDL VDD VSS out drive azn azn_ota
+* A copy of fbi_column's body with both ends of the core's two break resistors brought out as ports, so
+* the loops can be broken there. tests/test_decks.py holds every line to spice/fbi_column.spice.
+.subckt pm_column COL OUT_H VREF IREF ISK_DUMP CREF AZ RST SEL TRK RNG VDDL VDD VSS out ota_out azn ota_azn
 XLCREF CREF cref_h crefb_h VDDL VDD VSS fbi_lvlshift
 XLAZ   AZ   az_h   azb_h   VDDL VDD VSS fbi_lvlshift
 XLRST  RST  rst_h  rstb_h  VDDL VDD VSS fbi_lvlshift
@@ -11,7 +10,7 @@ XLSEL  SEL  sel_h  selb_h  VDDL VDD VSS fbi_lvlshift
 XLTRK  TRK  trk_h  trkb_h  VDDL VDD VSS fbi_lvlshift
 XLRNG  RNG  rng_h  rngb_h  VDDL VDD VSS fbi_lvlshift
 XBIAS ib_ota ib_sh VREF VDD VSS fbi_bias
-XCORE COL out drive cb azn azn_ota VREF az_h azb_h ib_ota rst_h rstb_h cref_h crefb_h rng_h rngb_h VDD VSS fbi_core
+XCORE COL out ota_out cb azn ota_azn VREF az_h azb_h ib_ota rst_h rstb_h cref_h crefb_h rng_h rngb_h VDD VSS fbi_core
 XSKIM COL ISK_DUMP IREF sel_h selb_h VDD VSS fbi_skim
 XSH   out OUT_H trk_h trkb_h ib_sh VDD VSS fbi_sh
 XWCOL  COL    VSS cparasitic c=20f
@@ -30,12 +29,13 @@ XWRG   rng_h  VSS cparasitic c=15f
 * the column's bench around the copy; the switch states are DC levels on the 1.2 V controls, set by
 * parameters. Each phase solves its operating point afresh (alterparam and reset), integrate first: at
 * -40 C the extracted column found no integrate operating point by continuation from another phase.
+* Reset is the integrate state with RST closed, at 4 pF.
 VDD vdd 0 {vdd}
 VDDL vddl 0 {vddl}
-.param integrate=1 wide=0
+.param integrate=1 wide=0 resetting=0
 VCREF cref 0 {vddl*(1-integrate)}
 VAZ az 0 {vddl*(1-integrate)}
-VRST rst 0 0
+VRST rst 0 {vddl*resetting}
 VSEL sel 0 {vddl*integrate}
 VTRK trk 0 {vddl*integrate}
 VRNG rng 0 {vddl*wide}
@@ -49,24 +49,24 @@ RDRV vdet_p vdet 100
 RBOLO col vdet 100k
 XLINE col 0 cparasitic c=2p
 XNEXT out_h 0 cap_cmim w=25.765u l=25.765u
-XCOL col out_h vref iref isk_dump cref az rst sel trk rng vddl vdd 0 out drive azn azn_ota pm_column
+XCOL col out_h vref iref isk_dump cref az rst sel trk rng vddl vdd 0 out ota_out azn ota_azn pm_column
 
 * DC path for the integrator, open at every frequency of the sweep
 LDC out col 1e9
 
-* Middlebrook's double injection at the OTA's OUT pin
-VBREAK out drive dc 0 ac 0
+* Middlebrook's double injection at the OUT break. The source across the drawn resistor shorts it, so the
+* loop sees an ideal series source in its place.
+VBREAK out ota_out dc 0 ac 0
 IINJECT 0 out dc 0 ac 0
 
-* RJOIN joins with 1 Ohm, because 1 mOhm among the 10 pS shunts left the operating point unsolved at -40 C.
-* In auto-zero RJOIN is open: the AZN pin is driven through a large capacitor and keeps its own operating
-* point, the store is driven alone, and T = Y(pin) / Y(store). While integrating, the pin meets the store
-* through RJOIN and VSTORE holds the store at VREF (auto-zero leaves it within a few mV of there), so the
-* store is AC ground, as 48 pF is at the loop's frequencies.
-RJOIN azn_ota azn {1 + (1 - integrate)*1e12}
-VDRIVE drive_az 0 dc 0 ac 0
-CDRIVE drive_az azn_ota 1
-VSTORE azn store_dc dc 0 ac 0
+* The AZN break gets a source across its resistor too. In auto-zero the OTA's pin is an admittance that
+* holds the store, and KCL at the two ends gives T = Y(pin) / Y(store) = -v(azn) / v(ota_azn), whatever the
+* resistor. The pin keeps its own operating point with the store on it. While integrating, RHOLD ties the
+* store to VREF (auto-zero leaves it within a few mV of there), so it is AC ground, as 48 pF is at the
+* loop's frequencies. RHOLD is 1 Ohm, because 1 mOhm among the 10 pS shunts left the operating point
+* unsolved at -40 C.
+VAZBREAK azn ota_azn dc 0 ac 0
+RHOLD azn store_dc {1 + (1 - integrate)*1e12}
 ESTORE store_dc 0 vref 0 1
 
 * Start Newton with OUT at its working point.
@@ -74,8 +74,8 @@ ESTORE store_dc 0 vref 0 1
 .options method=gear reltol=1e-4 rshunt=1e11 itl1=1000
 
 .control
-* phases 1 and 2 integrate at 4 pF and 12 pF, phase 3 is auto-zero
-foreach phase 1 2 3
+* phases 1 and 2 integrate at 4 pF and 12 pF, phase 3 is auto-zero, phase 4 reset
+foreach phase 1 2 3 4
   if $phase = 2
     alterparam wide = 1
     reset
@@ -85,7 +85,12 @@ foreach phase 1 2 3
     alterparam wide = 0
     reset
   end
-  save v(drive) v(out) i(vbreak) v(azn_ota) i(vdrive) i(vstore) v(vref)
+  if $phase = 4
+    alterparam integrate = 1
+    alterparam resetting = 1
+    reset
+  end
+  save v(ota_out) v(out) i(vbreak) v(ota_azn) v(azn) v(vref)
 
   op
   let error = 1e30
@@ -96,28 +101,29 @@ foreach phase 1 2 3
     quit 1
   end
 
-  if $phase < 3
+  if $phase = 3
+    alter @vazbreak[acmag] = 1
+    ac dec 40 10 10g
+    alter @vazbreak[acmag] = 0
+    let f = frequency
+    let t = -v(azn)/v(ota_azn)
+  else
     alter @vbreak[acmag] = 1
     ac dec 40 10 10g
     set voltage_run = "$curplot"
     alter @vbreak[acmag] = 0
     alter @iinject[acmag] = 1
     ac dec 40 10 10g
+    alter @iinject[acmag] = 0
     let f = frequency
-    let tv = -{$voltage_run}.v(drive)/{$voltage_run}.v(out)
+    let tv = -{$voltage_run}.v(ota_out)/{$voltage_run}.v(out)
     let ti = i(vbreak)/(1 - i(vbreak))
     let t = (tv*ti - 1)/(tv + ti + 2)
-  else
-    alter @vdrive[acmag] = 1
-    alter @vstore[acmag] = 1
-    ac dec 40 10 10g
-    let f = frequency
-    let t = (-i(vdrive)/v(azn_ota))/(-i(vstore))
   end
 
   * margins at the last unity crossing
-  * We search down from the top for the crossing, then, for the integrate loops, up from it for the phase
-  * reaching 180 degrees. A loop with no unity crossing, or an integrate loop with no phase crossing below
+  * We search down from the top for the crossing, then, for the loops through OUT, up from it for the phase
+  * reaching 180 degrees. A loop with no unity crossing, or a loop through OUT with no phase crossing below
   * 10 GHz, stops the deck.
   let n = length(f)
   let mag = mag(t)
@@ -150,7 +156,7 @@ foreach phase 1 2 3
   let fc_mhz = real(f[found])/1e6
   echo "unity crossing, phase $phase: $&fc_mhz MHz"
 
-  if $phase < 3
+  if $phase <> 3
     let cross = -1
     let k = found
     while k < n - 1
@@ -183,6 +189,8 @@ let pm_12p = {$margins2}.pm2
 let gm_4p = {$margins1}.gm1
 let gm_12p = {$margins2}.gm2
 let pm_autozero = {$margins3}.pm3
+let pm_reset = {$margins4}.pm4
+let gm_reset = {$margins4}.gm4
 let pmi = pm_4p
 if pm_12p < pm_4p
   let pmi = pm_12p
@@ -196,5 +204,7 @@ echo "pm_12p_deg = $&pm_12p"
 echo "pm_integrate_deg = $&pmi"
 echo "pm_autozero_deg = $&pm_autozero"
 echo "gm_integrate_db = $&gmi"
+echo "pm_reset_deg = $&pm_reset"
+echo "gm_reset_db = $&gm_reset"
 .endc
 .end

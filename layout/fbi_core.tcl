@@ -161,6 +161,47 @@ rect m4 $stack_x [expr {$col_y - 0.5}] [expr {$stack_x + 1}] [expr {$col_y + 0.5
 stack_up $stack_x [expr {$col_y - 2}]
 hwire m7 $col_y [expr {$stack_x + 2}] [expr {$bank_x + 2}] 4.0
 
+# OUT and AZN from the OTA, each through its break resistor
+# The resistors are rsil, a few ohms, so the series loss is nothing against the OTA's output, and Magic
+# writes the kit's markers for it. The stability bench shorts each one with its injection source.
+proc break_resistor {name x y} {
+    box [um [expr {$x - 1.0}]] [um [expr {$y - 1.35}]] [um [expr {$x - 1.0}]] [um [expr {$y - 1.35}]]
+    magic::gencell sg13g2::rsil $name w 2.0 l 2.0 guard 0 bar 0
+    foreach end {1.2 -1.2} {
+        set at [expr {$y + $end}]
+        rect m2 [expr {$x - 0.93}] [expr {$at - 0.145}] [expr {$x + 0.93}] [expr {$at + 0.145}]
+        rect m3 [expr {$x - 0.93}] [expr {$at - 0.3}] [expr {$x + 0.93}] [expr {$at + 0.3}]
+        rect via2 [expr {$x - 0.8}] [expr {$at - 0.1}] [expr {$x + 0.8}] [expr {$at + 0.1}]
+    }
+}
+load fbi_core -silent
+
+# OUT: the resistor hangs below the OTA's pin and its lower end joins the OUT riser of the right channel
+set out_x [expr {$sw_x + 6}]
+set out_y [y $ota(OUT)]
+break_resistor RBOUT $out_x [expr {$out_y - 1.2}]
+hwire m3 $out_y [expr {$ota_w - 1}] $out_x
+set out_low [expr {$out_y - 2.4}]
+set out_riser [expr {$right + 7}]
+hwire m3 $out_low $out_x [expr {$out_riser + 0.5}]
+via34 $out_riser $out_low
+
+# AZN: the resistor stands above the OTA's pin, and a Metal4 riser left of the right channel climbs to
+# the bank's AZN pin
+set azn_x [expr {$sw_x + 12}]
+set azn_y [y $ota(AZN)]
+break_resistor RBAZN $azn_x [expr {$azn_y + 1.2}]
+hwire m3 $azn_y [expr {$ota_w - 1}] $azn_x
+set azn_low [expr {$azn_y + 2.4}]
+set azn_riser [expr {$right - 3}]
+set azn_high [expr {$bank_y + [y $bank(AZN)]}]
+hwire m3 $azn_low $azn_x [expr {$azn_riser + 0.5}]
+via34 $azn_riser $azn_low
+vwire m4 $azn_riser $azn_low $azn_high
+hwire m4 $azn_high [expr {$azn_riser - 0.5}] $stack_x
+stack_up $stack_x [expr {$azn_high - 2}]
+hwire m7 $azn_high [expr {$stack_x + 2}] [expr {$bank_x + 2}] 4.0
+
 # ports
 foreach {name layer} {COL m3 VREF m3} {
     set at [y $sw($name)]

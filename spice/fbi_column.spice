@@ -14,8 +14,8 @@ XLRNG  RNG  rng_h  rngb_h  VDDL VDD VSS fbi_lvlshift
 * bias and reference
 XBIAS ib_ota ib_sh VREF VDD VSS fbi_bias
 
-* integrator core, drawn; its OTA outputs join OUT and AZN here
-XCORE COL out out cb azn azn VREF az_h azb_h ib_ota rst_h rstb_h cref_h crefb_h rng_h rngb_h VDD VSS fbi_core
+* integrator core, drawn; its OTA outputs reach OUT and AZN through the core's break resistors
+XCORE COL out ota_out cb azn ota_azn VREF az_h azb_h ib_ota rst_h rstb_h cref_h crefb_h rng_h rngb_h VDD VSS fbi_core
 
 * skimming source
 XSKIM COL ISK_DUMP IREF sel_h selb_h VDD VSS fbi_skim

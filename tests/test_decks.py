@@ -6,8 +6,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# nets that the stability copy cuts at the OTA's outputs, and the column net each belongs to
-CUT_NETS = {"drive": "out", "azn_ota": "azn"}
+# each break resistor in the core: the port on the OTA's side, and the net's port on the other
+BREAKS = {"ota_out": "out", "ota_azn": "azn"}
 
 
 def subcircuit(text, name):
@@ -30,10 +30,21 @@ def subcircuit(text, name):
     return ports, instances
 
 
-def joined(instances):
-    """The copy's instances with the cut nets joined again."""
-    return {name: (tuple(CUT_NETS.get(net, net) for net in nets), cell, parameters)
-            for name, (nets, cell, parameters) in instances.items()}
+def core_nets(instances):
+    """The nets on the core's ports, by port name."""
+    ports = subcircuit((ROOT / "spice" / "fbi_core.spice").read_text(), "fbi_core")[0]
+    core = [nets for nets, cell, _ in instances.values() if cell == "fbi_core"]
+    if len(core) != 1:
+        raise ValueError("no single fbi_core instance")
+    return dict(zip(ports, core[0]))
+
+
+def element(text, name):
+    """Nets of one top-level element line of a deck, lowercased."""
+    found = re.search(rf"(?im)^{name}\s+(\S+)\s+(\S+)", text)
+    if found is None:
+        raise ValueError(f"no element {name}")
+    return found[1].lower(), found[2].lower()
 
 
 def column_and_copy():
@@ -45,14 +56,37 @@ def column_and_copy():
 def test_stability_copy_has_the_column_wiring():
     (column_ports, column), (copy_ports, copy) = column_and_copy()
     assert copy_ports[:len(column_ports)] == column_ports
-    assert sorted(copy_ports[len(column_ports):]) == sorted(["out", "azn", *CUT_NETS])
-    assert joined(copy) == column
+    assert sorted(copy_ports[len(column_ports):]) == sorted([*BREAKS, *BREAKS.values()])
+    assert copy == column
 
 
-def test_stability_copy_cuts_both_ota_outputs():
-    _, (_, copy) = column_and_copy()
-    cut = {net for nets, _, _ in copy.values() for net in nets if net in CUT_NETS}
-    assert cut == set(CUT_NETS)
+def joined_breaks(instances):
+    """Breaks whose OTA side is the net side, or meets anything outside the core."""
+    nets = core_nets(instances)
+    used = [net for nets_of, _, _ in instances.values() for net in nets_of]
+    return [ota_side for ota_side, net_side in BREAKS.items()
+            if nets[ota_side] == nets[net_side] or used.count(nets[ota_side]) != 1]
+
+
+def test_column_gives_each_break_a_net_of_its_own():
+    _, column = column_and_copy()[0]
+    assert joined_breaks(column) == []
+
+
+def test_stability_sources_sit_across_the_breaks():
+    _, (copy_ports, copy) = column_and_copy()
+    nets = core_nets(copy)
+    text = (ROOT / "bench" / "pm.sp").read_text()
+    for source, ota_side in (("vbreak", "ota_out"), ("vazbreak", "ota_azn")):
+        assert set(element(text, source)) == {nets[ota_side], nets[BREAKS[ota_side]]}
+
+
+def test_joined_break_is_seen():
+    _, column = column_and_copy()[0]
+    name = next(name for name, value in column.items() if value[1] == "fbi_core")
+    nets, cell, parameters = column[name]
+    column[name] = (tuple("out" if net == "ota_out" else net for net in nets), cell, parameters)
+    assert joined_breaks(column) == ["ota_out"]
 
 
 def test_changed_wire_load_is_seen():
@@ -60,7 +94,12 @@ def test_changed_wire_load_is_seen():
     name = next(name for name in copy if name.startswith("xwcol"))
     nets, cell, _ = copy[name]
     copy[name] = (nets, cell, ("c=99f",))
-    assert joined(copy) != column
+    assert copy != column
+
+
+def test_missing_element_fails():
+    with pytest.raises(ValueError):
+        element("* empty\n", "vbreak")
 
 
 def test_missing_subcircuit_fails():

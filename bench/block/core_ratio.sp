@@ -6,8 +6,6 @@ IBIAS ib 0 5u
 VAZ az 0 0
 VAZB azb 0 {vdd}
 VREF vref 0 1.2
-VOTAOUT ota_out 0 1.2
-VOTAAZN ota_azn 0 1.2
 VAZN4 azn4 0 1.2
 VAZN12 azn12 0 1.2
 
@@ -21,8 +19,9 @@ VOUT4 out4 0 dc 1.2 ac 1
 VCOL12 col12 0 dc 1.2 ac 0
 VOUT12 out12 0 dc 1.2 ac 1
 
-XC4 col4 out4 ota_out cb4 azn4 ota_azn vref az azb ib off on off on off on vdd 0 fbi_core
-XC12 col12 out12 ota_out cb12 azn12 ota_azn vref az azb ib off on off on on off vdd 0 fbi_core
+* Each OTA output is joined to its net, so the wire before the break resistor counts with OUT.
+XC4 col4 out4 out4 cb4 azn4 azn4 vref az azb ib off on off on off on vdd 0 fbi_core
+XC12 col12 out12 out12 cb12 azn12 azn12 vref az azb ib off on off on on off vdd 0 fbi_core
 
 .ac lin 1 10k 10k
 

@@ -23,7 +23,7 @@ VOUT out_s out 0 ac 0
 EAZN azn_s 0 vref 0 1
 VAZN azn_s azn 0
 
-XCORE col out out cb azn azn vref az azb ib_ota rst rstb cref crefb rng rngb vdd 0 fbi_core
+XCORE col out ota_out cb azn ota_azn vref az azb ib_ota rst rstb cref crefb rng rngb vdd 0 fbi_core
 
 * OUT's loads as in the column: the tracking sample-and-hold and the wire to it
 XSH out out_h vdd 0 ib_sh vdd 0 fbi_sh
