@@ -3,6 +3,8 @@
 # device sizes (um), as in spice/fbi_capbank.spice
 set unit_w 25.765
 set unit_l 25.765
+set ca_w 25.615
+set ca_l 25.615
 set az_w 25.765
 set az_l 25.765
 set az_cols 4
@@ -19,7 +21,8 @@ set tab 6.0
 set shield 2.0
 
 # top plate nets of the main array, bottom row first
-# C_A takes the four corners of the 3 x 4 core, so both centroids fall on its centre.
+# C_A takes the four corners of the 3 x 4 core, so both centroids fall on its centre. Its smaller units sit
+# centred in their places, which keeps the centroid.
 set main_plan {
     {VREF VREF VREF VREF VREF}
     {VREF COL  CB   COL  VREF}
@@ -56,8 +59,9 @@ proc offsets {start sizes gap} {
 
 # One MIM per plan entry, with neighbours of one net strapped on TopMetal1 and tabbed on Metal5.
 # Where two signal plates face each other, a TopMetal1 line of the quiet net runs down the gap to
-# take their coupling. Returns each cell's nets and Metal5 corners by "column,row".
-proc cap_array {prefix x0 y0 gap widths heights plan bottom_of quiet} {
+# take their coupling. A net listed in smaller gets cells of that size, centred in their places. Returns
+# each cell's nets and Metal5 corners by "column,row".
+proc cap_array {prefix x0 y0 gap widths heights plan bottom_of quiet {smaller {}}} {
     global plate_margin tab shield strip
     set xs [offsets $x0 $widths $gap]
     set ys [offsets $y0 $heights $gap]
@@ -69,6 +73,13 @@ proc cap_array {prefix x0 y0 gap widths heights plan bottom_of quiet} {
             set l [lindex $heights $row]
             set x [lindex $xs $col]
             set y [lindex $ys $row]
+            if {[dict exists $smaller $net]} {
+                lassign [dict get $smaller $net] small_w small_l
+                set x [expr {$x + ($w - $small_w) / 2}]
+                set y [expr {$y + ($l - $small_l) / 2}]
+                set w $small_w
+                set l $small_l
+            }
             box [um $x] [um $y] [um $x] [um $y]
             magic::gencell sg13g2::cap_cmim ${prefix}_${col}_$row w $w l $l
             dict set cells $col,$row [list $net [dict get $bottom_of $net] $x $y \
@@ -135,7 +146,8 @@ if {[catch {
     # main array
     set widths [list $strip $unit_w $unit_w $unit_w $strip]
     set heights [list $strip $unit_l $unit_l $unit_l $unit_l $strip]
-    set main [cap_array main $left 0 $main_gap $widths $heights $main_plan {VREF VREF COL OUT CB OUT} VREF]
+    set main [cap_array main $left 0 $main_gap $widths $heights $main_plan {VREF VREF COL OUT CB OUT} VREF \
+        [dict create COL [list $ca_w $ca_l]]]
     lassign [dict get $main 4,5] - - - - main_x2 main_y2
 
     # C_az array, bottom plates bridged to the ring
@@ -175,11 +187,12 @@ if {[catch {
     via_up [expr {$middle - 4}] [expr {$gap_y - 4}] [expr {$middle + 4}] [expr {$gap_y + 4}]
     port_label CB m7 0 [expr {$gap_y - 4}] 4 [expr {$gap_y + 4}]
 
-    # OUT, under the ring on Metal4
+    # OUT, under the ring on Metal4, from the gap above the lower left C_A unit
     lassign [dict get $main 1,1] - - x1 - x2 y2
+    lassign [dict get $main 1,2] - - - y1 - -
     set middle [expr {($x1 + $x2) / 2}]
-    set gap_y [expr {$y2 + $main_gap / 2}]
-    rect m5 [expr {$middle - 4.5}] $y2 [expr {$middle + 4.5}] [expr {$y2 + $main_gap}]
+    set gap_y [expr {$y1 - $main_gap / 2}]
+    rect m5 [expr {$middle - 4.5}] $y2 [expr {$middle + 4.5}] $y1
     rect m4 0 [expr {$gap_y - 1.5}] [expr {$middle + 4.5}] [expr {$gap_y + 1.5}]
     rect via4 [expr {$middle - 4}] [expr {$gap_y - 0.7}] [expr {$middle + 4}] [expr {$gap_y + 0.7}]
     port_label OUT m4 0 [expr {$gap_y - 1.5}] 4 [expr {$gap_y + 1.5}]

@@ -5,14 +5,16 @@
 * the larger parasitic to the substrate, and the driven nodes absorb it without adding to C_p or picking
 * up substrate noise.
 
-* C_A, 4 pF, top plate on COL
-XCA1 COL OUT cap_cmim w=25.765u l=25.765u  ; 1.00 pF unit at 1.5 fF/um2 and 40 aF/um
-XCA2 COL OUT cap_cmim w=25.765u l=25.765u  ; unit
-XCA3 COL OUT cap_cmim w=25.765u l=25.765u  ; unit
-XCA4 COL OUT cap_cmim w=25.765u l=25.765u  ; unit
+* C_A, 3.95 pF, top plate on COL
+* Its units are 1.2 % smaller than C_B's, so (C_A + C_B) / C_A is 3.023. The 4 pF range loses about 0.8 %
+* more gain to the OTA's finite loop gain than the 12 pF range, and this puts the column's ratio near 3.000.
+XCA1 COL OUT cap_cmim w=25.615u l=25.615u  ; 0.988 pF at 1.5 fF/um2 and 40 aF/um
+XCA2 COL OUT cap_cmim w=25.615u l=25.615u
+XCA3 COL OUT cap_cmim w=25.615u l=25.615u
+XCA4 COL OUT cap_cmim w=25.615u l=25.615u
 
 * C_B, 8 pF, top plate on CB
-XCB1 CB OUT cap_cmim w=25.765u l=25.765u  ; unit
+XCB1 CB OUT cap_cmim w=25.765u l=25.765u  ; 1.00 pF unit
 XCB2 CB OUT cap_cmim w=25.765u l=25.765u  ; unit
 XCB3 CB OUT cap_cmim w=25.765u l=25.765u  ; unit
 XCB4 CB OUT cap_cmim w=25.765u l=25.765u  ; unit
