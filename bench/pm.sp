@@ -29,7 +29,7 @@ XWRG   rng_h  VSS cparasitic c=15f
 * the column's bench around the copy; the switch states are DC levels on the 1.2 V controls, set by
 * parameters. Each phase solves its operating point afresh (alterparam and reset), integrate first: at
 * -40 C the extracted column found no integrate operating point by continuation from another phase.
-* Reset is the integrate state with RST closed, at 4 pF.
+* Reset is the integrate state with RST closed, in either range.
 VDD vdd 0 {vdd}
 VDDL vddl 0 {vddl}
 .param integrate=1 wide=0 resetting=0
@@ -74,8 +74,8 @@ ESTORE store_dc 0 vref 0 1
 .options method=gear reltol=1e-4 rshunt=1e11 itl1=1000
 
 .control
-* phases 1 and 2 integrate at 4 pF and 12 pF, phase 3 is auto-zero, phase 4 reset
-foreach phase 1 2 3 4
+* phases 1 and 2 integrate at 4 pF and 12 pF, phase 3 is auto-zero, phases 4 and 5 reset at 4 and 12 pF
+foreach phase 1 2 3 4 5
   if $phase = 2
     alterparam wide = 1
     reset
@@ -88,6 +88,10 @@ foreach phase 1 2 3 4
   if $phase = 4
     alterparam integrate = 1
     alterparam resetting = 1
+    reset
+  end
+  if $phase = 5
+    alterparam wide = 1
     reset
   end
   save v(ota_out) v(out) i(vbreak) v(ota_azn) v(azn) v(vref)
@@ -189,8 +193,10 @@ let pm_12p = {$margins2}.pm2
 let gm_4p = {$margins1}.gm1
 let gm_12p = {$margins2}.gm2
 let pm_autozero = {$margins3}.pm3
-let pm_reset = {$margins4}.pm4
-let gm_reset = {$margins4}.gm4
+let pm_reset_4p = {$margins4}.pm4
+let pm_reset_12p = {$margins5}.pm5
+let gm_reset_4p = {$margins4}.gm4
+let gm_reset_12p = {$margins5}.gm5
 let pmi = pm_4p
 if pm_12p < pm_4p
   let pmi = pm_12p
@@ -204,7 +210,17 @@ echo "pm_12p_deg = $&pm_12p"
 echo "pm_integrate_deg = $&pmi"
 echo "pm_autozero_deg = $&pm_autozero"
 echo "gm_integrate_db = $&gmi"
-echo "pm_reset_deg = $&pm_reset"
-echo "gm_reset_db = $&gm_reset"
+let pmr = pm_reset_4p
+if pm_reset_12p < pm_reset_4p
+  let pmr = pm_reset_12p
+end
+let gmr = gm_reset_4p
+if gm_reset_12p < gm_reset_4p
+  let gmr = gm_reset_12p
+end
+echo "pm_reset_4p_deg = $&pm_reset_4p"
+echo "pm_reset_12p_deg = $&pm_reset_12p"
+echo "pm_reset_deg = $&pmr"
+echo "gm_reset_db = $&gmr"
 .endc
 .end

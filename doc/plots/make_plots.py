@@ -62,7 +62,8 @@ def inl(spec, out):
 
 def loop_gain(spec, out):
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(5.5, 4.4), dpi=100, sharex=True)
-    for number, label in ((1, "integrate, 4 pF"), (2, "integrate, 12 pF"), (3, "auto-zero"), (4, "reset, 4 pF")):
+    for number, label in ((1, "integrate, 4 pF"), (2, "integrate, 12 pF"), (3, "auto-zero"), (4, "reset, 4 pF"),
+                          (5, "reset, 12 pF")):
         data = np.loadtxt(spec / "pm" / "tt_3v3_27" / f"loop_gain_{number}.txt", skiprows=1)
         magnitude.semilogx(data[:, 0], 20 * np.log10(data[:, 1]), label=label)
         phase.semilogx(data[:, 0], data[:, 2], label=label)
