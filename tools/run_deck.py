@@ -38,10 +38,12 @@ def simulate(deck, head, out, parameters=()):
     end = max((index for index, line in enumerate(lines) if line.strip().lower() == ".end"), default=len(lines))
     lines[end:end] = [f".param {setting}" for setting in parameters]
     (out / "run.sp").write_text("\n".join(lines) + "\n")
-    with open(out / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT,
-                              env=os.environ | {"SIGNOFF_DIR": str(out)})
-    text = (out / "run.log").read_text()
+    # ngspice writes its notes to stderr unbuffered, and they broke echoed rows in two when both streams
+    # shared one file. The log keeps stdout whole, with stderr after it.
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, capture_output=True, text=True,
+                          env=os.environ | {"SIGNOFF_DIR": str(out)})
+    text = done.stdout + done.stderr
+    (out / "run.log").write_text(text)
     return not (done.returncode or ERRORS.search(text)), text
 
 
