@@ -61,12 +61,16 @@ IINJECT 0 out dc 0 ac 0
 
 * The AZN break gets a source across its resistor too. In auto-zero the OTA's pin is an admittance that
 * holds the store, and KCL at the two ends gives T = Y(pin) / Y(store) = -v(azn) / v(ota_azn), whatever the
-* resistor. The pin keeps its own operating point with the store on it. While integrating, RHOLD ties the
-* store to VREF (auto-zero leaves it within a few mV of there), so it is AC ground, as 48 pF is at the
-* loop's frequencies. RHOLD is 1 Ohm, because 1 mOhm among the 10 pS shunts left the operating point
-* unsolved at -40 C.
+* resistor. While integrating, RHOLD ties the store to VREF (auto-zero leaves it within a few mV of there),
+* so it is AC ground, as 48 pF is at the loop's frequencies. RHOLD is 1 Ohm, because 1 mOhm among the 10 pS
+* shunts left the operating point unsolved at -40 C.
+* In auto-zero, 1 MOhm through LHOLD gives the store and the pin a DC path to VREF, which the loop's low
+* DC impedance barely notices and which is open at the loop's frequencies. The store floating on the pin,
+* or held through 1 Ohm against the loop, found no operating point at -40 C.
 VAZBREAK azn ota_azn dc 0 ac 0
 RHOLD azn store_dc {1 + (1 - integrate)*1e12}
+LHOLD azn hold 1e9
+RLHOLD hold store_dc {1e6 + integrate*1e12}
 ESTORE store_dc 0 vref 0 1
 
 * Start Newton with OUT at its working point.
@@ -87,6 +91,7 @@ foreach phase 1 2 3 4 5
   end
   if $phase = 4
     alterparam integrate = 1
+    alterparam wide = 0
     alterparam resetting = 1
     reset
   end
