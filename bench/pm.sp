@@ -64,9 +64,10 @@ IINJECT 0 out dc 0 ac 0
 * resistor. While integrating, RHOLD ties the store to VREF (auto-zero leaves it within a few mV of there),
 * so it is AC ground, as 48 pF is at the loop's frequencies. RHOLD is 1 Ohm, because 1 mOhm among the 10 pS
 * shunts left the operating point unsolved at -40 C.
-* In auto-zero, 1 MOhm through LHOLD gives the store and the pin a DC path to VREF, which the loop's low
-* DC impedance barely notices and which is open at the loop's frequencies. The store floating on the pin,
-* or held through 1 Ohm against the loop, found no operating point at -40 C.
+* In auto-zero, 1 MOhm through LHOLD gives the store and the pin a DC path to VREF, and the inductor opens
+* it at the loop's frequencies. The pin's own DC impedance is about 0.5 MOhm (one over the nulling path's
+* g_m), so the store settles about a third of the way from its null toward VREF, within a few mV. The store
+* floating on the pin, or held through 1 Ohm against the loop, found no operating point at -40 C.
 VAZBREAK azn ota_azn dc 0 ac 0
 RHOLD azn store_dc {1 + (1 - integrate)*1e12}
 LHOLD azn hold 1e9
