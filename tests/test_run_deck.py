@@ -42,3 +42,12 @@ def test_failed_run_is_not_clean(tmp_path, monkeypatch):
     deck = fake_ngspice(tmp_path, monkeypatch, code=1)
     clean, _ = run_deck.simulate(deck, [], tmp_path / "run")
     assert not clean
+
+
+def test_transient_fallback_is_not_clean(tmp_path, monkeypatch):
+    deck = fake_ngspice(tmp_path, monkeypatch)
+    program = tmp_path / "bin" / "ngspice"
+    program.write_text(program.read_text().replace("exit 0", "echo 'Note: Transient op started' >&2\nexit 0"))
+    clean, text = run_deck.simulate(deck, [], tmp_path / "run")
+    assert "Transient op started" in text
+    assert not clean
