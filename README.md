@@ -30,8 +30,9 @@ The held output is V(OUT_H) in hold minus V(OUT_H) just before RST opens, and eq
 
 Every figure below comes from `signoff run signoff/fbi_column.toml` as `.ci/run` calls it, at the three
 corners of the specification (tt_3v3_27, ss_3v0_m40, ff_3v6_85), with every block as transistors and the
-sequencer acting in the run. The drawn core (OTA, switches and capacitor bank with their wiring) is simulated
-from its extracted netlist, and the other blocks from their schematics; the last column says so, and names the
+sequencer acting in the run. The drawn core (OTA, switches and capacitor bank with their wiring), the bias
+block and the level shifters are simulated from their extracted netlists, and the skim source and the
+sample-and-hold from their schematics; the last column says so, and names the
 rows that judge the real-number model, the RTL or the routed sequencer instead. Mismatch rows give the range
 of 20 samples at tt. The table is made by `python3 tools/results_table.py` from that run.
 
@@ -69,16 +70,23 @@ of 20 samples at tt. The table is made by `python3 tools/results_table.py` from 
 | model_range_ratio | min 2.97, max 3.03 |  | 2.977 | 2.975 | 2.978 | model, parameters from block decks (fbi_core extracted) |
 
 Rows with limits are the specification's (locked in `signoff/fbi_column.limits.toml`). The project adds its
-own: `gm_integrate` (gain margin at least 10 dB), `iref_level` (IREF pin at least 0.3 V for a real sink),
-`range_ratio_corners` (nominal ratio at ss and ff), `model_range_ratio` (the model's range ratio from block
-decks, which the planted bank fault moves) and `zcol_*` (COL's impedance at most R_bolo / 40). The `zcol_*`
-rows are unmet and out of reach, with the analysis and three attempts in the design notes (COL impedance); they
-are the only entries of `signoff/pending`, which CI prints. The drawn blocks have their own configurations
-(`signoff/fbi_ota.toml`, `fbi_switches.toml`, `fbi_capbank.toml`, `fbi_core.toml`), each with DRC, LVS and one
-row on the block alone. The plots in `doc/plots` (`make plots`) come from the same run and from the GDS.
+own: `gm_integrate` (gain margin at least 10 dB), `pm_reset` (phase margin in reset, at least 45 degrees),
+`iref_level` (IREF pin at least 0.3 V for a real sink), `noise_4p_sink` (the noise estimate with the reference
+sink at its physical noise floor for the pin's level, at most 650 uV), `range_ratio_corners` (nominal ratio
+at ss and ff), `model_range_ratio` (the model's range ratio from block decks, which the planted bank fault
+moves), `first_valid_line` (from a supply ramp, the first line that VALID marks within 1 mV of steady state),
+`first_line_time` (reported) and `zcol_*` (COL's impedance at most R_bolo / 40). Two sets of rows are unmet
+and stand in `signoff/pending`, which CI prints: the `zcol_*` rows, out of reach, with the analysis in the
+design notes (COL impedance) and each of three attempts in `doc/attempts`; and `noise_4p_sink` at ff, after
+three attempts recorded in the design notes (The noise budget and the reference sink). The drawn blocks have
+their own configurations (`signoff/fbi_ota.toml`, `fbi_switches.toml`, `fbi_capbank.toml`, `fbi_core.toml`,
+`fbi_bias.toml`, `fbi_lvlshift.toml`), each with DRC, LVS and one row on the block alone. The plots in
+`doc/plots` (`make plots`) come from the same run and from the GDS.
 
 Noise is an estimate from .noise of the frozen integrate and auto-zero phases (budget/noise.py), because
-ngspice's transient carries no device noise.
+ngspice's transient carries no device noise. The offset is read in periodic steady state: the bench
+extrapolates its second and third zero lines with the auto-zero store's settling ratio, which `make settling`
+records.
 
 ## Use
 
@@ -99,23 +107,24 @@ pytest, see requirements.txt; about 30 minutes and 194 CPU-minutes on 8 cores):
 `make func CORNER=ss_3v0_m40` and `make sim BENCH=noise CORNER=ff_3v6_85` run one bench at another corner,
 `make layout` draws the blocks and the core into `build/layout`, `make crossings` runs the skim source and
 bias at the crossings of the specification's ranges, `make flow` takes the sequencer through the OpenROAD flow,
-`make model-records CORNER=tt_3v3_27` runs the model's linearity sweep and range-ratio map, and `make plots`
-remakes the datasheet's plots.
+`make model-records CORNER=tt_3v3_27` runs the model's linearity sweep and range-ratio map, `make settling
+CORNER=tt_3v3_27` runs twelve zero lines for the auto-zero store's settling ratio (bench/records.toml, outside
+CI), and `make plots` remakes the datasheet's plots.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit per block, the drawn core fbi_core, and the top level fbi_column |
-| layout/ | one Magic script per drawn block and one for the core |
-| bench/ | ngspice decks of the column (bench/rig holds their common set-up), block decks in bench/block, post-processing in bench/post |
+| layout/ | one Magic script per drawn block (OTA, switches, capacitor bank, bias, level shifter), one for the core, and the resistor marker script |
+| bench/ | ngspice decks of the column (bench/rig holds their common set-up), block decks in bench/block, post-processing in bench/post, the start-up bench's script, and records.toml for runs outside CI |
 | rtl/, tb/ | the sequencer and its Icarus benches |
 | model/ | the real-number model of the column, its parameter fit from block decks, and its benches |
 | flow/ | the sequencer's OpenROAD flow configuration and the script that runs and times it |
 | budget/ | the readout noise budget |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | Python tests, their cases and the planted faults |
-| doc/ | datasheet, design notes and the design review table |
+| doc/ | datasheet, design notes, the design review table, and in doc/attempts the records of attempts on rows out of reach |
 | tools/ | the script that runs a deck outside signoff, and the results table |
 
 The references are cited by title: D. Würfel, D. Weiler, B. J. Hosticka, H. Vogt, "Noise of short-time

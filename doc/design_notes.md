@@ -196,8 +196,10 @@ signal is unchanged. COL's impedance fell to 3.3 and 2.8 kOhm at tt in the two r
 The first pm bench judged the OTA alone, biased from an ideal 5 uA with 0.5 pF on OUT and no switches, skim
 source or track switch. It now runs one copy of fbi_column's wiring (tests/test_decks.py holds it to the
 schematic) with fbi_bias, the shifters driven by DC levels, the skim source and the sample-and-hold, and breaks
-each loop at the core's OTA outputs. The core brings the OTA's OUT and AZN out beside the bank's nets as
-OTA_OUT and OTA_AZN, and fbi_column joins each pair, so the loops can be broken on the extracted core as well.
+each loop at the core's OTA outputs. Each OTA output reaches its net through a small rsil drawn in the core
+(RBOUT and RBAZN, about 11 ohm), and fbi_column gives OTA_OUT and OTA_AZN nets of their own. pm puts its
+injection source across each resistor, which takes the resistor out of the loop, so the loops are broken on
+the extracted core at a drawn point.
 Three failures on the way:
 
 - **The deck's own check caught a wrong operating point.** The first run printed OUT 5 mV from VREF in all
@@ -314,9 +316,11 @@ each was traced to the drawn OTA or to the benches:
   (checked on short runs of func, inl, ratio, offset and ripple from the same folders). ripple at ss found no
   operating point at all with 1e11.
 
-The extracted core has 11.0 fF of wiring from COL to OUT and 2.3 fF from COL to CB outside C_A (summed from
+The extracted core had 11.0 fF of wiring from COL to OUT and 2.3 fF from COL to CB outside C_A (summed from
 `build/signoff/fbi_core/netlists/fbi_core.spice`), and its capacitive range ratio, from the `core_ratio`
-bench, is 2.9999 at the three corners.
+bench, was 2.9999 at the three corners. With the OUT and AZN wires drawn (below) it has 11.0 fF from COL to
+OUT, 0.2 fF to the OTA side of the OUT break, 0.3 fF to AZN and 0.2 fF to the OTA side of the AZN break, and
+still 2.3 fF from COL to CB.
 
 ## Bench run times
 
@@ -602,3 +606,63 @@ A real 30 uA sink with the IREF pin's level V across it has at least sqrt(4kT I 
 The skim source's twelve degeneration resistors hold 262,000 of the 392,000 uV^2 at ff and are at the floor
 of the topology; the drawn core's OTA flicker and store hold 94,000 uV^2. The row stays pending with these
 attempts. Closing it needs less OTA flicker in the drawn OTA or the supply for a 4:1 reference.
+
+## Drawn OUT and AZN wires, reset's loop and the range ratio
+
+The core left the OTA's two outputs unwired at its edge, and fbi_column joined them to OUT and AZN ideally.
+layout/fbi_core.tcl now draws both wires, each through a kit rsil of 2 by 2 um (about 11 ohm), which costs a
+few ohms in series and needs no marker fix. The resistors need `bar 0`, or DRC fails on CntB.h1. The stability
+bench drives its injection voltage across each resistor. In auto-zero the loop gain is then
+-v(azn)/v(ota_azn), and it reads 96 to 97 degrees against 84 to 85 with the old split, which drove the store
+against an ideal copy of VREF; the new reading lets the store's current flow into the real VREF, as in the
+column. With the store hanging on the pin, the auto-zero phase found no operating point at ss, so in that
+phase alone the store reaches VREF through 1 Mohm and 1 GH (the tt and ff figures are the same with and without
+it). core_ratio and model_core now give each core's OTA outputs nets of their own.
+
+pm also breaks the loop in reset (RST closed, CREF open, AZ low), where the OTA runs at unity feedback, in both
+ranges. It reads 59.8, 61.2 and 56.9 degrees at tt, ss and ff, with at least 10.4 dB of gain margin
+(`signoff sim signoff/fbi_column.toml pm --corner C`, extracted core), against the project row's 45 degrees.
+
+The column's range ratio sat at 2.974 to 2.978, because the 4 pF range loses about 0.8 % more gain to the
+finite loop gain than the 12 pF range. C_A's units are now 25.615 um a side (0.988 pF), each centred in its old
+place so the common centroid holds, for a designed ratio of 3.023. The extracted bank reads 3.0255 and the
+core 3.0232 at every corner, and the bank and core rows are centred on 3.023 with their old window of
++-0.015. The column's nominal ratio then read 2.9992, 2.9973 and 3.0006 at tt, ss and ff, and 2.9980 to
+3.0006 over 20 samples at tt (`signoff sim ... ratio`, before the bias and shifters were drawn). gain_4p rose
+by 1.2 %. The planted fault capbank_unit_to_ca first ended in a parse error instead of a ratio: ngspice's
+unbuffered notes on stderr split a printed row, so tools/run_deck.py now logs stdout whole and stderr after it.
+
+## Drawn shifter and bias
+
+The level shifter and the bias block are drawn with one Magic script each (layout/fbi_lvlshift.tcl,
+layout/fbi_bias.tcl). The shifter is one row of ten ringed devices with the latch pairs side by side in one
+orientation, 46.5 by 16.4 um. The bias places its devices in a PMOS row and an NMOS row, each device in its
+own guard ring, with the 8:1 pair as A B C D XMN1 E F G H along the row, XR1 beside it, the PMOS mirror as
+XMPC1 XMPA XMPB XMPC2 with its four rhigh degenerations in the same order in one well on VDD, and the replica
+pair side by side. Sources and drains drop to Metal2 and Metal3 tracks below each row, gates rise to tracks
+above it, the resistors are hand-drawn serpentines, the npn13G2 is the kit's cell, and the MIM capacitors sit
+in two rows on top (262.6 by 273.7 um). Their rows: the shifter's slowest edge (OUT falling) is 1.52, 1.85
+and 1.33 ns extracted at tt, ss and ff against 10 ns, and VREF is 1.2034, 1.1792 and 1.2203 V extracted
+(`signoff run signoff/fbi_lvlshift.toml`, `signoff run signoff/fbi_bias.toml`). No wire load of fbi_column
+lies inside either cell, so none was dropped. Failures met on the way:
+
+- **M2.b on the thin-oxide gates.** The generator's gate via on a 0.13 um device sat 0.1 um from the drain's
+  Metal2; the pad now climbs 0.3 um on Metal1 first.
+- **LVS found 9 NMOS against 14.** Magic drops a generated cell made exactly on top of an identical one, and
+  the script made every device at the origin before placing it. Each device is now made at its own spot.
+- **Resistor heads missed their wires,** because `getcell` places the lower left corner of a cell's bounding
+  box, not its origin.
+- **The 40 um MIM squares came out 30 um** (the generator's limit); each is drawn as two of 28.285 um.
+- **Rhi.b on rhigh.** The marker script drew nSD on the body's bounding box, larger than Magic's pSD for a
+  serpentine; it now copies the cell's pSD. The script serves the OTA and the bias (layout/resistor_markers.py).
+- **bias_dc found no `xbias.sense`,** because unlabelled nets get generated names in the extraction; every
+  inner net is labelled.
+- **Start-up at ss took 20.7 us on the extracted bias** against 20 us, with 49 fF between pgate and ngate on
+  tracks 0.4 um apart. Tracks 1.2 um apart and ordered to keep the two gates apart gave 17.7 us, and 15.5 us
+  once XMSP was stronger.
+- **The extracted npn loses `selft=0`.** Magic writes the device without the instance parameter, so the
+  extracted bias runs the HBT with self-heating, and ngspice prints a NaN thermal-resistance message for it.
+  Putting selft=0 back by hand moved func at ss from 3.260 to 3.246 %. Signing off on a netlist of our own
+  (`extracted = ...`) would need that netlist before `signoff extract` can make it, so the extracted model is
+  used as it comes.
+
