@@ -27,7 +27,16 @@ build/rtl/fbi_seq_deck.vvp: rtl/fbi_seq.sv
 
 # drawn blocks, the core that places them, then the shifter and bias that sit outside it; the GDS goes to
 # build/layout, never into git
-layout: $(BLOCKS:%=build/layout/%.gds) build/layout/fbi_core.gds $(STANDALONE:%=build/layout/%.gds)
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/fbi_core.gds $(STANDALONE:%=build/layout/%.gds) \
+  build/netlist/fbi_bias.spice
+
+# Magic writes the reference npn without its selft=0, and at -40 C the HBT's self-heating then turns NaN, so
+# the column simulates the bias from signoff's own extraction with that parameter put back.
+build/netlist/fbi_bias.spice: build/layout/fbi_bias.gds
+	mkdir -p build/netlist
+	signoff extract signoff/fbi_bias.toml fbi_bias
+	sed -E 's/^(X\S+ .* npn13g2 .*)$$/\1 selft=0/I' build/extracted/fbi_bias.spice > $@
+	grep -qi 'npn13g2 .*selft=0' $@
 
 build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $<

@@ -666,3 +666,32 @@ lies inside either cell, so none was dropped. Failures met on the way:
   (`extracted = ...`) would need that netlist before `signoff extract` can make it, so the extracted model is
   used as it comes.
 
+
+## First auto-zero and VALID after a reset
+
+From a supply ramp the store starts far from its null, and 64 cycles of auto-zero are about two of its time
+constants. The sequencer now auto-zeroes for 1024 cycles after a reset (256 us, about nine time constants at
+tt), and the column decks, which start from a solved operating point, run a build with 64 cycles so their line
+timing stays. After the long auto-zero the store sits at its DC null, while the lines settle toward a periodic
+steady state 0.5 to 1 mV away (Steady state of the store), and the first line after a reset reads apart by up
+to 7.6 mV at ss. The startup bench therefore also runs the whole column from a 10 us supply ramp with the
+product's sequencer, and reads the first line that VALID marks against the steady state that it and the next
+line extrapolate to (project row `first_valid_line`, 1 mV).
+
+| Attempt | Unmarked lines | tt | ss | ff | Run |
+|---|---|---|---|---|---|
+| 1 | 1 | | 0.148 mV | 0.93 mV | `signoff sim ... startup` (first_line record at ss), bias and shifters schematic |
+| 2 | 4 | 1.227 mV | 0.865 mV | 0.938 mV | the clean-clone CI run, bias and shifters extracted |
+
+With four unmarked lines the row misses at tt, where the store settles slowest (0.865 a line), and it stands in
+signoff/pending. More unmarked lines cost about 39 us each after a reset and a line of simulation in the bench;
+a smaller kick to the store each line (switch charge on the AZN cascodes) would shrink the distance to steady
+state instead.
+
+## Bias noise at ss on the extracted bias
+
+With the bias block extracted, the noise bench's bias term at ss_3v0_m40 reads 346.6 uV against 58 uV with its
+schematic, while tt and ff read 64 and 101 uV as before. The first run had the extracted npn without selft=0,
+and ngspice reported a NaN in the HBT's self-heating at -40 C; with the parameter put back (Makefile,
+build/netlist) the NaN went away and the term stayed at 346.6 uV (`signoff sim signoff/fbi_column.toml noise
+--corner ss_3v0_m40`). The estimate at ss is 520 uV, inside the 650 uV row, and its cause is not traced yet.
