@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 # benches whose figure is not a transistor run of the column
-SOURCES = {"model": "model against the column (fbi_core extracted)",
-           "model_range": "model, parameters from block decks (fbi_core extracted)",
+SOURCES = {"model": "model against the column (drawn blocks extracted)",
+           "model_range": "model, parameters from block decks (drawn blocks extracted)",
            "seq": "RTL and model", "seq_reset": "RTL", "flow": "routed sequencer"}
 
 

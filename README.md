@@ -34,40 +34,45 @@ sequencer acting in the run. The drawn core (OTA, switches and capacitor bank wi
 block and the level shifters are simulated from their extracted netlists, and the skim source and the
 sample-and-hold from their schematics; the last column says so, and names the
 rows that judge the real-number model, the RTL or the routed sequencer instead. Mismatch rows give the range
-of 20 samples at tt. The table is made by `python3 tools/results_table.py` from that run.
+of 20 samples at tt (for the offset, mean minus and plus 3 sigma). The table is made by `python3
+tools/results_table.py` from the `.ci/run` of commit 2b37f5f on a clean clone (6 cores).
 
 | Row | Limit | Unit | tt_3v3_27 | ss_3v0_m40 | ff_3v6_85 | Netlist |
 |---|---|---|---|---|---|---|
-| func_typ | max 5 | % | 4 |  |  | fbi_core, fbi_ota extracted, rest schematic |
-| func | max 10 | % | 4 | 3.422 | 3.781 | fbi_core, fbi_ota extracted, rest schematic |
-| inl_4p | max 0.2 | % | 0.005972 | 0.00451 | 0.01006 | fbi_core, fbi_ota extracted, rest schematic |
-| inl_12p | max 0.2 | % | 0.01485 | 0.01659 | 0.009463 | fbi_core, fbi_ota extracted, rest schematic |
-| gain_4p | reported | mV/nA | 7.675 | 6.963 | 8.547 | fbi_core, fbi_ota extracted, rest schematic |
-| gain_12p | reported | mV/nA | 2.579 | 2.339 | 2.871 | fbi_core, fbi_ota extracted, rest schematic |
-| range_ratio | min 2.97, max 3.03 |  | 2.975 to 2.978 |  |  | fbi_core, fbi_ota extracted, rest schematic |
-| offset | min -10, max 10 | mV | -2.195 to 2.346 |  |  | fbi_core, fbi_ota extracted, rest schematic |
-| noise_4p | max 650 | uV | 489.7 | 374.9 | 632.9 | fbi_core, fbi_ota extracted, rest schematic |
-| noise_4p_typ_stretch | max 520 (stretch) | uV | 489.7 |  |  | fbi_core, fbi_ota extracted, rest schematic |
-| ripple | max 2 | mV | 1.023 | 1.417 | 1.145 | fbi_core, fbi_ota extracted, rest schematic |
-| supply | max 90 | uA | 84.93 |  |  | fbi_core, fbi_ota extracted, rest schematic |
-| pm_integrate | min 60 | deg | 63.77 | 64.93 | 61.06 | fbi_core, fbi_ota extracted, rest schematic |
-| pm_autozero | min 60 | deg | 84.39 | 85.37 | 85 | fbi_core, fbi_ota extracted, rest schematic |
-| startup | max 20 | us | 11.54 | 16.69 | 7.618 | fbi_core, fbi_ota extracted, rest schematic |
-| reset_az_stretch | max 2 (stretch) | us | 6.24 | 6.24 | 6.24 | fbi_core, fbi_ota extracted, rest schematic |
-| model | max 2 | % | 0.0425 | 0.106 | 0.0542 | model against the column (fbi_core extracted) |
+| func_typ | max 5 | % | 2.906 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| func | max 10 | % | 2.906 | 3.078 | 2.684 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| inl_4p | max 0.2 | % | 0.007332 | 0.01 | 0.01144 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| inl_12p | max 0.2 | % | 0.01443 | 0.01477 | 0.00941 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| gain_4p | reported | mV/nA | 7.761 | 7.038 | 8.643 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| gain_12p | reported | mV/nA | 2.588 | 2.348 | 2.881 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| range_ratio | min 2.97, max 3.03 |  | 2.998 to 3.001 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| offset | min -10, max 10 | mV | -8.713 to 5.01 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| noise_4p | max 650 | uV | 503.2 | 520.3 | 632.5 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| noise_4p_typ_stretch | max 520 (stretch) | uV | 503.2 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| ripple | max 2 | mV | 1.081 | 0.9903 | 1.088 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| supply | max 90 | uA | 85.63 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| pm_integrate | min 60 | deg | 63.77 | 64.93 | 61.05 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| pm_autozero | min 60 | deg | 96.52 | 96.97 | 95.82 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| startup | max 20 | us | 10.19 | 15.53 | 6.042 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| reset_az_stretch | max 2 (stretch) | us | 6.24 | 6.24 | 6.24 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| model | max 2 | % | 0.0344 | 0.0341 | 0.0481 | model against the column (drawn blocks extracted) |
 | seq_bench | max 0 |  | 0 |  |  | RTL and model |
 | seq_reset | max 0 |  | 0 |  |  | RTL |
 | flow_route | max 0 |  | 0 |  |  | routed sequencer |
-| flow_slack_slow | min 0 | ns | 0.344 |  |  | routed sequencer |
-| flow_slack_fast | min 0 | ns | 0.1132 |  |  | routed sequencer |
-| zcol_4p_10k | max 2500 | ohm | 2741 | 3040 | 2481 | fbi_core, fbi_ota extracted, rest schematic |
-| zcol_4p_100k | max 2500 | ohm | 2822 | 3177 | 2522 | fbi_core, fbi_ota extracted, rest schematic |
-| zcol_12p_10k | max 2500 | ohm | 2754 | 3046 | 2482 | fbi_core, fbi_ota extracted, rest schematic |
-| zcol_12p_100k | max 2500 | ohm | 2775 | 3082 | 2493 | fbi_core, fbi_ota extracted, rest schematic |
-| gm_integrate | min 10 | dB | 11.08 | 10.71 | 11.39 | fbi_core, fbi_ota extracted, rest schematic |
-| iref_level | min 0.3 | V | 0.8695 | 0.3122 | 1.427 | fbi_core, fbi_ota extracted, rest schematic |
-| range_ratio_corners | min 2.97, max 3.03 |  |  | 2.974 | 2.978 | fbi_core, fbi_ota extracted, rest schematic |
-| model_range_ratio | min 2.97, max 3.03 |  | 2.977 | 2.975 | 2.978 | model, parameters from block decks (fbi_core extracted) |
+| flow_slack_slow | min 0 | ns | 0.3257 |  |  | routed sequencer |
+| flow_slack_fast | min 0 | ns | 0.1061 |  |  | routed sequencer |
+| zcol_4p_10k | max 2500 | ohm | 2736 | 3050 | 2478 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| zcol_4p_100k | max 2500 | ohm | 2823 | 3183 | 2521 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| zcol_12p_10k | max 2500 | ohm | 2752 | 3047 | 2480 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| zcol_12p_100k | max 2500 | ohm | 2774 | 3082 | 2492 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| noise_4p_sink | max 650 | uV | 561.9 | 617.3 | 675.8 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| gm_integrate | min 10 | dB | 11.08 | 10.71 | 11.39 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| first_valid_line | min -1, max 1 | mV | 1.227 | 0.865 | 0.9385 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| first_line_time | reported | us | 445.6 | 445.6 | 445.6 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| pm_reset | min 45 | deg | 59.78 | 61.17 | 56.86 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| iref_level | min 0.3 | V | 0.8691 | 0.3109 | 1.427 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| range_ratio_corners | min 2.97, max 3.03 |  |  | 2.998 | 3.001 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| model_range_ratio | min 2.97, max 3.03 |  | 3 | 2.998 | 3.001 | model, parameters from block decks (drawn blocks extracted) |
 
 Rows with limits are the specification's (locked in `signoff/fbi_column.limits.toml`). The project adds its
 own: `gm_integrate` (gain margin at least 10 dB), `pm_reset` (phase margin in reset, at least 45 degrees),
@@ -100,7 +105,7 @@ Run the whole column with its sequencer at the typical corner and print the held
     make func
 
 Draw the core and run the tests and the sign-off of every configuration, as CI does (Python with numpy and
-pytest, see requirements.txt; about 30 minutes and 194 CPU-minutes on 8 cores):
+pytest, see requirements.txt; about 40 minutes and 220 CPU-minutes on 6 cores):
 
     make test
 

@@ -695,3 +695,14 @@ schematic, while tt and ff read 64 and 101 uV as before. The first run had the e
 and ngspice reported a NaN in the HBT's self-heating at -40 C; with the parameter put back (Makefile,
 build/netlist) the NaN went away and the term stayed at 346.6 uV (`signoff sim signoff/fbi_column.toml noise
 --corner ss_3v0_m40`). The estimate at ss is 520 uV, inside the 650 uV row, and its cause is not traced yet.
+
+## CI time with the drawn bias and shifters
+
+`.ci/run` on a clean clone of commit 2b37f5f (/tmp/ci2/main, `taskset -c 2-7`, six cores, `/usr/bin/time -v`)
+passed in 39.5 minutes and 220 CPU-minutes, against a target of 200. The first clean-clone run of the same
+work (eight cores, before first_valid_line went to the pending list) took 35.6 minutes and 243 CPU-minutes
+of user time. Per bench, in wall seconds of the runs on a loaded machine (so roughly CPU): ratio 4500 over 22
+runs, offset 3019 over 20 (three lines now), model 1816, startup 1458 (the column from a supply ramp, new),
+inl 1116, ripple 904, noise 452, func 339, model_range 293, pm 250, flow 74. The run on two cores
+(`taskset -c 0,1 bash .ci/run` on another clean clone of the same commit) is recorded below once it ends.
+KLU was left out, because it broke the operating point at -40 C on the schematic.
