@@ -84,48 +84,54 @@ zero current (startup bench, `first_valid_line`); a mismatch sample can take abo
 
 ## Characteristics
 
-Figures from `signoff run signoff/fbi_column.toml` (as `.ci/run` calls it) at tt_3v3_27, ss_3v0_m40 and
-ff_3v6_85, mismatch as 20 samples at tt. The Netlist column says what was simulated: "column" is the whole
-column with every block as transistors and the sequencer acting in the run, the drawn core (OTA, switches,
-capacitor bank and their wiring) from its extracted netlist and the other blocks from their schematics;
-"block" is a block deck on the extracted cell; "model" is the real-number model. Noise is an estimate from
-.noise of the frozen phases.
+Figures from `signoff run signoff/fbi_column.toml` as `.ci/run` called it on a clean clone of commit 2b37f5f,
+at tt_3v3_27, ss_3v0_m40 and ff_3v6_85, mismatch as 20 samples at tt. The Netlist column says what was
+simulated: "column" is the whole column with every block as transistors and the sequencer acting in the run,
+the drawn core (OTA, switches, capacitor bank and their wiring), the bias block and the level shifters from
+their extracted netlists, and the skim source and sample-and-hold from their schematics; "block" is a block
+deck on the extracted cell; "model" is the real-number model. Noise is an estimate from .noise of the frozen
+phases.
 
 | Parameter | Condition | ss | tt | ff | Limit | Unit | Bench, netlist |
 |---|---|---|---|---|---|---|---|
-| Transfer error, held output against I_net t_pix / C_int | worst line | 3.42 | 4.00 | 3.78 | 5 (tt), 10 | % | func, column |
-| Gain | 4 pF | 6.96 | 7.68 | 8.55 | reported | mV/nA | inl, column |
-| Gain | 12 pF | 2.34 | 2.58 | 2.87 | reported | mV/nA | inl, column |
-| INL of 1.5 V full scale | 4 pF / 12 pF | 0.005 / 0.017 | 0.006 / 0.015 | 0.010 / 0.009 | 0.2 | % | inl, column |
-| Range gain ratio | 20 samples at tt; nominal at ss and ff | 2.974 | 2.975 to 2.978 | 2.978 | 2.97 to 3.03 | | ratio, column |
-| Output offset, mean +- 3 sigma | zero net current, no trim | | -2.20 to 2.35 | | +-10 | mV | offset, column |
-| Readout noise, bolometer excluded (estimate) | 4 pF | 375 | 490 | 633 | 650 (520 stretch at tt) | uV rms | noise, column |
-| Held output shift under supply ripple | 50 mV peak, 1 and 1.0156 MHz | 1.42 | 1.02 | 1.15 | 2 | mV | ripple, column |
-| Supply current, skimming included | VDD, mean over a line | 71.2 | 84.9 | 100.8 | 90 (tt) | uA | func, column |
+| Transfer error, held output against I_net t_pix / C_int | worst line | 3.08 | 2.91 | 2.68 | 5 (tt), 10 | % | func, column |
+| Gain | 4 pF | 7.04 | 7.76 | 8.64 | reported | mV/nA | inl, column |
+| Gain | 12 pF | 2.35 | 2.59 | 2.88 | reported | mV/nA | inl, column |
+| INL of 1.5 V full scale | 4 pF / 12 pF | 0.010 / 0.015 | 0.007 / 0.014 | 0.011 / 0.009 | 0.2 | % | inl, column |
+| Range gain ratio | 20 samples at tt; nominal at ss and ff | 2.998 | 2.998 to 3.001 | 3.001 | 2.97 to 3.03 | | ratio, column |
+| Output offset in steady state, mean -+ 3 sigma | zero net current, no trim | | -8.71 to 5.01 | | +-10 | mV | offset, column |
+| Readout noise, bolometer excluded (estimate) | 4 pF, ideal reference | 520 | 503 | 633 | 650 (520 stretch at tt) | uV rms | noise, column |
+| Readout noise with a reference sink at its floor (estimate) | 4 pF, sink sqrt(4kT I / V) at the IREF pin | 617 | 562 | 676 | 650 (own check, unmet at ff) | uV rms | noise, column |
+| Held output shift under supply ripple | 50 mV peak, 1 and 1.0156 MHz | 0.99 | 1.08 | 1.09 | 2 | mV | ripple, column |
+| Supply current, skimming included | VDD, mean over a line | 71.9 | 85.6 | 101.6 | 90 (tt) | uA | func, column |
 | Phase margin, integrating | 2 pF line, worse range | 64.9 | 63.8 | 61.1 | 60 | deg | pm, column |
 | Gain margin, integrating | worse range | 10.7 | 11.1 | 11.4 | 10 (own check) | dB | pm, column |
-| Phase margin, auto-zero loop | | 85.4 | 84.4 | 85.0 | 60 | deg | pm, column |
-| Bias and VREF start-up | supply ramps of 10 us and 1 ms | 16.7 | 11.5 | 7.6 | 20 | us | startup, column |
+| Phase margin, auto-zero loop | | 97.0 | 96.5 | 95.8 | 60 | deg | pm, column |
+| Phase margin, reset | worse range | 61.2 | 59.8 | 56.9 | 45 (own check) | deg | pm, column |
+| Bias and VREF start-up | supply ramps of 10 us and 1 ms | 15.5 | 10.2 | 6.0 | 20 | us | startup, column |
+| First line marked valid, against steady state | 10 us supply ramp, zero current | 0.87 | 1.23 | 0.94 | 1 (own check, unmet at tt) | mV | startup, column |
+| Supply ramp to the first valid line | | 445.6 | 445.6 | 445.6 | reported | us | startup, column |
 | Reset plus auto-zero time | | 6.24 | 6.24 | 6.24 | 2 (stretch) | us | func, column |
-| IREF pin level, lowest over a run | | 0.312 | 0.870 | 1.427 | 0.3 (own check) | V | func, column |
-| COL impedance while integrating | 4 pF / 12 pF, 10 kHz | 3040 / 3046 | 2741 / 2754 | 2481 / 2482 | 2500 (own check, unmet) | ohm | noise, column |
-| Model against transistors, held output | five currents a range, worst | 0.106 | 0.043 | 0.054 | 2 | % of 1.5 V | model, model and column |
-| Model range ratio | parameters from block decks | 2.975 | 2.977 | 2.978 | 2.97 to 3.03 (own check) | | model_range, model |
+| IREF pin level, lowest over a run | | 0.311 | 0.869 | 1.427 | 0.3 (own check) | V | func, column |
+| COL impedance while integrating | 4 pF / 12 pF, 10 kHz | 3050 / 3047 | 2736 / 2752 | 2478 / 2480 | 2500 (own check, out of reach) | ohm | noise, column |
+| Model against transistors, held output | five currents a range, worst | 0.034 | 0.034 | 0.048 | 2 | % of 1.5 V | model, model and column |
+| Model range ratio | parameters from block decks | 2.998 | 3.000 | 3.001 | 2.97 to 3.03 (own check) | | model_range, model |
 | OTA g_m in the column | integrating, OUT at VREF | 342 | 379 | 422 | | uS | model (its model_core deck), block |
-| OTA g_m at its nominal 5 uA bias | OUT at VREF | 467.5 | 375.5 | 317.6 | 300 (own check) | uS | ota_gm in signoff/fbi_ota.toml, block |
-| Nulling ratio N | 5 uA bias | 263 | 202 | 163 | | | noise, column |
-| VREF | | 1.179 | 1.203 | 1.220 | 1.20 +- 0.04 | V | `tools/run_deck.py bench/block/bias_dc.sp`, schematic |
+| Nulling ratio N | OTA copies on copies of the bias block | 200 | 204 | 207 | | | noise, column |
+| VREF | | 1.179 | 1.203 | 1.220 | 1.16 to 1.24 (own check) | V | bias_dc in signoff/fbi_bias.toml, block |
+| Level shifter delay, slowest edge | OUT falling | 1.85 | 1.52 | 1.33 | 10 (own check) | ns | lvl_delay in signoff/fbi_lvlshift.toml, block |
 
-The COL impedance rows are the project's own and stay unmet: the OTA's g_m in the column is 342 to 422 uS,
-where about 560 uS would be needed, and the design notes (COL impedance) record the three attempts that show
-it out of reach within the supply and phase margin rows. Its gain error is inside the transfer rows.
+The COL impedance rows are the project's own and out of reach: the OTA's g_m in the column is 342 to 422 uS,
+where about 560 uS would be needed, and doc/attempts holds the three attempts that show it within the supply
+and phase margin rows. Its gain error is inside the transfer rows.
 
-The readout noise terms, in uV rms at ss, tt and ff: skim source 324, 418 and 529; core (OTA and switches)
-148, 184 and 218; auto-zero store 79, 142 and 233; bias 58, 66 and 100; hold 61, 75 and 89; reset 27, 32 and
-37.
+The readout noise terms, in uV rms at ss, tt and ff: skim source 327, 423 and 535; core (OTA and switches)
+161, 199 and 235; auto-zero store 115, 155 and 199; bias 347, 64 and 101; hold 61, 75 and 89; reset 27, 32 and
+37; a reference sink at its floor 332, 250 and 238. The bias term at ss is much larger on the extracted bias
+than on its schematic (58 uV), for a reason not yet traced (design notes, Bias noise at ss).
 
-The range ratio has 0.004 to spare at ss and 0.005 at tt, and func_typ 1 % of its 5 %: the 0.4 pF that the
-OTA carries on OUT for its phase margin on the extracted core costs about 0.2 % of both.
+The range ratio sits within 0.002 of 3.000 at every corner and over the samples, because C_A's units are
+1.2 % smaller than C_B's, which makes up for the 4 pF range's larger loss to the finite loop gain.
 
 ![Transfer curve at tt](plots/transfer_tt.png)
 
@@ -148,22 +154,20 @@ parameters at each corner from block decks of the extracted core, the sample-and
 (`python3 model/bench.py model` under signoff), runs the transistor column over the five net currents of each
 range, runs the model over the currents that the transistor lines received, and prints the largest difference.
 
-Parameters and agreement from the model bench of the same run (block decks on the extracted core):
+Parameters and agreement from the model bench of the same run (block decks on the extracted cells):
 
 | Parameter | ss | tt | ff | Unit | Deck |
 |---|---|---|---|---|---|
 | g_m | 341.9 | 379.2 | 422.2 | uS | model_core |
-| A0 at OUT - VREF = -0.75, 0, +0.75 V | 49,500 / 42,900 / 20,700 | 44,500 / 38,400 / 15,600 | 42,200 / 35,800 / 8,300 | | model_core |
-| C_A, C_B | 4.412, 8.823 | 4.014, 8.028 | 3.617, 7.233 | pF | model_core |
-| C_L (4 pF range) | 1.772 | 1.633 | 1.494 | pF | model_core |
+| A0 at OUT - VREF = -0.75, 0, +0.75 V | 49,300 / 42,700 / 20,600 | 44,300 / 38,300 / 15,500 | 42,000 / 35,700 / 8,200 | | model_core |
+| C_A, C_B | 4.361, 8.823 | 3.968, 8.029 | 3.575, 7.233 | pF | model_core |
+| C_L (4 pF range) | 1.777 | 1.638 | 1.499 | pF | model_core |
 | A_sh | 0.9998 | 1.0000 | 1.0003 | | model_sh |
-| V_os | -0.21 | -0.31 | -0.48 | mV | model_sh |
+| V_os | -0.24 | -0.35 | -0.53 | mV | model_sh |
 | I_skim | 10.000 | 10.000 | 10.000 | uA | skim_dc |
-| Largest difference, model - transistors | 1.59 | 0.64 | 0.81 | mV | the ten lines |
-| err_pct_fs | 0.106 | 0.043 | 0.054 | % of 1.5 V | limit 2 |
+| err_pct_fs | 0.034 | 0.034 | 0.048 | % of 1.5 V | limit 2 |
 
-The largest differences sit in the 4 pF range at ss, where the transistor column's zero line reads -1.7 mV
-against the model's V_os of -0.2 mV: the column's own offset after auto-zero is not in the model.
+The column's own offset after auto-zero is not in the model, so zero lines differ by it.
 
 ![Model against the transistors](plots/model_agreement.png)
 
@@ -175,20 +179,23 @@ for C_L of 2.5 pF and more; the map is in the design notes (Records on the model
 ## Drawn core
 
 The OTA, the switches and the capacitor bank are drawn in Magic from the kit's device generators (layout/), and
-fbi_core places them side by side and joins COL, OUT, CB, VREF and the supplies with straight metal. Every column
-bench simulates the core from its extracted netlist (capacitance only). The OTA's OUT and AZN reach the core's
-edge as OTA_OUT and OTA_AZN beside the bank's OUT and AZN, and fbi_column joins each pair, so that the stability
-bench can break both loops on the extracted core.
+fbi_core places them side by side and joins COL, OUT, CB, AZN, VREF and the supplies with straight metal. Every
+column bench simulates the core from its extracted netlist (capacitance only). The OTA's OUT and AZN reach the
+bank through a drawn rsil of about 11 ohm each (RBOUT, RBAZN), the break points that the stability bench opens
+by driving its injection source across them. The bias block and the level shifter are drawn too, each by its
+own script and signed off on its own.
 
 | Cell | Size (um) | Area (um2) | Own row (extracted, worst corner) | DRC, LVS |
 |---|---|---|---|---|
 | fbi_ota | 260 x 120 | 31,200 | g_m 317.6 uS at ff (at least 300) | clean, match |
 | fbi_switches | 19.0 x 20.6 | 391 | 2.65 fC on COL at ff (at most 4) | clean, match |
-| fbi_capbank | 118.3 x 482.8 | 57,116 | (C_A + C_B) / C_A 3.0023 at ff (2.985 to 3.015) | clean, match |
-| fbi_core | 425.6 x 499.5 | 212,448 | capacitive range ratio 2.9999 (2.985 to 3.015) | clean, match |
+| fbi_capbank | 118.3 x 482.8 | 57,116 | (C_A + C_B) / C_A 3.0257 at ff (3.008 to 3.038) | clean, match |
+| fbi_core | 425.6 x 499.5 | 212,448 | capacitive range ratio 3.0232 (3.008 to 3.038) | clean, match |
+| fbi_bias | 262.6 x 273.7 | 71,867 | VREF 1.1792 V at ss (1.16 to 1.24) | clean, match |
+| fbi_lvlshift | 46.5 x 16.4 | 760 | slowest edge 1.85 ns at ss (at most 10) | clean, match |
 
-Figures from `signoff run signoff/CELL.toml` for each cell. The core carries 11.0 fF of wiring from COL to OUT and
-2.3 fF from COL to CB outside C_A. Its outline is mostly empty above the OTA, because C_az (48 units of 1 pF)
+Figures from `signoff run signoff/CELL.toml` for each cell. The core carries 11.0 fF of wiring from COL to OUT,
+0.2 fF to the OTA side of the OUT break and 2.3 fF from COL to CB outside C_A. Its outline is mostly empty above the OTA, because C_az (48 units of 1 pF)
 stands in a 4 x 12 array on top of the C_A and C_B array; folding C_az over the OTA would about halve the core's
 area.
 
@@ -203,8 +210,8 @@ Liberty loaded and 5 % early and late derates.
 | Figure | Value | Limit |
 |---|---|---|
 | Routing violations | 0 | 0 |
-| Worst slack, slow corner (1.08 V, 125 C) | 0.344 ns | at least 0 |
-| Worst slack, fast corner (1.32 V, -40 C) | 0.113 ns | at least 0 |
+| Worst slack, slow corner (1.08 V, 125 C) | 0.326 ns | at least 0 |
+| Worst slack, fast corner (1.32 V, -40 C) | 0.106 ns | at least 0 |
 | Die | 100.8 x 100.8 um | |
 
 The fast corner's worst path is a hold check on an output, whose budget in the SDC starts at the clock's mean
