@@ -190,7 +190,8 @@ run exists but the row is not met yet, and the row stands in ``signoff/pending``
        ``tools/run_deck.py`` fails on a transient fallback. From a supply ramp the product's sequencer
        auto-zeroes for 1024 cycles.
      - ``signoff run`` with no transient-fallback note at any corner; ``make func CORNER=...`` at three
-       corners; ``startup`` runs the column from a supply ramp (project row ``first_valid_line``, 1 mV).
+       corners; ``startup`` runs the column from a supply ramp (project row ``first_valid_line``, 1 mV, pending
+       at tt with 1.23 mV).
    * - V4
      - The budget high-passed white noise with the flicker, and took N from OTA copies on an ideal 5 uA.
      - serious
@@ -221,7 +222,9 @@ run exists but the row is not met yet, and the row stands in ``signoff/pending``
    * - V8
      - CI's cost left little room: 155 CPU-minutes on 8 cores, and a machine may have two cores.
      - serious
-     - No KLU (it broke the operating point at -40 C on the schematic); the deck times are recorded in the design
-       notes.
-     - ``taskset -c 0,1 bash .ci/run`` on a clean clone, timed in the design notes.
+     - Not fixed yet. KLU was tried and left out (it broke the operating point at -40 C on the schematic). With
+       the drawn bias and shifters, the column run from a supply ramp and three offset lines, a clean-clone run
+       took 220 CPU-minutes, over the 200 aimed at; the per-bench times are in the design notes.
+     - ``.ci/run`` and ``taskset -c 0,1 bash .ci/run`` on clean clones, timed in the design notes (CI time with
+       the drawn bias and shifters).
 
