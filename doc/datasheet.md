@@ -128,7 +128,8 @@ and phase margin rows. Its gain error is inside the transfer rows.
 The readout noise terms, in uV rms at ss, tt and ff: skim source 327, 423 and 535; core (OTA and switches)
 161, 199 and 235; auto-zero store 115, 155 and 199; bias 347, 64 and 101; hold 61, 75 and 89; reset 27, 32 and
 37; a reference sink at its floor 332, 250 and 238. The bias term at ss is much larger on the extracted bias
-than on its schematic (58 uV), for a reason not yet traced (design notes, Bias noise at ss).
+than on its schematic (58 uV): the gate filter's bypass switch sits partly on there (design notes, Bias noise
+at ss).
 
 The range ratio sits within 0.002 of 3.000 at every corner and over the samples, because C_A's units are
 1.2 % smaller than C_B's, which makes up for the 4 pF range's larger loss to the finite loop gain.

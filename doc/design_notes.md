@@ -694,7 +694,13 @@ With the bias block extracted, the noise bench's bias term at ss_3v0_m40 reads 3
 schematic, while tt and ff read 64 and 101 uV as before. The first run had the extracted npn without selft=0,
 and ngspice reported a NaN in the HBT's self-heating at -40 C; with the parameter put back (Makefile,
 build/netlist) the NaN went away and the term stayed at 346.6 uV (`signoff sim signoff/fbi_column.toml noise
---corner ss_3v0_m40`). The estimate at ss is 520 uV, inside the 650 uV row, and its cause is not traced yet.
+--corner ss_3v0_m40`). The estimate at ss is 520 uV, inside the 650 uV row. An operating point of the CI run's
+own noise deck at ss (its run.sp with `op` in place of the analyses, extracted bias) shows the likely cause:
+filtered sits 5.7 mV below replica, so about 0.3 nA flows in the 20 Mohm gate filter resistor XRF, and the
+comparator that shorts XRF when filtered is some 8 mV low sits part-way, with the bypass PMOS's gate at 1.38 V
+against 2.2 V on its source. The bypass is then partly on and shorts the filter that narrows the follower's
+noise band. Where the 0.3 nA comes from in the drawn bias (a junction or a resistor body on the filtered
+node) is not traced, and the comparator's window needs more margin against it.
 
 ## CI time with the drawn bias and shifters
 
