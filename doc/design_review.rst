@@ -224,7 +224,7 @@ run exists but the row is not met yet, and the row stands in ``signoff/pending``
      - serious
      - Not fixed yet. KLU was tried and left out (it broke the operating point at -40 C on the schematic). With
        the drawn bias and shifters, the column run from a supply ramp and three offset lines, a clean-clone run
-       took 220 CPU-minutes, over the 200 aimed at, and more than 105 minutes on two cores; the per-bench
+       took 220 CPU-minutes, over the 200 aimed at, and 116.4 minutes on two cores; the per-bench
        times are in the design notes.
      - ``.ci/run`` and ``taskset -c 0,1 bash .ci/run`` on clean clones, timed in the design notes (CI time with
        the drawn bias and shifters).

@@ -711,7 +711,7 @@ of user time. Per bench, in wall seconds of the runs on a loaded machine (so rou
 runs, offset 3019 over 20 (three lines now), model 1816, startup 1458 (the column from a supply ramp, new),
 inl 1116, ripple 904, noise 452, func 339, model_range 293, pm 250, flow 74. On two cores
 (`taskset -c 0,1 bash .ci/run` on another clean clone of the same commit, started alongside the six-core run)
-the column's sign-off was still running its last nominal ratio runs after 105 minutes, so CI misses its
-100-minute aim on a two-core machine and would come close to a 120-minute limit. KLU was left out, because it
+CI passed in 116.4 minutes and 227 CPU-minutes, so it misses its 100-minute aim on a two-core machine and
+comes within 4 minutes of a 120-minute limit. KLU was left out, because it
 broke the operating point at -40 C on the schematic. The largest costs to cut are the ratio and offset
 mismatch runs (20 samples each) and the model bench's own run of the inl schedule.
