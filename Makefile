@@ -42,6 +42,7 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $<
 
 build/layout/fbi_ota.gds build/layout/fbi_bias.gds: layout/resistor_markers.py
+build/layout/fbi_ota.gds build/layout/fbi_bias.gds build/layout/fbi_lvlshift.gds: layout/devices.tcl
 build/layout/fbi_core.gds: $(BLOCKS:%=build/layout/%.gds)
 
 # whole column with its sequencer at one corner, held outputs printed

@@ -10,6 +10,8 @@ if {![info exists building]} {
     quit -noprompt
 }
 
+source [file join [file dirname [info script]] devices.tcl]
+
 # PMOS row, left to right: name, model, per-finger w, l, fingers, drain, gate, source
 # XMPC1 XMPA XMPB XMPC2 is common centroid, and their rhigh degenerations lie in the same order beside them.
 set prow {
@@ -97,44 +99,6 @@ set track 1.6
 set band_margin 1.0
 set res_space 0.48
 
-proc g {value} {
-    expr {round($value * 200.0) / 200.0}
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    set xa [g [expr {min($x0, $x1)}]]
-    set xb [g [expr {max($x0, $x1)}]]
-    set ya [g [expr {min($y0, $y1)}]]
-    set yb [g [expr {max($y0, $y1)}]]
-    box ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
-
-proc hwire {layer y x0 x1 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
-}
-
-proc vwire {layer x y0 y1 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
-}
-
-proc via {level x y} {
-    set upper [expr {$level + 1}]
-    rect m$level [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect m$upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
-
 # ---------------------------------------------------------------------------------------------------
 # devices
 
@@ -167,19 +131,6 @@ proc put {name cx cy} {
     dict set dev($name) cy $cy
 }
 
-proc prop {name key} {
-    global dev
-    dict get $dev($name) $key
-}
-
-proc strip {name k} {
-    expr {[prop $name cx] + ($k - [prop $name nf] / 2.0) * ([prop $name l] + 0.38)}
-}
-
-proc finger {name k} {
-    strip $name [expr {$k + 0.5}]
-}
-
 proc gatey {name} {
     expr {[prop $name cy] - 0.095}
 }
@@ -188,21 +139,8 @@ proc pady {name} {
     expr {[gatey $name] + [prop $name w] / 2.0 + 0.22}
 }
 
-# guard ring centre lines, in from the cell's edge (a PMOS ring lies inside its well)
-proc inset {name} {
-    expr {[prop $name device] eq "sg13_hv_pmos" ? 0.77 : 0.46}
-}
-
 proc ringlow {name} {
     expr {[prop $name cy] - [prop $name hy] + [inset $name]}
-}
-
-proc ringl {name} {
-    expr {[prop $name cx] - [prop $name hx] + [inset $name]}
-}
-
-proc ringr {name} {
-    expr {[prop $name cx] + [prop $name hx] - [inset $name]}
 }
 
 # source strip on the ring, with a Metal2 stub for Metal2's minimum area

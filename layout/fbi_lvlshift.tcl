@@ -10,6 +10,8 @@ if {![info exists building]} {
     quit -noprompt
 }
 
+source [file join [file dirname [info script]] devices.tcl]
+
 # devices left to right: name, model, per-finger w, l, fingers, x of the cell centre
 # The latch pairs XMN1/XMN2 and XMP1/XMP2 sit side by side in the same orientation.
 set row {
@@ -40,53 +42,10 @@ set nets {
     XMBP {OUTB SET VDD}
 }
 
-proc g {value} {
-    expr {round($value * 200.0) / 200.0}
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    set xa [g [expr {min($x0, $x1)}]]
-    set xb [g [expr {max($x0, $x1)}]]
-    set ya [g [expr {min($y0, $y1)}]]
-    set yb [g [expr {max($y0, $y1)}]]
-    box ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
-
-proc hwire {layer y x0 x1 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
-}
-
-proc vwire {layer x y0 y1 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
-}
-
-proc bus {y args} {
-    set xs [lsort -real $args]
-    hwire m3 $y [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
-}
-
-proc via {level x y} {
-    set upper [expr {$level + 1}]
-    rect m$level [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect m$upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 proc riser {x y0 y1} {
     vwire m4 $x [expr {min($y0, $y1) - 0.15}] [expr {max($y0, $y1) + 0.15}]
     via 3 $x $y0
     via 3 $x $y1
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    select area label
-    port make
-    select clear
 }
 
 # Every device in its own guard ring, gate contacts on top, so that sources and drains leave downwards.
@@ -108,19 +67,6 @@ proc place {name device cx cy args} {
     set dev($name) [dict merge $args [dict create device $device cx $cx cy $cy hx $hx hy $hy]]
 }
 
-proc prop {name key} {
-    global dev
-    dict get $dev($name) $key
-}
-
-proc strip {name k} {
-    expr {[prop $name cx] + ($k - [prop $name nf] / 2.0) * ([prop $name l] + 0.38)}
-}
-
-proc finger {name k} {
-    strip $name [expr {$k + 0.5}]
-}
-
 proc gatey {name} {
     expr {[prop $name cy] - 0.095}
 }
@@ -129,29 +75,12 @@ proc pady {name} {
     expr {[gatey $name] + [prop $name w] / 2.0 + 0.22}
 }
 
-# guard ring centre lines, in from the cell's edge (a PMOS ring lies inside its well)
-proc inset {name} {
-    switch [prop $name device] {
-        sg13_hv_pmos { return 0.77 }
-        sg13_lv_pmos { return 0.46 }
-        default { return 0.46 }
-    }
-}
-
 proc ringlow {name} {
     expr {[prop $name cy] - [prop $name hy] + [inset $name]}
 }
 
 proc ringhigh {name} {
     expr {[prop $name cy] + [prop $name hy] - [inset $name]}
-}
-
-proc ringl {name} {
-    expr {[prop $name cx] - [prop $name hx] + [inset $name]}
-}
-
-proc ringr {name} {
-    expr {[prop $name cx] + [prop $name hx] - [inset $name]}
 }
 
 # A source strip takes a Metal2 stub downwards for Metal2's minimum area.

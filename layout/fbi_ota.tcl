@@ -10,6 +10,8 @@ if {![info exists building]} {
     quit -noprompt
 }
 
+source [file join [file dirname [info script]] devices.tcl]
+
 # device sizes as in the schematic (w is the total width over all fingers)
 set XP1  {w 5   l 6   ng 5}
 set XP2  {w 20  l 2   ng 5}
@@ -49,42 +51,6 @@ set segments 34
 set width 260.0
 set height 120.0
 
-proc g {value} {
-    expr {round($value * 200.0) / 200.0}
-}
-
-proc rect {layer x0 y0 x1 y1} {
-    set xa [g [expr {min($x0, $x1)}]]
-    set xb [g [expr {max($x0, $x1)}]]
-    set ya [g [expr {min($y0, $y1)}]]
-    set yb [g [expr {max($y0, $y1)}]]
-    box ${xa}um ${ya}um ${xb}um ${yb}um
-    paint $layer
-}
-
-proc hwire {layer y x0 x1 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
-}
-
-proc vwire {layer x y0 y1 {width 0.4}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y0 [expr {$x + $half}] $y1
-}
-
-# Metal3 bus through a list of x, 0.2 um past the outer vias
-proc bus {y args} {
-    set xs [lsort -real $args]
-    hwire m3 $y [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
-}
-
-proc via {level x y} {
-    set upper [expr {$level + 1}]
-    rect m$level [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect m$upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
 proc stack {x y low high} {
     for {set level $low} {$level < $high} {incr level} {
         if {$level > $low} {
@@ -104,14 +70,6 @@ proc riser {x y0 y1 args} {
 
 proc rail {x y} {
     stack $x $y 2 4
-}
-
-proc pin {name layer x0 y0 x1 y1} {
-    rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    select area label
-    port make
-    select clear
 }
 
 # Place a kit device with its cell centre at cx cy. Every transistor gets its own guard ring and gate
@@ -136,26 +94,12 @@ proc place {name device cx cy flip args} {
     set dev($name) [dict merge $args [dict create device $device cx $cx cy $cy hx $hx hy $hy flip $flip]]
 }
 
-proc prop {name key} {
-    global dev
-    dict get $dev($name) $key
-}
-
 # per-finger width and finger count for the generator
 proc drawn {size {count 0}} {
     if {$count == 0} {
         set count [dict get $size ng]
     }
     list w [expr {[dict get $size w] / double($count)}] l [dict get $size l] nf $count
-}
-
-# contact column k counts from 0 at the left, finger k lies right of column k
-proc strip {name k} {
-    expr {[prop $name cx] + ($k - [prop $name nf] / 2.0) * ([prop $name l] + 0.38)}
-}
-
-proc finger {name k} {
-    strip $name [expr {$k + 0.5}]
 }
 
 proc side {name} {
@@ -171,25 +115,13 @@ proc pady {name} {
     expr {[gatey $name] + ([prop $name w] / 2.0 + 0.22) * [side $name]}
 }
 
-# guard ring centre lines, measured in from the cell's edge (a PMOS ring lies inside its well)
-proc inset {name} {
-    expr {[prop $name device] eq "sg13_hv_pmos" ? 0.77 : 0.46}
-}
-
+# guard ring centre lines on the side the leads leave from, and on the gate side
 proc ringnear {name} {
     expr {[prop $name cy] - ([prop $name hy] - [inset $name]) * [side $name]}
 }
 
 proc ringfar {name} {
     expr {[prop $name cy] + ([prop $name hy] - [inset $name]) * [side $name]}
-}
-
-proc ringl {name} {
-    expr {[prop $name cx] - [prop $name hx] + [inset $name]}
-}
-
-proc ringr {name} {
-    expr {[prop $name cx] + [prop $name hx] - [inset $name]}
 }
 
 # sources on the ring's own net
