@@ -39,7 +39,7 @@ set XR1  {type rppd w 0.5 l 1190}
 
 # The matched devices repeat these sizes: XP7 and XP8 are XP5 and XP6, XP12 is XP11, XP14 is XP13, XN3
 # and XN4 are XN1 and XN2, XN6 and XN7 are XN5, XN15 is XN14, XP16 and XP17 are XP15, XP18 and XP19 are
-# XP9 and XP10, XP21 to XP23 and XN11 to XN13 are XP20 and XN10, XC2 is XC1 and XR2 is XR1.
+# XP9 and XP10, XP22 is XP20, XN12 is XN10, XC2 is XC1 and XR2 is XR1.
 
 # Wide single fingers are drawn as parallel fingers of 10 um or less, which LVS adds up. XP11 to XP14
 # are split in two so that each pair can be drawn A B B A, and XP3 is drawn as two halves.
@@ -274,7 +274,8 @@ for {set unit 0} {$unit < [string length $units]} {incr unit} {
 
 # The drains run on Metal3 over the row and go down on Metal4 at its left end, so that no drain lead
 # of the row has to pass between the leads of the NMOS row below.
-set band {fold_left 68.0 fold_right 67.0 mirror_p 66.0 mirror_n 65.0 l5 64.0 l6 63.0 l7 62.0 azn 61.0 out 59.0}
+set band {src_p 70.0 src_n 69.0 fold_left 68.0 fold_right 67.0 mirror_p 66.0 mirror_n 65.0 l5 64.0 l6 63.0
+    l7 62.0 azn 61.0 out 59.0}
 dict with band {}
 foreach {kind net x} {A fold_left 156.2 C fold_right 157.0 B mirror_p 157.8 D mirror_n 158.6} {
     set y [dict get $drains $kind]
@@ -290,13 +291,17 @@ riser [ringl XIN] $cin $u2 $u2
 # ---------------------------------------------------------------------------------------------------
 # output stage
 
-# loads A B B A (XP13 A, XP14 B), the load mirror diode and the two output cascodes, with the loads'
-# gate bus on INN's level
+# loads A B B A (XP13 A, XP14 B), the load mirror diode, then the OUT cascode, the source switches and
+# the AZN cascode, with the loads' gate bus on INN's level
+# Each switch sits next to its cascode, so the src nodes stay a few microns long, and the OUT and AZN
+# halves mirror each other about the two switches.
 set load_gates $inn
 place XPL  sg13_hv_pmos 122.6 $cin 0 {*}[drawn $XP13 [dict get $fingers XP13]] nf 4
 place XP15 sg13_hv_pmos 130.5 $cin 0 {*}[drawn $XP15]
 place XP16 sg13_hv_pmos 137.0 $cin 0 {*}[drawn $XP15]
-place XP17 sg13_hv_pmos 150.0 $cin 0 {*}[drawn $XP15]
+place XP20 sg13_hv_pmos 142.2 $cin 0 {*}[drawn $XP20]
+place XP22 sg13_hv_pmos 146.8 $cin 0 {*}[drawn $XP20]
+place XP17 sg13_hv_pmos 152.0 $cin 0 {*}[drawn $XP15]
 
 tie XPL 1 3
 lead XPL 0 $l5
@@ -307,54 +312,39 @@ for {set k 0} {$k < 4} {incr k} {
 }
 lead XP15 0 $l7
 lead XP15 1 $l5
-lead XP16 0 $out
-lead XP16 1 $l6
-lead XP17 0 $azn
-lead XP17 1 $l6
+foreach {name left right} [list XP16 $out $src_p XP20 $src_p $l6 XP22 $l6 $src_p XP17 $src_p $azn] {
+    lead $name 0 $left
+    lead $name 1 $right
+}
 bridge XPL XP15 $cin
 bridge XP15 XP16 $cin
-bridge XP16 XP17 $cin
+bridge XP16 XP20 $cin
+bridge XP20 XP22 $cin
+bridge XP22 XP17 $cin
+bus $src_p [strip XP16 1] [strip XP20 0]
+bus $src_p [strip XP22 1] [strip XP17 0]
 
-# cascode gate steering
-set steer 90.5
+# cascode gates on IBIAS, switch gates on the AZ lines above
+# AZ and AZB climb the left edge and run on Metal3 both here and along the bottom, clear of INN and OUT.
 set ibias_local 85.0
-set pc_az 86.0
-set pc_out 87.0
 set az_top 96.0
 set azb_top 97.0
-place XP20 sg13_hv_pmos 127.0 $steer 0 {*}[drawn $XP20]
-place XP21 sg13_hv_pmos 131.5 $steer 0 {*}[drawn $XP20]
-place XP22 sg13_hv_pmos 136.0 $steer 0 {*}[drawn $XP20]
-place XP23 sg13_hv_pmos 140.5 $steer 0 {*}[drawn $XP20]
-foreach {name drain source control} [list XP20 $pc_out $ibias_local $az_top XP21 $pc_out - $azb_top \
-        XP22 $pc_az $ibias_local $azb_top XP23 $pc_az - $az_top] {
-    lead $name 0 $drain
-    if {$source eq "-"} {
-        tie $name 1
-    } else {
-        lead $name 1 $source
-    }
-    gate $name 0 $control
+set az_bottom 6.0
+set azb_bottom 7.0
+foreach name {XP15 XP16 XP17} {
+    gate $name 0 $ibias_local
 }
-bridge XP20 XP21 $steer
-bridge XP21 XP22 $steer
-bridge XP22 XP23 $steer
-gate XP15 0 $ibias_local
-gate XP16 0 $pc_out
-gate XP17 0 $pc_az
-bus $pc_out [strip XP20 0] [finger XP16 0]
-bus $pc_az [strip XP22 0] [finger XP17 0]
-bus $ibias_local [strip XP20 1] 159.4
-bus $az_top 3.0 [finger XP23 0]
+gate XP20 0 $az_top
+gate XP22 0 $azb_top
+bus $ibias_local [finger XP15 0] 159.4
+bus $az_top 3.0 [finger XP20 0]
 bus $azb_top 5.0 [finger XP22 0]
 
 # load_gate, and the output stage's rings up to VDD
 bus $load_gates [finger XPL 0] 127.3
 riser 127.3 $load_gates $l7 $load_gates $l7
 stack [ringr XP17] $cin 2 4
-hwire m3 $steer [ringr XP23] [ringr XP17]
-via 2 [ringr XP23] $steer
-riser [ringr XP17] $cin 118.5 $steer
+riser [ringr XP17] $cin 118.5
 rail [ringr XP17] 118.5
 
 # ---------------------------------------------------------------------------------------------------
@@ -443,34 +433,45 @@ bus $l6 [head $rx1 $last] [strip XP12a 1] [strip XP12b 0]
 # ---------------------------------------------------------------------------------------------------
 # NMOS row
 
-# Gates down: the output cascodes under the output stage, the mirrors and their cascodes under the
-# input row. The mirror pairs are XN4 (N), XN2 (P), XN1 (p) and XN3 (n), common centroid about the
-# two diodes in the middle.
+# Gates down: the output cascodes and their source switches under the output stage, in the same order,
+# the mirrors and their cascodes under the input row. The mirror pairs are XN4 (N), XN2 (P), XN1 (p) and
+# XN3 (n), common centroid about the two diodes in the middle. The positions keep every lead of this row
+# 0.5 um or more from the leads that come down from the output stage.
 set cn 51.9
 set casc_n 44.5
-set nc_out 43.5
-set nc_az 42.5
 set pairs NPpnPN
 set mirror_gate {N 50.5 P 51.5 p 51.5 n 50.5}
 set mirror_drain [list N $fold_left P $fold_right p $l5 n $l6]
 
-place XN5  sg13_hv_nmos 124.0 $cn 1 {*}[drawn $XN5 [dict get $fingers XN5]]
-place XN6  sg13_hv_nmos 137.0 $cn 1 {*}[drawn $XN5 [dict get $fingers XN5]]
-place XN7  sg13_hv_nmos 150.0 $cn 1 {*}[drawn $XN5 [dict get $fingers XN5]]
+place XN5  sg13_hv_nmos 115.6  $cn 1 {*}[drawn $XN5 [dict get $fingers XN5]]
+place XN6  sg13_hv_nmos 128.9  $cn 1 {*}[drawn $XN5 [dict get $fingers XN5]]
+place XN10 sg13_hv_nmos 137.3  $cn 1 {*}[drawn $XN10]
+place XN12 sg13_hv_nmos 141.4  $cn 1 {*}[drawn $XN10]
+place XN7  sg13_hv_nmos 149.75 $cn 1 {*}[drawn $XN5 [dict get $fingers XN5]]
 place XN14 sg13_hv_nmos 166.3 $cn 1 {*}[drawn $XN14 [dict get $fingers XN14]]
 place XN15 sg13_hv_nmos 249.7 $cn 1 {*}[drawn $XN14 [dict get $fingers XN14]]
 place XNM  sg13_hv_nmos 208.0 55.4 1 {*}[drawn $XN1] nf [expr {2 * [string length $pairs] + 2}]
 
-foreach {name source drain control} [list XN5 $fold_left $l7 $casc_n XN6 $fold_right $out $nc_out \
-        XN7 $fold_right $azn $nc_az XN14 $l5 $mirror_p $casc_n XN15 $l6 $mirror_n $casc_n] {
+foreach {name source drain} [list XN5 $fold_left $l7 XN6 $src_n $out XN7 $src_n $azn XN14 $l5 $mirror_p \
+        XN15 $l6 $mirror_n] {
     set nf [prop $name nf]
     for {set k 0} {$k <= $nf} {incr k} {
         lead $name $k [expr {$k % 2 == 0 ? $source : $drain}]
     }
     for {set k 0} {$k < $nf} {incr k} {
-        gate $name $k $control
+        gate $name $k $casc_n
     }
 }
+
+# source switches, gates straight down to the AZ lines at the bottom
+lead XN10 0 $src_n
+lead XN10 1 $fold_right
+lead XN12 0 $fold_right
+lead XN12 1 $src_n
+gate XN10 0 $azb_bottom
+gate XN12 0 $az_bottom
+bus $az_bottom 3.0 [finger XN12 0]
+bus $azb_bottom 5.0 [finger XN10 0]
 
 set nf [prop XNM nf]
 dummy XNM 0
@@ -490,25 +491,27 @@ riser 240.6 50.5 $mirror_n 50.5 $mirror_n
 
 # bus band between the middle rows and the NMOS row
 bus $fold_left [strip XN5 0] [strip XNM 12] 156.2
-bus $fold_right [strip XN6 0] [strip XNM 10] 157.0
+bus $fold_right [strip XN10 1] [strip XNM 10] 157.0
 bus $mirror_p [strip XP12a 0] [strip XN14 5] 175.4
 bus $mirror_n [strip XP11a 0] [strip XN15 5] 240.6
 bus $l5 [strip XN14 0] [strip XNM 6]
 bus $l6 [strip XNM 8] [strip XN15 6]
-bus $l6 [strip XPL 2] [strip XP17 1]
+bus $l6 [strip XPL 2] [strip XP22 0]
 bus $l7 [strip XN5 1] [strip XP15 0]
+bus $src_n [strip XN6 0] [strip XN10 0]
+bus $src_n [strip XN12 1] [strip XN7 4]
 bus $azn 68.5 [expr {$width - 0.2}]
 bus $out [strip XN6 1] [expr {$width - 0.2}]
 
-# gate buses, casc_n from the bias row
+# casc_n from the bias row
 bus $casc_n 96.0 [finger XN15 5]
-bus $nc_out 133.0 [finger XN6 3]
-bus $nc_az [finger XN7 0] [finger XN7 3] 149.0
 riser 96.0 $casc_n $u2 $casc_n $u2
 
 # rings to VSS
 bridge XN5 XN6 $cn
-bridge XN6 XN7 $cn
+bridge XN6 XN10 $cn
+bridge XN10 XN12 $cn
+bridge XN12 XN7 $cn
 bridge XN7 XN14 $cn
 bridge XN14 XNM 55.4
 bridge XNM XN15 55.4
@@ -517,7 +520,7 @@ riser [ringl XN5] $cn 1.5
 rail [ringl XN5] 1.5
 
 # ---------------------------------------------------------------------------------------------------
-# NMOS cascode bias and gate steering
+# NMOS cascode bias
 
 set casc_n_mid 29.5
 set casc_n_low 28.5
@@ -534,37 +537,6 @@ gate XN9 0 $casc_n
 bus $casc_n_mid [strip XN8 0] [strip XN9 0]
 bridge XN8 XN9 38.0
 vwire m1 [expr {[ringl XN8] + 1.0}] [ringnear XN8] 1.5 0.3
-
-set az_bottom 6.0
-set azb_bottom 7.0
-set nc_out_low 15.0
-set nc_az_low 16.0
-set casc_n_steer 17.0
-foreach {name x} {XN10 134.0 XN11 138.0 XN12 142.0 XN13 146.0} {
-    place $name sg13_hv_nmos $x 12.0 1 {*}[drawn $XN10]
-}
-foreach {name drain source control} [list XN10 $nc_out_low $casc_n_steer $azb_bottom \
-        XN11 $nc_out_low - $az_bottom XN12 $nc_az_low $casc_n_steer $az_bottom XN13 $nc_az_low - $azb_bottom] {
-    lead $name 0 $drain
-    if {$source eq "-"} {
-        tie $name 1
-    } else {
-        lead $name 1 $source
-    }
-    gate $name 0 $control
-}
-bridge XN10 XN11 12.0
-bridge XN11 XN12 12.0
-bridge XN12 XN13 12.0
-vwire m1 [expr {[ringl XN10] + 1.0}] [ringfar XN10] 1.5 0.3
-bus $nc_out_low 133.0 [strip XN11 0]
-bus $nc_az_low [strip XN12 0] 149.0
-bus $casc_n_steer [strip XN10 1] [strip XN12 1] 141.0
-bus $az_bottom 3.0 [finger XN12 0]
-bus $azb_bottom 5.0 [finger XN13 0]
-riser 133.0 $nc_out_low $nc_out $nc_out_low $nc_out
-riser 149.0 $nc_az_low $nc_az $nc_az_low $nc_az
-riser 141.0 $casc_n_steer $casc_n $casc_n_steer $casc_n
 
 # ---------------------------------------------------------------------------------------------------
 # MIM capacitors
