@@ -4,7 +4,7 @@ CORNER ?= tt_3v3_27
 CONFIG := signoff/fbi_column.toml
 PYTHON ?= python3
 
-.PHONY: all rtl layout func test sim seq-check overlap plots crossings flow model-records settling clean
+.PHONY: all rtl layout func test sim seq-check overlap plots crossings flow model-records settling kick playback clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BLOCKS := fbi_ota fbi_switches fbi_capbank
@@ -90,11 +90,22 @@ model-records: rtl layout
 	$(PYTHON) model/records.py build/signoff/fbi_column.sim.model_range/spec/model_range/$(CORNER)/command.log \
 	  build/records_$(CORNER) | tee build/records_$(CORNER).md
 
-# the auto-zero store over twelve zero lines, outside CI, for the settling ratios in bench/post/column.py:
-# make settling CORNER=ss_3v0_m40, or SAMPLES=2 for two mismatch samples at tt
+# records outside CI: eight zero lines for the store's settling (make settling CORNER=ss_3v0_m40, or SEED=N
+# SAMPLES=1 for a mismatch sample at tt), and the store's step at each AZ edge on the schematic
 SAMPLES ?= 0
+SEED ?= 0
 settling: rtl layout
-	signoff sim bench/records.toml settle --corner $(CORNER) --samples $(SAMPLES)
+	signoff sim bench/records.toml settle --corner $(CORNER) --samples $(SAMPLES) --seed $(SEED) \
+	  --out build/signoff/settle_$(CORNER)_$(SEED)
+
+kick: rtl
+	mkdir -p build/run
+	$(PYTHON) tools/run_deck.py bench/kick.sp $(CORNER) build/run/kick_$(CORNER) > build/run/kick_$(CORNER).log
+	cd build/run/kick_$(CORNER) && $(PYTHON) ../../../bench/post/kick.py
+
+# the column benches that play the sequencer back take its edges from an Icarus run of the RTL
+playback:
+	$(PYTHON) tools/playback.py
 
 clean:
 	rm -rf build

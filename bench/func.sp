@@ -1,5 +1,6 @@
 * func: whole column, three lines with a range change, held output against I_net t_pix / C_int
 .include rig/column_rig.spice
+.include rig/sequencer.spice
 .include ../spice/fbi_column.spice
 
 * lines: 4 pF at +I_FS/2, 12 pF at -I_FS/2, then 4 pF at zero
@@ -8,7 +9,7 @@
 
 .control
 save v(out_h) v(rst) v(trk) v(cref) v(vref) v(vdet_s) v(gsch) v(fsch) v(mimk) v(rng) v(isk_held) i(vidd) v(iref)
-tran 20n 130u 0 40n
+tran 20n 189u 0 40n
 
 * lowest level of the IREF pin over the run, which a real reference sink must hold
 let iref_v = vecmin(v(iref))

@@ -1,5 +1,6 @@
 * inl: five net currents in each range, INL against a best-fit line and absolute gain
 .include rig/column_rig.spice
+.include rig/playback.spice
 .include ../spice/fbi_column.spice
 
 * lines: a first line at zero, then -1/2, -1/4, 0, +1/4 and +1/2 of I_FS at 4 pF and the same at 12 pF.
@@ -12,7 +13,7 @@
 
 .control
 save v(out_h) v(rst) v(trk) v(cref) v(vref) v(vdet_s) v(gsch) v(fsch) v(mimk) v(rng) v(isk_held) i(vidd)
-tran 20n 441u 0 40n
+tran 20n 739u 0 40n
 linearize v(out_h) v(rst) v(trk) v(cref) v(vref) v(vdet_s) v(gsch) v(fsch) v(mimk) v(rng) v(isk_held) i(vidd)
 set wr_singlescale
 set wr_vecnames

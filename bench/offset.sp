@@ -1,15 +1,16 @@
 * offset: held output at zero net current after auto-zero, one mismatch sample
 .include rig/column_rig.spice
+.include rig/playback.spice
 .include ../spice/fbi_column.spice
 
-* three lines at zero net current in the 4 pF range. The store settles over several lines, so the post
-* extrapolates the second and third to the periodic steady state with the corner's recorded settling ratio.
-.param nline=3 r1=0 f1=0 r2=0 f2=0 r3=0 f3=0
+* four lines at zero net current in the 4 pF range. The first line after the operating point reads some mV
+* apart at -40 C, so the post takes the steady state from the settling of the last three.
+.param nline=4 r1=0 f1=0 r2=0 f2=0 r3=0 f3=0 r4=0 f4=0
 .options method=gear reltol=1e-4 rshunt=1e12
 
 .control
 save v(out_h) v(rst) v(trk) v(cref) v(vref) v(vdet_s) v(gsch) v(fsch) v(mimk) v(rng) v(isk_held) i(vidd)
-tran 20n 130u 0 40n
+tran 20n 258u 0 40n
 linearize v(out_h) v(rst) v(trk) v(cref) v(vref) v(vdet_s) v(gsch) v(fsch) v(mimk) v(rng) v(isk_held) i(vidd)
 set wr_singlescale
 set wr_vecnames

@@ -1,5 +1,6 @@
 * ratio: gain of the 4 pF range over the 12 pF range, one mismatch sample
 .include rig/column_rig.spice
+.include rig/playback.spice
 .include ../spice/fbi_column.spice
 
 * lines: a first line at zero, then +-I_FS/2 at 4 pF and +-I_FS/2 at 12 pF. At -40 C the first line after the
@@ -9,7 +10,7 @@
 
 .control
 save v(out_h) v(rst) v(trk) v(cref) v(vref) v(vdet_s) v(gsch) v(fsch) v(mimk) v(rng) v(isk_held) i(vidd)
-tran 20n 208u 0 40n
+tran 20n 326u 0 40n
 linearize v(out_h) v(rst) v(trk) v(cref) v(vref) v(vdet_s) v(gsch) v(fsch) v(mimk) v(rng) v(isk_held) i(vidd)
 set wr_singlescale
 set wr_vecnames

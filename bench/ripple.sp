@@ -1,5 +1,6 @@
 * ripple: held output under 50 mV of supply ripple at two frequencies, two phases each
 .include rig/column_rig.spice
+.include rig/playback.spice
 .include ../spice/fbi_column.spice
 
 * lines at +I_FS/4, 4 pF: a first line, one without ripple, then 1 MHz (32 periods in t_pix) and
@@ -11,7 +12,7 @@
 
 .control
 save v(out_h) v(rst) v(trk) v(cref) v(vref) v(vdet_s) v(gsch) v(fsch) v(mimk) v(rng) v(isk_held) i(vidd)
-tran 20n 246u 0 20n
+tran 20n 395u 0 20n
 linearize v(out_h) v(rst) v(trk) v(cref) v(vref) v(vdet_s) v(gsch) v(fsch) v(mimk) v(rng) v(isk_held) i(vidd)
 set wr_singlescale
 set wr_vecnames

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 """Model benches: block decks at signoff's corner, the model in Icarus, and the transistor column."""
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -20,26 +19,11 @@ class BenchFailure(Exception):
     pass
 
 
-def environment():
-    settings = {}
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "PDK_ROOT"):
-        if not os.environ.get(name):
-            raise BenchFailure(f"{name} is not set; run through signoff")
-        settings[name] = os.environ[name]
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-        if not Path(settings[name]).is_file():
-            raise BenchFailure(f"no file {settings[name]}")
-    return settings
-
-
 def simulate(settings, name, deck, parameters=()):
-    """One deck with the corner's header and the cells' netlist in place of the project's own includes."""
-    folder = Path(settings["SIGNOFF_DIR"]) / name
-    head = [f".include {settings['SIGNOFF_HEADER']}", f".include {settings['SIGNOFF_NETLIST']}"]
-    clean, text = run_deck.simulate(ROOT / deck, head, folder, parameters)
-    if not clean:
-        raise BenchFailure(f"ngspice failed on {deck} ({folder / 'run.log'})")
-    return folder, text
+    try:
+        return run_deck.simulate_cells(settings, name, deck, parameters)
+    except run_deck.CommandBenchError as error:
+        raise BenchFailure(str(error)) from None
 
 
 def fetch_parameters(settings):
@@ -56,7 +40,7 @@ def fetch_parameters(settings):
 
 def run_model(settings, parameters, schedule):
     """Held values of the model for (range, net current) lines, run by the sequencer."""
-    folder = Path(settings["SIGNOFF_DIR"]) / "model"
+    folder = settings["SIGNOFF_DIR"] / "model"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "lines.txt").write_text("".join(f"{range_index} {current:.9e}\n" for range_index, current in schedule))
     (folder / "parameters.sv").write_text(
@@ -83,10 +67,10 @@ def run_model(settings, parameters, schedule):
 def model_bench(settings):
     parameters, _ = fetch_parameters(settings)
 
-    # transistors: the inl schedule, a first line at zero and then five currents in each range
-    folder, _ = simulate(settings, "column", "bench/inl.sp")
+    # transistors: a first line at zero, then five currents across both ranges
+    folder, _ = simulate(settings, "column", "bench/model_column.sp")
     try:
-        found = column.expect(column.read_waves(folder / "waves.txt"), 11)
+        found = column.expect(column.read_waves(folder / "waves.txt"), 6)
     except column.BenchError as error:
         raise BenchFailure(f"column: {error}") from None
 
@@ -125,8 +109,8 @@ def main(argv):
         print(f"usage: {argv[0]} {'|'.join(benches)}", file=sys.stderr)
         return 2
     try:
-        benches[argv[1]](environment())
-    except (BenchFailure, fit.FitError) as error:
+        benches[argv[1]](run_deck.signoff_settings())
+    except (BenchFailure, run_deck.CommandBenchError, fit.FitError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
     return 0

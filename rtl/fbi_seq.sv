@@ -1,17 +1,16 @@
 // Line sequencer of the column readout. A line runs idle, auto-zero, gap, reset and integrate, and the
 // held sample stays valid from the end of integration until the next reset. Every phase boundary is a
 // clock edge on which outputs only close or only open, so level-shifter skew cannot overlap two phases.
-// The reset state is auto-zero. After a reset the first auto-zero lasts 1024 cycles, about nine time constants
-// of the store, and the samples of the first four lines are not marked valid: the first reads a few mV off
-// at -40 C, and the store then settles toward its periodic steady state by about a sixth a line.
+// The reset state is auto-zero. Each line's auto-zero lasts 136 cycles, so the store settles within the line;
+// after a reset the first one lasts 1024 cycles, and the sample of the first line is not marked valid.
 `timescale 1ns / 1ps
 
 module fbi_seq #(
     parameter int unsigned AZ_FIRST_CYCLES = 1024,
-    parameter int unsigned AZ_CYCLES       = 16,
+    parameter int unsigned AZ_CYCLES       = 136,
     parameter int unsigned RESET_CYCLES    = 8,
     parameter int unsigned INT_CYCLES      = 128,
-    parameter int unsigned SETTLE_LINES    = 4
+    parameter int unsigned SETTLE_LINES    = 1
 ) (
     input  logic clk_i,
     input  logic rst_ni,
@@ -35,7 +34,8 @@ module fbi_seq #(
     INTEGRATE  = 3'd5
   } phase_t;
 
-  localparam int unsigned COUNT_BITS = $clog2(AZ_FIRST_CYCLES > INT_CYCLES ? AZ_FIRST_CYCLES : INT_CYCLES);
+  localparam int unsigned LONGEST    = AZ_FIRST_CYCLES > AZ_CYCLES ? AZ_FIRST_CYCLES : AZ_CYCLES;
+  localparam int unsigned COUNT_BITS = $clog2(LONGEST > INT_CYCLES ? LONGEST : INT_CYCLES);
 
   phase_t phase_q, phase_d;
   logic [COUNT_BITS-1:0] count_q, count_d;

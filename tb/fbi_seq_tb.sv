@@ -4,10 +4,10 @@
 module fbi_seq_tb;
   localparam realtime PERIOD = 250.0;
   localparam int AZ_FIRST_CYCLES = 1024;
-  localparam int AZ_CYCLES = 16;
+  localparam int AZ_CYCLES = 136;
   localparam int RESET_CYCLES = 8;
   localparam int INT_CYCLES = 128;
-  localparam int SETTLE_LINES = 4;
+  localparam int SETTLE_LINES = 1;
   localparam real TOLERANCE = 1e-6;
   localparam real FLOOR = 1e-9;  // V, for the pulse at zero net current
   localparam int PULSES = 12;

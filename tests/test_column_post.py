@@ -154,71 +154,73 @@ def test_ratio_with_a_gain_error_in_one_range(tmp_path):
 
 
 def geometric(steady, first_step, ratio, count):
-    """Held values that settle toward steady by ratio a line, the first line off the curve."""
-    held = [steady + first_step * ratio ** k for k in range(count)]
-    held[0] += 0.008
-    return held
+    """Held values that settle toward steady by ratio a line."""
+    return [steady + first_step * ratio ** k for k in range(count)]
 
 
-def test_offset_extrapolates_to_steady_state(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt_3v3_27")
-    ratio = column.SETTLING_RATIO["tt_3v3_27"]
-    held = geometric(-0.004, 0.003, ratio, 3)
-    write(tmp_path, *build([(0, 0.0)] * 3, offset=held))
+def test_offset_is_the_steady_state_of_its_own_last_three_lines(tmp_path):
+    held = [0.0084, *geometric(-0.004, 0.003, 0.3, 3)]
+    write(tmp_path, *build([(0, 0.0)] * 4, offset=held))
     figures = column.offset(tmp_path)
     assert figures["offset_mv"] == pytest.approx(-4.0, abs=0.01)
+    assert figures["settle_ratio"] == pytest.approx(0.3, abs=0.01)
     assert figures["offset_line3_mv"] == pytest.approx(1e3 * held[2], abs=0.01)
+    assert figures["line3_from_steady_mv"] == pytest.approx(3.0 * 0.3, abs=0.01)
 
 
-def test_offset_settling_from_either_side(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "ss_3v0_m40")
-    ratio = column.SETTLING_RATIO["ss_3v0_m40"]
+def test_offset_settling_from_either_side(tmp_path):
     for step in (0.002, -0.002):
-        write(tmp_path, *build([(0, 0.0)] * 3, offset=geometric(0.001, step, ratio, 3)))
-        assert column.offset(tmp_path)["offset_mv"] == pytest.approx(1.0, abs=0.01)
+        write(tmp_path, *build([(0, 0.0)] * 4, offset=[0.0, *geometric(0.001, step, 0.2, 3)]))
+        figures = column.offset(tmp_path)
+        assert figures["offset_mv"] == pytest.approx(1.0, abs=0.01)
+        assert figures["line3_from_steady_mv"] == pytest.approx(1e3 * step * 0.2, abs=0.01)
 
 
-def test_offset_without_a_recorded_corner_fails(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "nokit_corner")
-    write(tmp_path, *build([(0, 0.0)] * 3))
-    with pytest.raises(column.BenchError, match="no settling ratio"):
-        column.offset(tmp_path)
+def test_settled_ratio_and_steady_state_of_known_lines():
+    ratio, steady = column.settled(geometric(0.5, -0.3, 0.25, 3))
+    assert ratio == pytest.approx(0.25)
+    assert steady == pytest.approx(0.5)
+    ratio, steady = column.settled([9.0, *geometric(-1.0, 0.4, 0.4, 3)])
+    assert ratio == pytest.approx(0.4)
+    assert steady == pytest.approx(-1.0)
 
 
-def test_steady_state_is_sensitive_to_the_ratio():
-    exact = column.steady_state(-1.0, -1.5, 0.8)
-    assert exact == pytest.approx(-3.5)
-    assert column.steady_state(-1.0, -1.5, 0.4) == pytest.approx(-1.8333, abs=1e-3)
-    with pytest.raises(column.BenchError):
-        column.steady_state(-1.0, -1.5, 1.0)
+def test_lines_that_alternate_or_stand_still_are_settled():
+    assert column.settled([0.3, -0.1, -0.09]) == (0.0, -0.09)
+    assert column.settled([0.3, 0.3, 0.2]) == (0.0, 0.2)
 
 
-def test_settling_ratio_and_steady_state_of_a_known_curve():
-    ratio, steady = column.settling(geometric(0.5, -0.3, 0.85, 12))
-    assert ratio == pytest.approx(0.85, abs=0.002)
+def test_a_slow_store_fails_the_steady_state():
+    with pytest.raises(column.BenchError, match="do not settle"):
+        column.settled(geometric(0.0, 1.0, 0.85, 3))
+    with pytest.raises(column.BenchError, match="three or more"):
+        column.settled([0.1, 0.2])
+
+
+def test_fitted_ratio_and_steady_state_of_a_long_run():
+    ratio, steady = column.fitted([7.0, *geometric(0.5, -0.3, 0.35, 7)])
+    assert ratio == pytest.approx(0.35, abs=0.002)
     assert steady == pytest.approx(0.5, abs=0.002)
-    ratio, steady = column.settling(geometric(-1.0, 0.4, 0.7, 12))
+    ratio, steady = column.fitted([0.0, *geometric(-1.0, 0.4, 0.7, 7)])
     assert ratio == pytest.approx(0.7, abs=0.002)
     assert steady == pytest.approx(-1.0, abs=0.002)
+    with pytest.raises(column.BenchError, match="five or more"):
+        column.fitted([0.1, 0.2, 0.3, 0.35])
 
 
-def test_settling_needs_enough_lines():
-    with pytest.raises(column.BenchError, match="six or more"):
-        column.settling([0.1, 0.2, 0.3, 0.35])
-
-
-def test_extrapolation_matches_a_long_run_of_one_sample():
-    """Mismatch sample 2 at tt, twelve zero lines: lines two and three, extrapolated with the nominal ratio,
-    land within 0.2 mV of the steady state that the whole run settles to (about -3.6 mV)."""
-    words = [word for line in (CASES / "settle_tt_sample2.txt").read_text().split("\n")
+def test_offset_method_matches_a_long_run_of_one_sample():
+    """Mismatch sample 3 at tt, eight zero lines: the offset bench's reading of lines two to four lands within
+    0.02 mV of the mean of lines five to eight, and line three is already within 0.1 mV of it."""
+    words = [word for line in (CASES / "settle_tt_sample3.txt").read_text().split("\n")
              if not line.startswith("#") for word in line.split()]
     held = [float(word) for word in words]
-    assert len(held) == 12
-    _, steady = column.settling(held)
-    extrapolated = column.steady_state(held[1], held[2], column.SETTLING_RATIO["tt_3v3_27"])
-    assert steady == pytest.approx(-3.6, abs=0.1)
-    assert extrapolated == pytest.approx(steady, abs=0.2)
-    assert abs(held[1] - steady) > 2.0
+    assert len(held) == 8
+    tail = float(np.mean(held[4:]))
+    _, steady = column.settled(held[1:4])
+    assert tail == pytest.approx(-0.486, abs=0.002)
+    assert steady == pytest.approx(tail, abs=0.02)
+    assert abs(held[2] - tail) < 0.1
+    assert abs(held[0] - tail) > 0.1
 
 
 def test_ripple_peak_from_quadrature_phases_in_either_order():
@@ -277,34 +279,29 @@ def write_with_valid(folder, time, wave, rise):
     (folder / "waves.txt").write_text("\n".join(rows) + "\n")
 
 
-def test_first_line_reads_the_first_valid_line_against_steady_state(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "ss_3v0_m40")
-    ratio = column.SETTLING_RATIO["ss_3v0_m40"]
-    count = column.SETTLE_LINES + 2
-    held = [0.0005 + 0.0004 * ratio ** k for k in range(count)]
-    held[0] = 0.003
+def test_first_line_reads_the_first_valid_line_against_steady_state(tmp_path):
+    count = column.SETTLE_LINES + 3
+    held = [0.003] * column.SETTLE_LINES + geometric(0.0005, 0.0004, 0.3, 3)
     time, wave = build([(0, 0.0)] * count, offset=held)
-    rise = 5e-6 + (count - 2) * 38.75e-6 + 2e-6 + 32e-6 + 0.25e-6
+    rise = 5e-6 + column.SETTLE_LINES * 38.75e-6 + 2e-6 + 32e-6 + 0.25e-6
     write_with_valid(tmp_path, time, wave, rise)
     figures = column.first_line(tmp_path)
     assert figures["t_first_line_us"] == pytest.approx(1e6 * rise, abs=0.05)
     assert figures["first_valid_mv"] == pytest.approx(1e3 * held[column.SETTLE_LINES], abs=0.01)
     assert figures["steady_mv"] == pytest.approx(0.5, abs=0.01)
-    assert figures["first_valid_error_mv"] == pytest.approx(0.4 * ratio ** column.SETTLE_LINES, abs=0.01)
+    assert figures["first_valid_error_mv"] == pytest.approx(0.4, abs=0.01)
 
 
-def test_first_line_fails_when_valid_comes_early_or_late(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt_3v3_27")
-    count = column.SETTLE_LINES + 2
+def test_first_line_fails_when_valid_comes_early_or_late(tmp_path):
+    count = column.SETTLE_LINES + 3
     time, wave = build([(0, 0.0)] * count)
-    for line in (count - 2, count):
-        write_with_valid(tmp_path, time, wave, 5e-6 + (line - 1) * 38.75e-6 + 2e-6 + 32e-6 + 0.25e-6)
+    for line in (column.SETTLE_LINES, column.SETTLE_LINES + 2):
+        write_with_valid(tmp_path, time, wave, 5e-6 + line * 38.75e-6 - 2.5e-6)
         with pytest.raises(column.BenchError, match="VALID rises"):
             column.first_line(tmp_path)
 
 
-def test_first_line_needs_valid(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt_3v3_27")
-    write(tmp_path, *build([(0, 0.0)] * (column.SETTLE_LINES + 2)))
+def test_first_line_needs_valid(tmp_path):
+    write(tmp_path, *build([(0, 0.0)] * (column.SETTLE_LINES + 3)))
     with pytest.raises(column.BenchError, match="v\\(valid\\)"):
         column.first_line(tmp_path)

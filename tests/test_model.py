@@ -26,7 +26,7 @@ KNOWN = {"GM": 2.5e-4, "C_A": 4e-12, "C_B": 8e-12, "C_L": 1e-12, "A_SH": 0.95, "
 def run_model(tmp_path, parameters, schedule):
     if shutil.which("iverilog") is None:
         pytest.fail("iverilog is not installed")
-    return bench.run_model({"SIGNOFF_DIR": str(tmp_path)}, parameters, schedule)
+    return bench.run_model({"SIGNOFF_DIR": tmp_path}, parameters, schedule)
 
 
 def expected(parameters, current, wide, a0):

@@ -18,7 +18,7 @@ MUTATIONS = [
      "RNG moves after the first auto-zero cycle"),
     ("valid_kept_over_reset", "      have_sample_q <= 1'b0;\n", "", "VALID is 1, expected 0"),
     ("short_autozero_after_reset", "      first_q       <= 1'b1;", "      first_q       <= 1'b0;",
-     "auto-zero lasted 16 cycles, expected 1024"),
+     "auto-zero lasted 136 cycles, expected 1024"),
     ("settling_lines_valid", "      settling_q    <= 3'(SETTLE_LINES);", "      settling_q    <= 3'(SETTLE_LINES - 1);",
      "VALID is 1, expected 0"),
 ]

@@ -50,6 +50,34 @@ def simulate(deck, head, out, parameters=()):
     return not (done.returncode or ERRORS.search(text)), text
 
 
+class CommandBenchError(Exception):
+    pass
+
+
+def signoff_settings():
+    """A command bench's run folder, corner header and cells' netlist, as signoff hands them over."""
+    found = {}
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not os.environ.get(name):
+            raise CommandBenchError(f"{name} is not set; run through signoff")
+        found[name] = Path(os.environ[name])
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not found[name].is_file():
+            raise CommandBenchError(f"no file {found[name]}")
+    return found
+
+
+def simulate_cells(settings, name, deck, parameters=()):
+    """One deck of a command bench in its own folder, with signoff's header and netlist in place of the
+    project's own includes."""
+    folder = settings["SIGNOFF_DIR"] / name
+    head = [f".include {settings['SIGNOFF_HEADER']}", f".include {settings['SIGNOFF_NETLIST']}"]
+    clean, text = simulate(ROOT / deck, head, folder, parameters)
+    if not clean:
+        raise CommandBenchError(f"ngspice failed on {deck} ({folder / 'run.log'})")
+    return folder, text
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", type=Path)

@@ -234,78 +234,79 @@ def ratio(folder):
 
 
 def offset(folder):
-    """Offset in periodic steady state, extrapolated from the second and third zero lines."""
-    ratio = corner_ratio()
+    """Offset in periodic steady state, from the last three of four zero lines with the settling ratio fitted
+    in the same run. The first line after the operating point is left out."""
     waves = read_waves(folder / "waves.txt")
-    found = expect(waves, 3)
+    found = expect(waves, 4)
     if any(line.fraction != 0 for line in found):
         raise BenchError("the offset lines must have zero net current")
-    return {"offset_mv": 1e3 * steady_state(found[1].held, found[2].held, ratio),
-            "offset_line3_mv": 1e3 * found[2].held}
+    ratio, steady = settled([line.held for line in found[1:]])
+    return {"offset_mv": 1e3 * steady, "offset_line3_mv": 1e3 * found[2].held,
+            "line3_from_steady_mv": 1e3 * (found[2].held - steady), "settle_ratio": ratio}
 
 
-# Settling ratio of the auto-zero store per line, nominal sample, from `make settling CORNER=...` on the
-# extracted core (twelve zero lines, fitted from the second line on).
-SETTLING_RATIO = {"tt_3v3_27": 0.865, "ss_3v0_m40": 0.841, "ff_3v6_85": 0.834}
+# Past this ratio a line, three lines no longer tell the steady state. From a supply ramp the lines settle by
+# about half a line at tt, set by the bias block's 100 us gate filter rather than by the store.
+LARGEST_RATIO = 0.8
 
 
-def settling(held):
-    """Settling ratio r of the store per line, and the periodic steady state, from a run of zero lines.
+def settled(held):
+    """Settling ratio and periodic steady state from the last three of a run of zero lines.
 
-    The store moves a fixed share of its remaining error in each auto-zero, so the held values follow
-    y_k = y_inf + a r^k. The first line after the operating point is left out, because it reads apart from
-    the others at -40 C. r is found on a grid, with y_inf and a by least squares at each r."""
+    The store moves a fixed share of its error in each auto-zero, so the held values follow y_k = y_inf + a r^k
+    and r is the ratio of the last two steps. Steps that alternate or stand still settle faster than
+    any ratio can show, and count as r = 0."""
+    if len(held) < 3:
+        raise BenchError(f"{len(held)} lines, three or more needed for a steady state")
+    first, second, third = held[-3:]
+    step, last_step = second - first, third - second
+    ratio = last_step / step if step != 0 else 0.0
+    ratio = max(ratio, 0.0)
+    if ratio >= LARGEST_RATIO:
+        raise BenchError(f"the store keeps {ratio:.3g} of its error a line, so the lines do not settle")
+    return ratio, third + last_step * ratio / (1 - ratio)
+
+
+def fitted(held):
+    """Settling ratio and steady state fitted to a long run of zero lines, the first line left out.
+
+    r is found on a grid, with y_inf and a by least squares at each r."""
     held = np.asarray(held, float)[1:]
-    if len(held) < 5:
-        raise BenchError(f"{len(held) + 1} lines, six or more needed for a settling ratio")
+    if len(held) < 4:
+        raise BenchError(f"{len(held) + 1} lines, five or more needed for a fitted settling")
     best = None
-    for ratio in np.arange(0.300, 0.9905, 0.001):
+    for ratio in np.arange(0.0, 0.9905, 0.001):
         basis = np.vstack([ratio ** np.arange(len(held)), np.ones(len(held))]).T
         solution, *_ = np.linalg.lstsq(basis, held, rcond=None)
         residual = np.sum((basis @ solution - held) ** 2)
         if best is None or residual < best[0]:
             best = (residual, ratio, solution[1])
     _, ratio, steady = best
-    if not 0.3 < ratio < 0.99:
-        raise BenchError(f"the lines do not settle geometrically (ratio {ratio:.3g})")
     return ratio, steady
-
-
-def steady_state(before, last, ratio):
-    """Periodic steady state extrapolated from two consecutive lines of a geometric settling."""
-    if not 0 < ratio < 1:
-        raise BenchError(f"settling ratio {ratio:g} is not between 0 and 1")
-    return last + (last - before) * ratio / (1 - ratio)
-
-
-def corner_ratio():
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in SETTLING_RATIO:
-        raise BenchError(f"no settling ratio recorded for corner {corner!r}")
-    return SETTLING_RATIO[corner]
 
 
 def settle(folder):
     waves = read_waves(folder / "waves.txt")
-    found = expect(waves, 12)
+    found = expect(waves, 8)
     if any(line.fraction != 0 for line in found):
         raise BenchError("the settling lines must have zero net current")
-    ratio, steady = settling([line.held for line in found])
-    return {"settle_ratio": ratio, "steady_mv": 1e3 * steady, "first_mv": 1e3 * found[0].held,
-            "second_mv": 1e3 * found[1].held}
+    ratio, steady = fitted([line.held for line in found])
+    _, three_line = settled([line.held for line in found[:3]])
+    return {"settle_ratio": ratio, "steady_mv": 1e3 * steady, "three_line_mv": 1e3 * three_line,
+            "first_mv": 1e3 * found[0].held, "second_mv": 1e3 * found[1].held, "third_mv": 1e3 * found[2].held}
 
 
 # lines after a reset whose samples the sequencer does not mark valid (SETTLE_LINES in rtl/fbi_seq.sv)
-SETTLE_LINES = 4
+SETTLE_LINES = 1
 
 
 def first_line(folder):
-    """From a supply ramp: when VALID first rises, and how far the first valid line reads from steady state,
-    which the first valid line and the one after it give by extrapolation."""
+    """From a supply ramp: when VALID first rises, and how far the first valid line reads from the steady
+    state that it and the two lines after it settle to."""
     waves = read_waves(folder / "waves.txt")
     if "v(valid)" not in waves:
         raise BenchError("no column v(valid)")
-    found = expect(waves, SETTLE_LINES + 2)
+    found = expect(waves, SETTLE_LINES + 3)
     if any(line.fraction != 0 for line in found):
         raise BenchError("the first-line lines must have zero net current")
     rises = crossings(waves["time"], waves["v(valid)"], "rise")
@@ -315,9 +316,9 @@ def first_line(folder):
     if not first.end < rises[0] < after.end:
         raise BenchError(f"VALID rises at {rises[0] * 1e6:.3f} us, not between line {SETTLE_LINES + 1}'s hold and "
                          f"line {SETTLE_LINES + 2}'s")
-    steady = steady_state(first.held, after.held, corner_ratio())
+    ratio, steady = settled([line.held for line in found[SETTLE_LINES:]])
     return {"t_first_line_us": 1e6 * rises[0], "first_line_mv": 1e3 * found[0].held,
-            "first_valid_mv": 1e3 * first.held, "steady_mv": 1e3 * steady,
+            "first_valid_mv": 1e3 * first.held, "steady_mv": 1e3 * steady, "first_settle_ratio": ratio,
             "first_valid_error_mv": 1e3 * (first.held - steady)}
 
 

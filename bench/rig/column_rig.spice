@@ -4,7 +4,7 @@
 * against the line's start of integration).
 
 * bench settings
-.param tclk=250n t0=16.375u tline={155*tclk} tend={34.375u+tshift} tpix_us=32 tshift=0
+.param tclk=250n t0=16.375u tline={275*tclk} tend={34.375u+tshift} tpix_us=32 tshift=0
 .param tramp=0 tskim=10u
 .param vpulse=1.0 rdrv=100 rdrv_meg={rdrv*1e-6}
 .param mimk={cap_carea/1.5e-15}
@@ -90,55 +90,14 @@ VRT ripple_t0 0 PWL(
 VDDL vddl 0 {vddl}
 VSS vss 0 0
 
-* clock and reset, 4 MHz
-VCLK clk 0 PULSE(0 {vddl} 125n 2n 2n 123n {tclk})
-VRSTN rstn 0 PWL(0 0 200n 0 202n {vddl})
-VRNG rng_s 0 PWL(
-+ 0 {r1*vddl}
-+ {trs2-10u} {r1*vddl} {trs2-10u+2n} {r2*vddl}
-+ {trs3-10u} {r2*vddl} {trs3-10u+2n} {r3*vddl}
-+ {trs4-10u} {r3*vddl} {trs4-10u+2n} {r4*vddl}
-+ {trs5-10u} {r4*vddl} {trs5-10u+2n} {r5*vddl}
-+ {trs6-10u} {r5*vddl} {trs6-10u+2n} {r6*vddl}
-+ {trs7-10u} {r6*vddl} {trs7-10u+2n} {r7*vddl}
-+ {trs8-10u} {r7*vddl} {trs8-10u+2n} {r8*vddl}
-+ {trs9-10u} {r8*vddl} {trs9-10u+2n} {r9*vddl}
-+ {trs10-10u} {r9*vddl} {trs10-10u+2n} {r10*vddl}
-+ {trs11-10u} {r10*vddl} {trs11-10u+2n} {r11*vddl}
-+ {trs12-10u} {r11*vddl} {trs12-10u+2n} {r12*vddl})
-RRNG rng_s rng_in 1k
-
-* sequencer, Icarus through d_cosim, driving the column through 1.2 V kit buffers
-* ngspice cuts trtol to 1 when XSPICE devices are present. The sequencer's edges are breakpoints anyway, so
-* xtrtol restores the default of 7, which moved held values by at most 30 uV and saved 10 to 20 % of the time.
-.options xtrtol=7
-ain [clk rstn rng_in] [d_clk d_rstn d_rng] seq_in
-.model seq_in adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=50p fall_delay=50p
-aseq [d_clk d_rstn d_rng] [d_cref d_az d_rst d_sel d_trk d_rngo d_valid d_sync] seq_rtl
-.model seq_rtl d_cosim simulation="ivlng" sim_args=["fbi_seq.vvp"]
-
-* ngspice lowercases d_cosim's file name, so a checkout under a path with capitals would lose the
-* sequencer. d_cosim gets a name in the run folder, linked to the build before the first analysis. The
-* build is the deck variant with a 64-cycle first auto-zero: the operating point has already settled the
-* store, which the product's 1024 cycles do from a supply ramp.
-.control
-shell ln -sf $ROOT/build/rtl/fbi_seq_deck.vvp fbi_seq.vvp
-.endc
-aout [d_cref d_az d_rst d_sel d_trk d_rngo d_valid d_sync] [s_cref s_az s_rst s_sel s_trk s_rng valid sync] seq_out
-.model seq_out dac_bridge out_low=0 out_high={vddl} t_rise=200p t_fall=200p
-XBCREF cref s_cref_por vddl vss sg13g2_buf_2
-XBAZ   az   s_az_por   vddl vss sg13g2_buf_2
+* the controls through 1.2 V kit buffers, from the sequencer (rig/sequencer.spice) or its playback
+* (rig/playback.spice)
+XBCREF cref s_cref vddl vss sg13g2_buf_2
+XBAZ   az   s_az   vddl vss sg13g2_buf_2
 XBRST  rst  s_rst  vddl vss sg13g2_buf_2
 XBSEL  sel  s_sel  vddl vss sg13g2_buf_2
 XBTRK  trk  s_trk  vddl vss sg13g2_buf_2
 XBRNG  rng  s_rng  vddl vss sg13g2_buf_2
-
-* XSPICE gives d_cosim's outputs as 0 at the operating point, before Icarus has applied the reset. The
-* sequencer's reset state (auto-zero) is forced here until its first clock edge has set it, so that the
-* operating point solves the auto-zero loop.
-VPOR por 0 PWL(0 {vddl} 300n {vddl} 302n 0)
-BPORC s_cref_por 0 V = max(V(s_cref), V(por))
-BPORA s_az_por 0 V = max(V(s_az), V(por))
 
 * reference current and skim dump, held at VREF through the ammeter
 IREF iref vss 30u
@@ -148,12 +107,13 @@ VAMM dump_s isk_dump 0
 
 * The skim current is read at ISK_DUMP during the first auto-zero, where the column still sits at its
 * operating point, and held for the bolometer schedule (isk_held in units of 100 uA per volt, filtered by
-* 1 us while it tracks). A transient cannot be restarted with d_cosim.
+* 1 us while it tracks). A transient cannot be restarted with d_cosim. The hold is 1 uF because rshunt's
+* 1e12 Ohm on a 1 nF hold let the held current fall 7 ppm a line, which the held output showed as 6 uV a line.
 HSKIM isk_sense 0 VAMM -1e4
 SHOLD isk_sense isk_held hold_read 0 skim_hold
-.model skim_hold sw vt=0.5 vh=0.1 ron=1k roff=1e16
+.model skim_hold sw vt=0.5 vh=0.1 ron=1 roff=1e16
 VHOLD hold_read 0 PWL(0 1 {tskim} 1 {tskim+10n} 0)
-CHOLD isk_held 0 1n
+CHOLD isk_held 0 1u
 
 * row driver, VDET = VREF - vpulse, 20 ns edges through its output resistance
 VP vp 0 PWL(0 0
