@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
 A second review of the plan added three cases (S1 to S3), a review of the first whole column added eight
-(T1 to T8), and a review of the drawn core, the model and the flow added eight more (V1 to V8). The table keeps each finding with its failing case,
+(T1 to T8), a review of the drawn core, the model and the flow added eight more (V1 to V8), and a review of the
+figures in periodic steady state added eight more (W1 to W8). The table keeps each finding with its failing case,
 its severity, the fix that the design carries and the test or run that covers it. "Pending" means the covering
 run exists but the row is not met yet, and the row stands in ``signoff/pending``.
 
@@ -222,10 +223,62 @@ run exists but the row is not met yet, and the row stands in ``signoff/pending``
    * - V8
      - CI's cost left little room: 155 CPU-minutes on 8 cores, and a machine may have two cores.
      - serious
-     - Not fixed yet. KLU was tried and left out (it broke the operating point at -40 C on the schematic). With
+     - Fixed under W7. KLU was tried and left out (it broke the operating point at -40 C on the schematic). With
        the drawn bias and shifters, the column run from a supply ramp and three offset lines, a clean-clone run
        took 220 CPU-minutes, over the 200 aimed at, and 116.4 minutes on two cores; the per-bench
        times are in the design notes.
      - ``.ci/run`` and ``taskset -c 0,1 bash .ci/run`` on clean clones, timed in the design notes (CI time with
        the drawn bias and shifters).
-
+   * - W1
+     - The bias block's filter bypass is on in some dies: its comparator's only offset is a 1.25 device ratio,
+       5.8 mV at -40 C against about 4.6 mV of random offset, and the nominal die at ss sits part-way on (bias
+       noise term 347 uV against 58 on the schematic).
+     - serious
+     - Not fixed yet.
+     - ``noise`` at ss (bias term); a mismatch bench on fbi_bias is still to come.
+   * - W2
+     - The sequencer can mark samples before the analog supply is up: on a 1 ms VDD ramp started with reset,
+       VALID rose with VDD near 1.5 V and the bias not started.
+     - serious
+     - Not fixed yet.
+     - ``startup`` runs the column from a 10 us ramp only.
+   * - W3
+     - The store moved 13.5 % of its error a line, so the offset read -8.7 to +5.0 mV, the first valid line
+       missed 1 mV at tt, and both figures rested on settling ratios typed in from an outside run.
+     - serious
+     - A 136-cycle auto-zero (line 68.75 us), so the store keeps about 0.3 of its error a line. The offset and
+       first valid line fit their settling within their own runs; no ratio is typed in. One line after a reset
+       is left unmarked.
+     - ``offset`` (four lines, project rows ``offset_6mv`` and ``offset_settled``); ``startup``
+       (``first_valid_line``); ``test_offset_method_matches_a_long_run_of_one_sample`` (sample 3, eight lines).
+   * - W4
+     - Every AZ edge put a discharged cascode gate onto casc_n and the AZ/AZB overlap shorted it to VSS:
+       casc_n fell to 0.55 V and the store stepped +0.80 and -0.27 mV against VREF at each edge.
+     - serious
+     - Both output cascode pairs stay biased, and AZ steers them through switches in their sources; nothing
+       switches on casc_n or IBIAS.
+     - ``make kick`` before and after (design notes, The kick on the store; doc/plots/kick.png): casc_n stays
+       above 0.887 V, steps +0.13 and -0.09 mV; the offset's spread in ``offset``.
+   * - W5
+     - The IREF pin falls below its 0.3 V floor under the specified ripple at ss (0.311 V without ripple).
+     - minor
+     - Not fixed yet.
+     - ``func`` reads ``iref_level`` without ripple only.
+   * - W6
+     - The ripple bench's reference line drifted with the store by 0.08 to 0.27 mV a line.
+     - minor
+     - Not fixed yet as such. With the store settled within the line, the zero lines of the settling record
+       move 0.02 to 0.03 mV from the second line to the third and about 0.01 mV a line after.
+     - ``ripple`` at three corners.
+   * - W7
+     - CI took 230 CPU-minutes on a clean clone and 116.4 minutes on two cores against a 120-minute limit.
+     - serious
+     - The long column benches play the sequencer back with no clock, which cuts their time steps by three
+       quarters; the model bench runs six lines of its own in place of the eleven-line inl schedule.
+     - ``.ci/run`` on a clean clone: 144.3 CPU-minutes (30.9 minutes on six cores); ``taskset -c 0,1 bash
+       .ci/run`` on another: 69.2 minutes. Per-bench times in the design notes (CI time with the long line).
+   * - W8
+     - Every noise and column run prints r3_cmc's jmax warning for the two rsil break resistors.
+     - minor
+     - Not fixed yet.
+     - The design notes do not give the current yet.

@@ -84,13 +84,13 @@ def model_agreement(spec, out):
     for corner in CORNERS:
         rows = [line.split() for line in (spec / "model" / corner / "command.log").read_text().splitlines()
                 if re.match(r"\s*\d+\s+\d+ pF", line)][1:]
-        if len(rows) != 10:
-            raise SystemExit(f"make_plots: {corner}: {len(rows)} model lines, 10 expected")
-        axis.plot(range(1, 11), [100 * float(row[9]) / 1500 for row in rows], "o-", label=corner)
+        if len(rows) != 5:
+            raise SystemExit(f"make_plots: {corner}: {len(rows)} model lines, 5 expected")
+        axis.plot(range(1, 6), [100 * float(row[9]) / 1500 for row in rows], "o-", label=corner)
     axis.axhline(2, color="k", lw=0.8, ls="--")
     axis.axhline(-2, color="k", lw=0.8, ls="--")
-    axis.set_xticks(range(1, 11), ["-1/2", "-1/4", "0", "+1/4", "+1/2"] * 2, fontsize=7)
-    axis.set_xlabel("net current of I_FS: 4 pF range, then 12 pF range")
+    axis.set_xticks(range(1, 6), ["-1/2, 4 pF", "-1/4, 12 pF", "0, 4 pF", "+1/4, 12 pF", "+1/2, 4 pF"], fontsize=7)
+    axis.set_xlabel("net current of I_FS and range")
     axis.set_ylabel("model - transistors (% of 1.5 V)")
     axis.set_title("Real-number model against the extracted column (model bench)", fontsize=9)
     axis.grid(True, alpha=0.3)

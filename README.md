@@ -24,74 +24,81 @@ Its main figure is its own output noise.
 ```
 
 The held output is V(OUT_H) in hold minus V(OUT_H) just before RST opens, and equals
-(I_bolo - I_skim) t_pix / C_int with t_pix = 32 us. A line takes 155 clock cycles at 4 MHz.
+(I_bolo - I_skim) t_pix / C_int with t_pix = 32 us. A line takes 275 clock cycles at 4 MHz (68.75 us), most of
+them auto-zero, so the store settles within the line.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/fbi_column.toml` as `.ci/run` calls it, at the three
-corners of the specification (tt_3v3_27, ss_3v0_m40, ff_3v6_85), with every block as transistors and the
-sequencer acting in the run. The drawn core (OTA, switches and capacitor bank with their wiring), the bias
-block and the level shifters are simulated from their extracted netlists, and the skim source and the
-sample-and-hold from their schematics; the last column says so, and names the
-rows that judge the real-number model, the RTL or the routed sequencer instead. Mismatch rows give the range
-of 20 samples at tt (for the offset, mean minus and plus 3 sigma). The table is made by `python3
-tools/results_table.py` from the `.ci/run` of commit 2b37f5f on a clean clone (6 cores).
+Every figure below comes from `signoff run signoff/fbi_column.toml` as `.ci/run` calls it, at the three corners
+of the specification (tt_3v3_27, ss_3v0_m40, ff_3v6_85), with every block as transistors. The sequencer's RTL
+acts in the func and startup runs; ratio, offset, inl, ripple and the model's column run play its output edges
+back from an Icarus run of the same RTL, which a test holds to it. The drawn core (OTA, switches and capacitor
+bank with their wiring), the bias block and the level shifters are simulated from their extracted netlists, and
+the skim source and the sample-and-hold from their schematics; the last column says so, and names the rows that
+judge the real-number model, the RTL or the routed sequencer instead. Mismatch rows give the range of 20 samples
+at tt (for the offset, mean minus and plus 3 sigma). The table is made by `python3 tools/results_table.py` from
+the `.ci/run` of commit 9cf3273 on a clean clone (6 cores).
 
 | Row | Limit | Unit | tt_3v3_27 | ss_3v0_m40 | ff_3v6_85 | Netlist |
 |---|---|---|---|---|---|---|
-| func_typ | max 5 | % | 2.906 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| func | max 10 | % | 2.906 | 3.078 | 2.684 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| inl_4p | max 0.2 | % | 0.007332 | 0.01 | 0.01144 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| inl_12p | max 0.2 | % | 0.01443 | 0.01477 | 0.00941 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| gain_4p | reported | mV/nA | 7.761 | 7.038 | 8.643 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| func_typ | max 5 | % | 2.903 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| func | max 10 | % | 2.903 | 3.115 | 2.713 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| inl_4p | max 0.2 | % | 0.006586 | 0.003879 | 0.009863 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| inl_12p | max 0.2 | % | 0.01566 | 0.01731 | 0.01055 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| gain_4p | reported | mV/nA | 7.762 | 7.039 | 8.644 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
 | gain_12p | reported | mV/nA | 2.588 | 2.348 | 2.881 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| range_ratio | min 2.97, max 3.03 |  | 2.998 to 3.001 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| offset | min -10, max 10 | mV | -8.713 to 5.01 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| noise_4p | max 650 | uV | 503.2 | 520.3 | 632.5 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| noise_4p_typ_stretch | max 520 (stretch) | uV | 503.2 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| ripple | max 2 | mV | 1.081 | 0.9903 | 1.088 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| supply | max 90 | uA | 85.63 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| pm_integrate | min 60 | deg | 63.77 | 64.93 | 61.05 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| pm_autozero | min 60 | deg | 96.52 | 96.97 | 95.82 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| range_ratio | min 2.97, max 3.03 |  | 2.997 to 3.001 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| offset | min -10, max 10 | mV | -1.39 to 1.892 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| noise_4p | max 650 | uV | 502.7 | 520.1 | 631.3 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| noise_4p_typ_stretch | max 520 (stretch) | uV | 502.7 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| ripple | max 2 | mV | 0.8641 | 0.8077 | 1.045 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| supply | max 90 | uA | 85.72 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| pm_integrate | min 60 | deg | 63.33 | 64.55 | 60.55 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| pm_autozero | min 60 | deg | 96.46 | 96.93 | 95.76 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
 | startup | max 20 | us | 10.19 | 15.53 | 6.042 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| reset_az_stretch | max 2 (stretch) | us | 6.24 | 6.24 | 6.24 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| model | max 2 | % | 0.0344 | 0.0341 | 0.0481 | model against the column (drawn blocks extracted) |
+| reset_az_stretch | max 2 (stretch) | us | 36.24 | 36.24 | 36.24 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| model | max 2 | % | 0.0651 | 0.0835 | 0.0801 | model against the column (drawn blocks extracted) |
 | seq_bench | max 0 |  | 0 |  |  | RTL and model |
 | seq_reset | max 0 |  | 0 |  |  | RTL |
 | flow_route | max 0 |  | 0 |  |  | routed sequencer |
-| flow_slack_slow | min 0 | ns | 0.3257 |  |  | routed sequencer |
-| flow_slack_fast | min 0 | ns | 0.1061 |  |  | routed sequencer |
-| zcol_4p_10k | max 2500 | ohm | 2736 | 3050 | 2478 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| zcol_4p_100k | max 2500 | ohm | 2823 | 3183 | 2521 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| zcol_12p_10k | max 2500 | ohm | 2752 | 3047 | 2480 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| zcol_12p_100k | max 2500 | ohm | 2774 | 3082 | 2492 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| noise_4p_sink | max 650 | uV | 561.9 | 617.3 | 675.8 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| gm_integrate | min 10 | dB | 11.08 | 10.71 | 11.39 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| first_valid_line | min -1, max 1 | mV | 1.227 | 0.865 | 0.9385 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| first_line_time | reported | us | 445.6 | 445.6 | 445.6 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| pm_reset | min 45 | deg | 59.78 | 61.17 | 56.86 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| iref_level | min 0.3 | V | 0.8691 | 0.3109 | 1.427 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| range_ratio_corners | min 2.97, max 3.03 |  |  | 2.998 | 3.001 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| model_range_ratio | min 2.97, max 3.03 |  | 3 | 2.998 | 3.001 | model, parameters from block decks (drawn blocks extracted) |
+| flow_slack_slow | min 0 | ns | 0.3136 |  |  | routed sequencer |
+| flow_slack_fast | min 0 | ns | 0.1009 |  |  | routed sequencer |
+| zcol_4p_10k | max 2500 | ohm | 2759 | 3066 | 2505 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| zcol_4p_100k | max 2500 | ohm | 2851 | 3207 | 2551 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| zcol_12p_10k | max 2500 | ohm | 2772 | 3062 | 2503 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| zcol_12p_100k | max 2500 | ohm | 2795 | 3099 | 2516 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| noise_4p_sink | max 650 | uV | 561.4 | 617.1 | 674.7 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| gm_integrate | min 10 | dB | 11.11 | 10.75 | 11.41 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| first_valid_line | min -1, max 1 | mV | 0.08635 | -0.1037 | 0.0255 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| first_line_time | reported | us | 359.4 | 359.4 | 359.4 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| pm_reset | min 45 | deg | 59.31 | 60.75 | 56.32 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| iref_level | min 0.3 | V | 0.869 | 0.3109 | 1.427 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| range_ratio_corners | min 2.97, max 3.03 |  |  | 2.997 | 3 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| offset_6mv | min -6, max 6 | mV | -1.39 to 1.892 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| offset_settled | min -0.1, max 0.1 | mV | 0.01548 | -0.04117 | -0.000547 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| model_range_ratio | min 2.97, max 3.03 |  | 2.999 | 2.998 | 3 | model, parameters from block decks (drawn blocks extracted) |
 
-Rows with limits are the specification's (locked in `signoff/fbi_column.limits.toml`). The project adds its
-own: `gm_integrate` (gain margin at least 10 dB), `pm_reset` (phase margin in reset, at least 45 degrees),
+Rows with limits are the specification's (locked in `signoff/fbi_column.limits.toml`). The project adds its own:
+`gm_integrate` (gain margin at least 10 dB), `pm_reset` (phase margin in reset, at least 45 degrees),
 `iref_level` (IREF pin at least 0.3 V for a real sink), `noise_4p_sink` (the noise estimate with the reference
-sink at its physical noise floor for the pin's level, at most 650 uV), `range_ratio_corners` (nominal ratio
-at ss and ff), `model_range_ratio` (the model's range ratio from block decks, which the planted bank fault
-moves), `first_valid_line` (from a supply ramp, the first line that VALID marks within 1 mV of steady state),
-`first_line_time` (reported) and `zcol_*` (COL's impedance at most R_bolo / 40). Two sets of rows are unmet
-and stand in `signoff/pending`, which CI prints: the `zcol_*` rows, out of reach, with the analysis in the
-design notes (COL impedance) and each of three attempts in `doc/attempts`; and `noise_4p_sink` at ff, after
-three attempts recorded in the design notes (The noise budget and the reference sink). The drawn blocks have
-their own configurations (`signoff/fbi_ota.toml`, `fbi_switches.toml`, `fbi_capbank.toml`, `fbi_core.toml`,
-`fbi_bias.toml`, `fbi_lvlshift.toml`), each with DRC, LVS and one row on the block alone. The plots in
-`doc/plots` (`make plots`) come from the same run and from the GDS.
+sink at its physical noise floor for the pin's level, at most 650 uV), `range_ratio_corners` (nominal ratio at
+ss and ff), `model_range_ratio` (the model's range ratio from block decks, which the planted bank fault moves),
+`first_valid_line` (from a supply ramp, the first line that VALID marks within 1 mV of steady state),
+`first_line_time` (reported), `offset_6mv` (the offset's mean and 3 sigma within 6 mV), `offset_settled` (the
+third zero line after the operating point within 0.1 mV of the steady state of its run) and `zcol_*` (COL's
+impedance at most R_bolo / 40). The stretch row `reset_az_stretch` is missed by design: the auto-zero window is
+34 us so that the store settles within the line. Two sets of rows are unmet and stand in `signoff/pending`,
+which CI prints: the `zcol_*` rows, out of reach, with the analysis in the design notes (COL impedance) and each
+of three attempts in `doc/attempts`; and `noise_4p_sink` at ff, after three attempts recorded in the design
+notes (The noise budget and the reference sink). The drawn blocks have their own configurations
+(`signoff/fbi_ota.toml`, `fbi_switches.toml`, `fbi_capbank.toml`, `fbi_core.toml`, `fbi_bias.toml`,
+`fbi_lvlshift.toml`), each with DRC, LVS and one row on the block alone. The plots in `doc/plots` (`make plots`)
+come from the same run and from the GDS.
 
 Noise is an estimate from .noise of the frozen integrate and auto-zero phases (budget/noise.py), because
-ngspice's transient carries no device noise. The offset is read in periodic steady state: the bench
-extrapolates its second and third zero lines with the auto-zero store's settling ratio, which `make settling`
-records.
+ngspice's transient carries no device noise. The offset is read in periodic steady state: the bench runs four
+zero lines and takes the steady state that the last three settle to, with their settling ratio fitted in the
+same run.
 
 ## Use
 
@@ -105,7 +112,7 @@ Run the whole column with its sequencer at the typical corner and print the held
     make func
 
 Draw the core and run the tests and the sign-off of every configuration, as CI does (Python with numpy and
-pytest, see requirements.txt; about 40 minutes and 220 CPU-minutes on 6 cores):
+pytest, see requirements.txt; about 31 minutes and 145 CPU-minutes on 6 cores):
 
     make test
 
@@ -113,8 +120,9 @@ pytest, see requirements.txt; about 40 minutes and 220 CPU-minutes on 6 cores):
 `make layout` draws the blocks and the core into `build/layout`, `make crossings` runs the skim source and
 bias at the crossings of the specification's ranges, `make flow` takes the sequencer through the OpenROAD flow,
 `make model-records CORNER=tt_3v3_27` runs the model's linearity sweep and range-ratio map, `make settling
-CORNER=tt_3v3_27` runs twelve zero lines for the auto-zero store's settling ratio (bench/records.toml, outside
-CI), and `make plots` remakes the datasheet's plots.
+CORNER=tt_3v3_27` runs eight zero lines of the store's settling (bench/records.toml, outside CI), `make kick`
+reads the store's step at each auto-zero edge, `make playback` writes the sequencer playback again after a
+change to the RTL's timing, and `make plots` remakes the datasheet's plots.
 
 ## Layout of the repository
 
@@ -122,15 +130,15 @@ CI), and `make plots` remakes the datasheet's plots.
 |---|---|
 | spice/ | one hand-written subcircuit per block, the drawn core fbi_core, and the top level fbi_column |
 | layout/ | one Magic script per drawn block (OTA, switches, capacitor bank, bias, level shifter), one for the core, and the resistor marker script |
-| bench/ | ngspice decks of the column (bench/rig holds their common set-up), block decks in bench/block, post-processing in bench/post, the start-up bench's script, and records.toml for runs outside CI |
-| rtl/, tb/ | the sequencer and its Icarus benches |
+| bench/ | ngspice decks of the column (bench/rig holds their common set-up, the sequencer and its playback), block decks in bench/block, post-processing in bench/post, the start-up bench's script, and records.toml for runs outside CI |
+| rtl/, tb/ | the sequencer, its Icarus benches and the trace that the playback is written from |
 | model/ | the real-number model of the column, its parameter fit from block decks, and its benches |
 | flow/ | the sequencer's OpenROAD flow configuration and the script that runs and times it |
 | budget/ | the readout noise budget |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | Python tests, their cases and the planted faults |
 | doc/ | datasheet, design notes, the design review table, and in doc/attempts the records of attempts on rows out of reach |
-| tools/ | the script that runs a deck outside signoff, and the results table |
+| tools/ | the script that runs a deck outside signoff, the playback writer, and the results table |
 
 The references are cited by title: D. Würfel, D. Weiler, B. J. Hosticka, H. Vogt, "Noise of short-time
 integrators for readout of uncooled infrared bolometer arrays", Advances in Radio Science 8, 2010; and

@@ -39,12 +39,12 @@ when the bolometer current exceeds the skim current. Full scale is 1.5 V, centre
 |---|---|---|---|
 | Idle, track open | 1 | none | 1 |
 | Idle, stop | 1 | none (the row driver ends its pulse mid-cycle) | 0 |
-| Auto-zero | 16 (1024 on the first line after a reset) | CREF, AZN cascodes; RNG moves in its second cycle | 0 |
+| Auto-zero | 136 (1024 on the first line after a reset) | CREF, AZN cascodes; RNG moves in its second cycle | 0 |
 | Gap | 1 | OUT cascodes | 0 |
 | Reset | 8 | RST, TRK (the row driver starts its pulse) | 1 |
 | Integrate | 128 | TRK | 1 |
 
-A line takes 155 cycles (38.75 us). TRK falls alone, and SEL follows one cycle later, so no current imbalance
+A line takes 275 cycles (68.75 us), so a 480-row frame fits in 30 Hz. TRK falls alone, and SEL follows one cycle later, so no current imbalance
 can race the hold. The row driver's bolometer pulse must start during reset and end during the idle cycle in
 which SEL falls. VALID rises with SEL falling, one cycle after the hold, when the held value has settled, and
 falls when RST closes. A line at a glance (not to scale):
@@ -62,14 +62,14 @@ bolometer _________________________________________/============================
 
 RNG moves only at the X, on the edge after CREF closes, to the range that range_i asked for.
 
-After rst_ni is released, or after a reset in the middle of a line, the first auto-zero lasts 1024 cycles
-(256 us), about nine time constants of the auto-zero store, so it settles from a supply ramp. The store then
-moves toward its periodic steady state by a sixth of the remaining error a line (settling ratios of 0.865,
-0.841 and 0.834 a line at tt, ss and ff, from `make settling`), and the first line after a reset reads a few mV
-off at -40 C. VALID therefore stays low over the first four lines after a reset and first rises on the fifth,
-446 us after the start of a 10 us supply ramp (startup bench, ff). Lines after that read within 1 mV of steady state at
-zero current (startup bench, `first_valid_line`); a mismatch sample can take about eight lines to come within
-1 mV, so an offset calibration should start after some ten lines.
+The auto-zero window is long because the store's time constant is 20 to 30 us: in 34 us the store keeps only
+about 0.3 of its error, so any line's zero reading is within 0.03 mV of the next one's by the third line after
+a start (`make settling`, tt, extracted core). After rst_ni is released, or after a reset in the middle of a
+line, the first auto-zero lasts 1024 cycles (256 us), about ten time constants, so the store settles from a
+supply ramp. The first line after it still reads apart at -40 C (2.1 mV at ss from a 10 us ramp), and the
+second within 0.11 mV of the steady state at every corner (startup bench, `first_valid_line`). VALID therefore
+stays low over the first line after a reset and first rises on the second, 359 us after the start of a 10 us
+supply ramp.
 
 ## System requirements
 
@@ -80,53 +80,57 @@ zero current (startup bench, `first_valid_line`); a mismatch sample can take abo
   that floor the readout noise estimate is in the characteristics below (noise with the sink); each pA/rtHz at
   IREF adds about 365 uV rms in quadrature at ff. A quieter sink needs more voltage across it.
 - ISK_DUMP must be held at VREF, so the skim source sees the same voltage in and out of integration.
-- Samples that VALID does not mark (the first four lines after a reset) must be discarded.
+- Samples that VALID does not mark (the first line after a reset) must be discarded.
 
 ## Characteristics
 
-Figures from `signoff run signoff/fbi_column.toml` as `.ci/run` called it on a clean clone of commit 2b37f5f,
+Figures from `signoff run signoff/fbi_column.toml` as `.ci/run` called it on a clean clone of commit 9cf3273,
 at tt_3v3_27, ss_3v0_m40 and ff_3v6_85, mismatch as 20 samples at tt. The Netlist column says what was
-simulated: "column" is the whole column with every block as transistors and the sequencer acting in the run,
-the drawn core (OTA, switches, capacitor bank and their wiring), the bias block and the level shifters from
-their extracted netlists, and the skim source and sample-and-hold from their schematics; "block" is a block
-deck on the extracted cell; "model" is the real-number model. Noise is an estimate from .noise of the frozen
-phases.
+simulated: "column" is the whole column with every block as transistors, the drawn core (OTA, switches,
+capacitor bank and their wiring), the bias block and the level shifters from their extracted netlists, and the
+skim source and sample-and-hold from their schematics; "block" is a block deck on the extracted cell; "model" is
+the real-number model. The sequencer's RTL acts in the func and startup runs, and the other column runs play
+its output edges back. Noise is an estimate from .noise of the frozen phases.
 
 | Parameter | Condition | ss | tt | ff | Limit | Unit | Bench, netlist |
 |---|---|---|---|---|---|---|---|
-| Transfer error, held output against I_net t_pix / C_int | worst line | 3.08 | 2.91 | 2.68 | 5 (tt), 10 | % | func, column |
+| Transfer error, held output against I_net t_pix / C_int | worst line | 3.11 | 2.90 | 2.71 | 5 (tt), 10 | % | func, column |
 | Gain | 4 pF | 7.04 | 7.76 | 8.64 | reported | mV/nA | inl, column |
 | Gain | 12 pF | 2.35 | 2.59 | 2.88 | reported | mV/nA | inl, column |
-| INL of 1.5 V full scale | 4 pF / 12 pF | 0.010 / 0.015 | 0.007 / 0.014 | 0.011 / 0.009 | 0.2 | % | inl, column |
-| Range gain ratio | 20 samples at tt; nominal at ss and ff | 2.998 | 2.998 to 3.001 | 3.001 | 2.97 to 3.03 | | ratio, column |
-| Output offset in steady state, mean -+ 3 sigma | zero net current, no trim | | -8.71 to 5.01 | | +-10 | mV | offset, column |
-| Readout noise, bolometer excluded (estimate) | 4 pF, ideal reference | 520 | 503 | 633 | 650 (520 stretch at tt) | uV rms | noise, column |
-| Readout noise with a reference sink at its floor (estimate) | 4 pF, sink sqrt(4kT I / V) at the IREF pin | 617 | 562 | 676 | 650 (own check, unmet at ff) | uV rms | noise, column |
-| Held output shift under supply ripple | 50 mV peak, 1 and 1.0156 MHz | 0.99 | 1.08 | 1.09 | 2 | mV | ripple, column |
-| Supply current, skimming included | VDD, mean over a line | 71.9 | 85.6 | 101.6 | 90 (tt) | uA | func, column |
-| Phase margin, integrating | 2 pF line, worse range | 64.9 | 63.8 | 61.1 | 60 | deg | pm, column |
-| Gain margin, integrating | worse range | 10.7 | 11.1 | 11.4 | 10 (own check) | dB | pm, column |
-| Phase margin, auto-zero loop | | 97.0 | 96.5 | 95.8 | 60 | deg | pm, column |
-| Phase margin, reset | worse range | 61.2 | 59.8 | 56.9 | 45 (own check) | deg | pm, column |
+| INL of 1.5 V full scale | 4 pF / 12 pF | 0.004 / 0.017 | 0.007 / 0.016 | 0.010 / 0.011 | 0.2 | % | inl, column |
+| Range gain ratio | 20 samples at tt; nominal at ss and ff | 2.997 | 2.997 to 3.001 | 3.000 | 2.97 to 3.03 | | ratio, column |
+| Output offset in steady state, mean -+ 3 sigma | zero net current, no trim | | -1.39 to 1.89 | | +-10 (+-6 own check) | mV | offset, column |
+| Third zero line against the steady state of its run | nominal sample, from the operating point | -0.041 | 0.015 | -0.001 | 0.1 (own check) | mV | offset, column |
+| Readout noise, bolometer excluded (estimate) | 4 pF, ideal reference | 520 | 503 | 631 | 650 (520 stretch at tt) | uV rms | noise, column |
+| Readout noise with a reference sink at its floor (estimate) | 4 pF, sink sqrt(4kT I / V) at the IREF pin | 617 | 561 | 675 | 650 (own check, unmet at ff) | uV rms | noise, column |
+| Held output shift under supply ripple | 50 mV peak, 1 and 1.0156 MHz | 0.81 | 0.86 | 1.05 | 2 | mV | ripple, column |
+| Supply current, skimming included | VDD, mean over a line | 72.0 | 85.7 | 101.6 | 90 (tt) | uA | func, column |
+| Phase margin, integrating | 2 pF line, worse range | 64.6 | 63.3 | 60.5 | 60 | deg | pm, column |
+| Gain margin, integrating | worse range | 10.8 | 11.1 | 11.4 | 10 (own check) | dB | pm, column |
+| Phase margin, auto-zero loop | | 96.9 | 96.5 | 95.8 | 60 | deg | pm, column |
+| Phase margin, reset | worse range | 60.8 | 59.3 | 56.3 | 45 (own check) | deg | pm, column |
 | Bias and VREF start-up | supply ramps of 10 us and 1 ms | 15.5 | 10.2 | 6.0 | 20 | us | startup, column |
-| First line marked valid, against steady state | 10 us supply ramp, zero current | 0.87 | 1.23 | 0.94 | 1 (own check, unmet at tt) | mV | startup, column |
-| Supply ramp to the first valid line | | 445.6 | 445.6 | 445.6 | reported | us | startup, column |
-| Reset plus auto-zero time | | 6.24 | 6.24 | 6.24 | 2 (stretch) | us | func, column |
+| First line marked valid, against steady state | 10 us supply ramp, zero current | -0.10 | 0.09 | 0.03 | 1 (own check) | mV | startup, column |
+| Supply ramp to the first valid line | | 359.4 | 359.4 | 359.4 | reported | us | startup, column |
+| Reset plus auto-zero time | | 36.24 | 36.24 | 36.24 | 2 (stretch, missed) | us | func, column |
 | IREF pin level, lowest over a run | | 0.311 | 0.869 | 1.427 | 0.3 (own check) | V | func, column |
-| COL impedance while integrating | 4 pF / 12 pF, 10 kHz | 3050 / 3047 | 2736 / 2752 | 2478 / 2480 | 2500 (own check, out of reach) | ohm | noise, column |
-| Model against transistors, held output | five currents a range, worst | 0.034 | 0.034 | 0.048 | 2 | % of 1.5 V | model, model and column |
-| Model range ratio | parameters from block decks | 2.998 | 3.000 | 3.001 | 2.97 to 3.03 (own check) | | model_range, model |
-| OTA g_m in the column | integrating, OUT at VREF | 342 | 379 | 422 | | uS | model (its model_core deck), block |
-| Nulling ratio N | OTA copies on copies of the bias block | 200 | 204 | 207 | | | noise, column |
+| COL impedance while integrating | 4 pF / 12 pF, 10 kHz | 3066 / 3062 | 2759 / 2772 | 2505 / 2503 | 2500 (own check, out of reach) | ohm | noise, column |
+| Model against transistors, held output | five currents across both ranges, worst | 0.084 | 0.065 | 0.080 | 2 | % of 1.5 V | model, model and column |
+| Model range ratio | parameters from block decks | 2.998 | 2.999 | 3.000 | 2.97 to 3.03 (own check) | | model_range, model |
+| OTA g_m in the column | integrating, OUT at VREF | 340 | 376 | 418 | | uS | model (its model_core deck), block |
+| Nulling ratio N | OTA copies on copies of the bias block | 201 | 204 | 208 | | | noise, column |
 | VREF | | 1.179 | 1.203 | 1.220 | 1.16 to 1.24 (own check) | V | bias_dc in signoff/fbi_bias.toml, block |
 | Level shifter delay, slowest edge | OUT falling | 1.85 | 1.52 | 1.33 | 10 (own check) | ns | lvl_delay in signoff/fbi_lvlshift.toml, block |
 
-The COL impedance rows are the project's own and out of reach: the OTA's g_m in the column is 342 to 422 uS,
+The reset plus auto-zero time misses its stretch aim by design: the auto-zero window is 34 us so that the
+store settles within the line.
+
+The COL impedance rows are the project's own and out of reach: the OTA's g_m in the column is 340 to 418 uS,
 where about 560 uS would be needed, and doc/attempts holds the three attempts that show it within the supply
 and phase margin rows. Its gain error is inside the transfer rows.
 
-The readout noise terms, in uV rms at ss, tt and ff: skim source 327, 423 and 535; core (OTA and switches)
-161, 199 and 235; auto-zero store 115, 155 and 199; bias 347, 64 and 101; hold 61, 75 and 89; reset 27, 32 and
+The readout noise terms, in uV rms at ss, tt and ff: skim source 327, 423 and 534; core (OTA and switches)
+161, 199 and 235; auto-zero store 115, 154 and 198; bias 347, 64 and 98; hold 61, 75 and 89; reset 27, 32 and
 37; a reference sink at its floor 332, 250 and 238. The bias term at ss is much larger on the extracted bias
 than on its schematic (58 uV): the gate filter's bypass switch sits partly on there (design notes, Bias noise
 at ss).
@@ -152,21 +156,21 @@ V_held = A_sh (Q / C_int) / (1 + 1/L + t_pix / (2 R_bolo C_int A0)) + V_os, with
 where Q is the net charge integrated from RST falling to TRK falling, C_int is C_A or C_A + C_B, and A0 is
 the harmonic mean of the OTA's DC gain from VREF to the level that the line reaches. The model bench takes its
 parameters at each corner from block decks of the extracted core, the sample-and-hold and the skim source
-(`python3 model/bench.py model` under signoff), runs the transistor column over the five net currents of each
-range, runs the model over the currents that the transistor lines received, and prints the largest difference.
+(`python3 model/bench.py model` under signoff), runs the transistor column over five net currents across both
+ranges, runs the model over the currents that the transistor lines received, and prints the largest difference.
 
 Parameters and agreement from the model bench of the same run (block decks on the extracted cells):
 
 | Parameter | ss | tt | ff | Unit | Deck |
 |---|---|---|---|---|---|
-| g_m | 341.9 | 379.2 | 422.2 | uS | model_core |
-| A0 at OUT - VREF = -0.75, 0, +0.75 V | 49,300 / 42,700 / 20,600 | 44,300 / 38,300 / 15,500 | 42,000 / 35,700 / 8,200 | | model_core |
+| g_m | 339.8 | 376.1 | 418.0 | uS | model_core |
+| A0 at OUT - VREF = -0.75, 0, +0.75 V | 47,300 / 40,900 / 19,700 | 41,600 / 35,800 / 14,500 | 38,700 / 32,800 / 7,500 | | model_core |
 | C_A, C_B | 4.361, 8.823 | 3.968, 8.029 | 3.575, 7.233 | pF | model_core |
-| C_L (4 pF range) | 1.777 | 1.638 | 1.499 | pF | model_core |
-| A_sh | 0.9998 | 1.0000 | 1.0003 | | model_sh |
+| C_L (4 pF range) | 1.778 | 1.638 | 1.500 | pF | model_core |
+| A_sh | 0.9998 | 1.0001 | 1.0003 | | model_sh |
 | V_os | -0.24 | -0.35 | -0.53 | mV | model_sh |
 | I_skim | 10.000 | 10.000 | 10.000 | uA | skim_dc |
-| err_pct_fs | 0.034 | 0.034 | 0.048 | % of 1.5 V | limit 2 |
+| err_pct_fs | 0.084 | 0.065 | 0.080 | % of 1.5 V | limit 2 |
 
 The column's own offset after auto-zero is not in the model, so zero lines differ by it.
 
@@ -188,7 +192,7 @@ own script and signed off on its own.
 
 | Cell | Size (um) | Area (um2) | Own row (extracted, worst corner) | DRC, LVS |
 |---|---|---|---|---|
-| fbi_ota | 260 x 120 | 31,200 | g_m 317.6 uS at ff (at least 300) | clean, match |
+| fbi_ota | 260 x 120 | 31,200 | g_m 314.9 uS at ff (at least 300) | clean, match |
 | fbi_switches | 19.0 x 20.6 | 391 | 2.65 fC on COL at ff (at most 4) | clean, match |
 | fbi_capbank | 118.3 x 482.8 | 57,116 | (C_A + C_B) / C_A 3.0257 at ff (3.008 to 3.038) | clean, match |
 | fbi_core | 425.6 x 499.5 | 212,448 | capacitive range ratio 3.0232 (3.008 to 3.038) | clean, match |
@@ -211,8 +215,8 @@ Liberty loaded and 5 % early and late derates.
 | Figure | Value | Limit |
 |---|---|---|
 | Routing violations | 0 | 0 |
-| Worst slack, slow corner (1.08 V, 125 C) | 0.326 ns | at least 0 |
-| Worst slack, fast corner (1.32 V, -40 C) | 0.106 ns | at least 0 |
+| Worst slack, slow corner (1.08 V, 125 C) | 0.314 ns | at least 0 |
+| Worst slack, fast corner (1.32 V, -40 C) | 0.101 ns | at least 0 |
 | Die | 100.8 x 100.8 um | |
 
 The fast corner's worst path is a hold check on an output, whose budget in the SDC starts at the clock's mean

@@ -548,6 +548,9 @@ every corner shows a solved operating point or stops.
 
 ## Steady state of the store
 
+This entry belongs to the 16-cycle auto-zero. The window is now 136 cycles (The store within the line), and no
+bench uses the ratios below.
+
 The offset bench read its second line, while the store still moves a share of its remaining error in every
 line's auto-zero. `make settling CORNER=...` runs twelve zero lines at 4 pF (bench/records.toml, bench
 `settle`, extracted core, nominal sample, or with SAMPLES=2 the first two mismatch samples at tt) and fits
@@ -669,6 +672,9 @@ lies inside either cell, so none was dropped. Failures met on the way:
 
 ## First auto-zero and VALID after a reset
 
+This entry belongs to the 16-cycle auto-zero; with the long window one unmarked line is enough (First valid
+line with the long auto-zero).
+
 From a supply ramp the store starts far from its null, and 64 cycles of auto-zero are about two of its time
 constants. The sequencer now auto-zeroes for 1024 cycles after a reset (256 us, about nine time constants at
 tt), and the column decks, which start from a solved operating point, run a build with 64 cycles so their line
@@ -715,3 +721,146 @@ CI passed in 116.4 minutes and 227 CPU-minutes, so it misses its 100-minute aim 
 comes within 4 minutes of a 120-minute limit. KLU was left out, because it
 broke the operating point at -40 C on the schematic. The largest costs to cut are the ratio and offset
 mismatch runs (20 samples each) and the model bench's own run of the inl schedule.
+
+## The kick on the store
+
+Every auto-zero edge kicked the store through the OTA's cascode bias. The output cascodes were selected by their
+gates: a deselected NMOS cascode (XN6 or XN7, 80 um2 of gate) sat at VSS, and each AZ edge connected it to
+casc_n, which has 0.15 pF and a 1 uA refill. The level shifters also overlap AZ and AZB for a nanosecond or two,
+which shorted casc_n to VSS through the two gate switches. casc_n fell from 0.90 V to 0.55 V and took some
+400 ns to recover, and while it was low the selected NMOS cascode carried less than its PMOS partner, so the
+difference ran into AZN. Against VREF, which is what the nulling pair reads, the store stepped +0.80 mV when
+auto-zero started and -0.27 mV when it ended. (Read against ground, AZN also carries VREF's own movement at the
+edges, which is where the review's larger steps come from.)
+
+Both cascode pairs now keep their gates on casc_n and IBIAS, and AZ selects a pair through four small switches
+in their sources (XN10 and XN12 from fold_right, XP20 and XP22 from load_right). Nothing switches on casc_n or
+IBIAS any more. An overlap of AZ and AZB leaves both NMOS switches on and both PMOS switches off for a
+nanosecond, which splits the branch current and never joins OUT to AZN. A deselected pair's sources float up
+until it cuts off, so its output holds its charge. `make kick` (bench/kick.sp at tt on the schematic, three
+lines in the 4 pF range, with bench/post/kick.py) gave:
+
+| OTA | casc_n, lowest | Store step, auto-zero starts | Store step, auto-zero ends |
+|---|---|---|---|
+| gate steering (the same deck on commit 067152f) | 0.554 V | +0.80 mV | -0.27 mV |
+| source steering | 0.887 V | +0.11 to +0.13 mV | -0.09 mV |
+
+doc/plots/kick.png (doc/plots/kick_png.py from the two runs) shows casc_n and the store around one edge of each
+kind. What is left when auto-zero ends is the deselected pair's sources charging from AZN, a few fC that taper
+off over the line, and the switches' own charge. The OTA layout was redrawn with the four switches between the
+cascodes of each row; fbi_ota and fbi_core sign off (DRC, LVS and their rows).
+
+## The store within the line
+
+With a 16-cycle auto-zero the store moved about 13 % of its error a line (its time constant N C_az / g_m is
+20 to 30 us), so a line's kick was multiplied some six times in steady state and every line figure leaned on a
+settling ratio typed in from an outside run. N C_az cannot fall: the store's noise term goes as
+1 / sqrt(N C_az) and the noise rows have no room for it at ff. The auto-zero window is therefore 136 cycles
+(34 us), and a line 275 cycles (68.75 us), within the 69.4 us of a 480-row frame at 30 Hz. `make settling`
+(bench/records.toml, bench `settle`, eight zero lines at 4 pF, extracted core) gave:
+
+| Run | Line 1 | Line 2 | Line 3 | Line 4 | Lines 5 to 8 |
+|---|---|---|---|---|---|
+| tt, nominal | 0.371 mV | 0.226 | 0.200 | 0.186 | 0.176 (line 5 only) |
+| ss, nominal | 8.466 mV | 0.803 | 0.903 | 0.927 | 0.924 to 0.932 |
+| tt, sample 1 | -0.182 mV | -0.324 | -0.344 | -0.353 | -0.352 to -0.355 |
+| tt, sample 2 | -0.324 mV | -0.465 | -0.486 | -0.495 | -0.494 to -0.498 |
+| tt, sample 3 | -0.281 mV | -0.446 | -0.474 | -0.484 | -0.485 to -0.487 |
+
+The tt and ss nominal rows were run with the sequencer and a 1 nF skim hold, the samples with the playback
+below and the 1 uF hold. The store now keeps about 0.3 of its error a line (0.301 to 0.309 over the three
+samples), and the third line is within 0.03 mV of the lines after it. The first line after the operating point
+still reads apart, by 8 mV at ss, as it did with the short auto-zero; its cause is not traced, and no figure
+reads it.
+
+The offset bench now runs four zero lines and takes the steady state from the last three, with the ratio of
+their two steps fitted in the same run, y_inf = y_4 + (y_4 - y_3) r / (1 - r) (bench/post/column.py,
+`settled`). On sample 3 that gives -0.491 mV against -0.486 for the mean of lines 5 to 8, and a test holds the
+method to that run (tests/cases/settle_tt_sample3.txt). The project row `offset_settled` holds the third line
+within 0.1 mV of that steady state at every corner (nominal, `signoff sim signoff/fbi_column.toml offset
+--samples 0`): 0.015 mV at tt, -0.041 at ss and -0.001 at ff. The project row `offset_6mv` holds the offset's
+mean and 3 sigma to 6 mV. No settling ratio is typed in any more.
+
+**The held skim current leaked.** With the store settled, the zero lines still fell by 6 uV a line at ff
+without end (`make settling CORNER=ff_3v6_85`: -0.008 mV on line 1, -0.037 on line 8, fitted ratio 0.99). Cause:
+rshunt's 1e12 Ohm from the bench's 1 nF skim hold to ground, a 1000 s time constant, so the held skim current,
+and with it the bench bolometer's conductance, fell by 7 ppm a line. Fix: the hold is 1 uF behind a 1 Ohm
+switch, which leaves 7 ppb a line and still tracks within 1 us.
+
+**The sequencer's counter was too narrow for the deck build.** The counter width came from the longer of the
+first auto-zero and the integration, and the deck build's first auto-zero is 64 cycles, so its 7-bit counter
+ended every 136-cycle auto-zero after 8 cycles. Fix: the width covers every phase length. tests/test_playback.py
+holds the rig's line timing to the reset edges of an Icarus run of the deck build.
+
+## First valid line with the long auto-zero
+
+The startup bench runs the column from a 10 us supply ramp with the product's sequencer (1024-cycle first
+auto-zero) through four zero lines, and reads the first line that VALID marks against the steady state that it
+and the two lines after it settle to (`signoff sim signoff/fbi_column.toml startup`, bias and shifters
+extracted):
+
+| Corner | Line 1 | First valid (line 2) | Line 3 | Line 4 | Ratio a line | first_valid_error |
+|---|---|---|---|---|---|---|
+| tt | 0.560 mV | 0.295 | 0.254 | 0.232 | 0.52 | 0.086 mV |
+| ss | 3.146 mV | 0.898 | 0.969 | 0.981 | 0.20 | -0.104 mV |
+
+From the ramp, the first line after the long auto-zero reads 2.1 mV off at ss, the slowest case, and the
+second line 0.1 mV, so the sequencer leaves one line unmarked (SETTLE_LINES = 1) and VALID first rises 359 us
+after the ramp starts. At tt the lines after a ramp settle by about half a line, slower than the store,
+because the bias block's gate filter (20 MOhm and 4.8 pF, about 100 us) is still settling. The post therefore
+accepts ratios up to 0.8 a line before it calls the lines unsettled.
+
+## Sequencer playback in the column benches
+
+A 155-cycle line cost some 41 CPU-seconds on the extracted core, and the long line would have cost about half
+as much again, with ratio and offset running 20 samples each. Most of the time steps went to the clock: the
+4 MHz pulse that feeds the sequencer's bridge puts four breakpoints in every cycle, and ngspice restarts its step
+small after each. The offset deck at tt on the schematic (`tools/run_deck.py`, three lines) took 51.8 s with
+24,364 time points; with the sequencer's outputs played back as PWL sources and no clock it took 19.8 s with
+6,985 time points, and the held values agreed within 1.2 uV. A digital clock source (XSPICE d_osc) with the RTL
+still acting halved the time too, but failed with "timestep too small" at sequencer edges in some runs (maximum
+steps of 10 and 40 ns), so it was dropped.
+
+The benches that judge the logic with the analog column keep the RTL in the loop: func, the startup bench's
+column run and the kick record. ratio, offset, inl, ripple, the model bench's column run and the settling record
+play the sequencer back from bench/rig/playback.spice, which tools/playback.py writes from an Icarus run of the
+deck build (tb/fbi_seq_trace.sv). tests/test_playback.py regenerates it and fails on any difference, so a change
+to the RTL's timing fails the test until the playback is written again (`make playback`).
+
+The model bench ran the inl bench's eleven-line schedule a second time. signoff runs each bench on its own and
+shares no results, so the model's comparison cannot read the inl bench's lines, and offset and ratio cannot
+share one deck either. The model bench now runs its own six lines (bench/model_column.sp): a first line at zero
+and five currents across both ranges (-1/2 at 4 pF, -1/4 at 12 pF, 0, +1/4 at 12 pF, +1/2 at 4 pF). At ss it
+gave err_pct_fs 0.084 % (`signoff sim signoff/fbi_column.toml model --corner ss_3v0_m40`).
+
+## CI time with the long line
+
+Two clean clones of commit 9cf3273, each with shared/ beside it, ran `.ci/run` side by side with CI=true, an
+empty HOME and `/usr/bin/time -v`, one pinned to two cores and one to the other six:
+
+| Run | Wall | CPU, user and system | Result |
+|---|---|---|---|
+| `taskset -c 2-7 bash .ci/run` | 30.9 min | 144.3 min | exit 0; 114 tests passed; every drawn cell SIGNOFF PASS; fbi_column SIGNOFF OPEN on its pending rows only |
+| `taskset -c 0,1 bash .ci/run` | 69.2 min | 135.7 min | the same |
+
+Per bench, the sum of the wall seconds of its runs in the run folders (on a loaded machine, so roughly CPU
+seconds), six-core run and two-core run:
+
+| Bench | Runs | Six cores | Two cores |
+|---|---|---|---|
+| ratio | 22 | 1921 s | 1813 s |
+| startup | 3 | 1689 s | 1620 s |
+| offset | 23 (20 samples, nominal at three corners) | 1658 s | 1432 s |
+| inl | 3 | 553 s | 572 s |
+| func | 3 | 506 s | 510 s |
+| model | 3 | 506 s | 482 s |
+| ripple | 3 | 502 s | 433 s |
+| noise | 3 | 354 s | 332 s |
+| pm | 3 | 207 s | 196 s |
+| model_range | 3 | 205 s | 205 s |
+| flow | 1 | 51 s | 54 s |
+
+Against the previous clean-clone run (227 CPU-minutes, 116.4 minutes on two cores) the total falls by some 85
+CPU-minutes although each line is 1.8 times longer: ratio from 4500 to 1900 s, offset from 3019 to 1660 s with
+a fourth line and three more runs, and model from 1816 to 506 s. The startup bench, which keeps the RTL and its
+1024-cycle first auto-zero, is now the second largest.
