@@ -250,7 +250,8 @@ run exists but the row is not met yet, and the row stands in ``signoff/pending``
        first valid line fit their settling within their own runs; no ratio is typed in. One line after a reset
        is left unmarked.
      - ``offset`` (four lines, project rows ``offset_6mv`` and ``offset_settled``); ``startup``
-       (``first_valid_line``); ``test_offset_method_matches_a_long_run_of_one_sample`` (sample 3, eight lines).
+       (``first_valid_line``), and outside CI over 20 mismatch samples at ss (design notes, First valid line
+       with the long auto-zero); ``test_offset_method_matches_a_long_run_of_one_sample`` (sample 3, eight lines).
    * - W4
      - Every AZ edge put a discharged cascode gate onto casc_n and the AZ/AZB overlap shorted it to VSS:
        casc_n fell to 0.55 V and the store stepped +0.80 and -0.27 mV against VREF at each edge.

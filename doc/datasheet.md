@@ -67,7 +67,8 @@ about 0.3 of its error, so any line's zero reading is within 0.03 mV of the next
 a start (`make settling`, tt, extracted core). After rst_ni is released, or after a reset in the middle of a
 line, the first auto-zero lasts 1024 cycles (256 us), about ten time constants, so the store settles from a
 supply ramp. The first line after it still reads apart at -40 C (2.1 mV at ss from a 10 us ramp), and the
-second within 0.11 mV of the steady state at every corner (startup bench, `first_valid_line`). VALID therefore
+second within 0.11 mV of the steady state at every corner (startup bench, `first_valid_line`) and within
+0.3 mV over 20 mismatch samples at ss, where the first line read up to 44 mV off. VALID therefore
 stays low over the first line after a reset and first rises on the second, 359 us after the start of a 10 us
 supply ramp.
 

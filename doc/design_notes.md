@@ -810,6 +810,19 @@ after the ramp starts. At tt the lines after a ramp settle by about half a line,
 because the bias block's gate filter (20 MOhm and 4.8 pF, about 100 us) is still settling. The post therefore
 accepts ratios up to 0.8 a line before it calls the lines unsettled.
 
+The number of unmarked lines was checked at the slowest corner over mismatch (`signoff sim
+signoff/fbi_column.toml startup --corner ss_3v0_m40 --samples 20`, outside CI). The first line after the long
+auto-zero read 0.2 to 44 mV off (sample 16), so it must stay unmarked. In 19 samples the first valid line read
+-0.28 to +0.03 mV from the steady state of its run, mean -0.09 mV and sigma 0.09 mV, so mean and 3 sigma span
+-0.36 to +0.18 mV. In sample 10 the lines were still falling 0.05 mV a line (1.388, 1.337, 1.282 mV on lines 2
+to 4), four lines could not tell its steady state, and the post failed, as it should. The same sample's column
+deck run for nine lines gave 1.468, 1.388, 1.337, 1.282, 1.243, 1.205, 1.184, 1.163 and 1.154 mV, heading to about
+1.14 mV, so its first valid line is some 0.25 mV off. In that run the bias block's filtered node sat 3.5 mV
+below the replica when the first auto-zero ended and crept up with a time constant of about 200 us, with the
+bypass off from the start: the bypass lets go before the filter has settled in that die. One unmarked line is
+therefore enough for every sample run, and the slow settling of the filter belongs with the bias filter's
+release by the start-up (architecture, The bias filter).
+
 ## Sequencer playback in the column benches
 
 A 155-cycle line cost some 41 CPU-seconds on the extracted core, and the long line would have cost about half
