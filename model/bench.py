@@ -19,19 +19,12 @@ class BenchFailure(Exception):
     pass
 
 
-def simulate(settings, name, deck, parameters=()):
-    try:
-        return run_deck.simulate_cells(settings, name, deck, parameters)
-    except run_deck.CommandBenchError as error:
-        raise BenchFailure(str(error)) from None
-
-
 def fetch_parameters(settings):
-    _, narrow = simulate(settings, "core_4p", "bench/block/model_core.sp", ["wide=0"])
-    _, wide = simulate(settings, "core_12p", "bench/block/model_core.sp", ["wide=1"])
+    _, narrow = run_deck.simulate_cells(settings, "core_4p", "bench/block/model_core.sp", ["wide=0"])
+    _, wide = run_deck.simulate_cells(settings, "core_12p", "bench/block/model_core.sp", ["wide=1"])
     parameters, extra = fit.core(narrow, wide)
-    parameters.update(fit.sample_hold(simulate(settings, "sh", "bench/block/model_sh.sp")[1]))
-    parameters.update(fit.skim(simulate(settings, "skim", "bench/block/skim_dc.sp")[1]))
+    parameters.update(fit.sample_hold(run_deck.simulate_cells(settings, "sh", "bench/block/model_sh.sp")[1]))
+    parameters.update(fit.skim(run_deck.simulate_cells(settings, "skim", "bench/block/skim_dc.sp")[1]))
     for name, value in parameters.items():
         print(f"parameter {name} {value:.6g} {UNITS.get(name, '')}".rstrip())
     print(f"C_L in the 12 pF range {extra['c_l_12p']:.6g} F, MIM factor {extra['mimk']:.4f}")
@@ -68,7 +61,7 @@ def model_bench(settings):
     parameters, _ = fetch_parameters(settings)
 
     # transistors: a first line at zero, then five currents across both ranges
-    folder, _ = simulate(settings, "column", "bench/model_column.sp")
+    folder, _ = run_deck.simulate_cells(settings, "column", "bench/model_column.sp")
     try:
         found = column.expect(column.read_waves(folder / "waves.txt"), 6)
     except column.BenchError as error:

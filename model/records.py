@@ -70,7 +70,7 @@ def main():
     try:
         parameters, mim = read_parameters(arguments.log)
         arguments.outdir.mkdir(parents=True, exist_ok=True)
-        settings = {"SIGNOFF_DIR": str(arguments.outdir)}
+        settings = {"SIGNOFF_DIR": arguments.outdir}
         print(f"Model records from {arguments.log}\n")
         print("Linearity sweep\n")
         print("\n".join(linearity(settings, parameters, mim)))
