@@ -51,18 +51,18 @@ BSERVO servo 0 I = V(servo_on) * 1e-6 * (V(xcol.out) - V(vref))
 CSERVO servo 0 1e6
 BHOLD col 0 I = V(servo_on) * 1e-9 * V(servo)
 
-XCOL col out_h vref iref isk_dump cref az rst sel trk rng vddl vdd 0 fbi_column
+XCOL col out_h vref iref isk_dump cref az rst sel trk rng filt bgood vddl vdd 0 fbi_column
 XNEXT out_h 0 cap_cmim w=25.765u l=25.765u
 
 * nulling ratio N: short-circuit output current for a signal at INN and at AZN, OUT selected. Each copy
 * runs from its own copy of the bias block, so N follows the column's g_m over the corners.
 VNREF nref 0 1.2
 VNAZB nazb 0 {vdd}
-XNB1 n1ib vdd n1vref vdd 0 fbi_bias
+XNB1 n1ib vdd n1vref n1bgood vdd vddl vdd 0 fbi_bias
 XN1 n1out nref n1inn nref 0 nazb n1ib vdd 0 fbi_ota
 VN1OUT n1out 0 1.2
 VN1IN n1inn 0 DC 1.2 AC 1
-XNB2 n2ib vdd n2vref vdd 0 fbi_bias
+XNB2 n2ib vdd n2vref n2bgood vdd vddl vdd 0 fbi_bias
 XN2 n2out n2azn nref nref 0 nazb n2ib vdd 0 fbi_ota
 VN2OUT n2out 0 1.2
 VN2AZ n2azn 0 DC 1.2 AC 1

@@ -2,14 +2,15 @@
 
 * A copy of fbi_column's body with both ends of the core's two break resistors brought out as ports, so
 * the loops can be broken there. tests/test_decks.py holds every line to spice/fbi_column.spice.
-.subckt pm_column COL OUT_H VREF IREF ISK_DUMP CREF AZ RST SEL TRK RNG VDDL VDD VSS out ota_out azn ota_azn
+.subckt pm_column COL OUT_H VREF IREF ISK_DUMP CREF AZ RST SEL TRK RNG FILT BGOOD VDDL VDD VSS out ota_out azn ota_azn
 XLCREF CREF cref_h crefb_h VDDL VDD VSS fbi_lvlshift
 XLAZ   AZ   az_h   azb_h   VDDL VDD VSS fbi_lvlshift
 XLRST  RST  rst_h  rstb_h  VDDL VDD VSS fbi_lvlshift
 XLSEL  SEL  sel_h  selb_h  VDDL VDD VSS fbi_lvlshift
 XLTRK  TRK  trk_h  trkb_h  VDDL VDD VSS fbi_lvlshift
 XLRNG  RNG  rng_h  rngb_h  VDDL VDD VSS fbi_lvlshift
-XBIAS ib_ota ib_sh VREF VDD VSS fbi_bias
+XLFILT FILT filt_h filtb_h VDDL VDD VSS fbi_lvlshift
+XBIAS ib_ota ib_sh VREF BGOOD filt_h VDDL VDD VSS fbi_bias
 XCORE COL out ota_out cb azn ota_azn VREF az_h azb_h ib_ota rst_h rstb_h cref_h crefb_h rng_h rngb_h VDD VSS fbi_core
 XSKIM COL ISK_DUMP IREF sel_h selb_h VDD VSS fbi_skim
 XSH   out OUT_H trk_h trkb_h ib_sh VDD VSS fbi_sh
@@ -24,6 +25,8 @@ XWRS   rst_h  VSS cparasitic c=15f
 XWSL   sel_h  VSS cparasitic c=15f
 XWTK   trk_h  VSS cparasitic c=15f
 XWRG   rng_h  VSS cparasitic c=15f
+XWFL   filt_h VSS cparasitic c=15f
+XWBG   BGOOD  VSS cparasitic c=50f
 .ends pm_column
 
 * the column's bench around the copy; the switch states are DC levels on the 1.2 V controls, set by
@@ -39,6 +42,7 @@ VRST rst 0 {vddl*resetting}
 VSEL sel 0 {vddl*integrate}
 VTRK trk 0 {vddl*integrate}
 VRNG rng 0 {vddl*wide}
+VFILT filt 0 {vddl}
 IREF iref 0 30u
 RIREF iref 0 100meg
 EDUMP dump_s 0 vref 0 1
@@ -49,7 +53,7 @@ RDRV vdet_p vdet 100
 RBOLO col vdet 100k
 XLINE col 0 cparasitic c=2p
 XNEXT out_h 0 cap_cmim w=25.765u l=25.765u
-XCOL col out_h vref iref isk_dump cref az rst sel trk rng vddl vdd 0 out ota_out azn ota_azn pm_column
+XCOL col out_h vref iref isk_dump cref az rst sel trk rng filt bgood vddl vdd 0 out ota_out azn ota_azn pm_column
 
 * DC path for the integrator, open at every frequency of the sweep
 LDC out col 1e9

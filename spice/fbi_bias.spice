@@ -1,5 +1,5 @@
 * fbi_bias: beta multiplier with start-up, bias sinks and 1.2 V reference
-.subckt fbi_bias IB_OTA IB_SH VREF VDD VSS
+.subckt fbi_bias IB_OTA IB_SH VREF BGOOD FILT VDDL VDD VSS
 
 * core mirror, degenerated against its own noise
 * The resistor wells and the gate capacitor go to VDD, so 1 MHz ripple on VDD moves the
@@ -42,16 +42,9 @@ XRF replica filtered VSS rhigh w=0.5u l=6760u b=0 ; 20 M, 1.6 kHz with XCF
 XCF1 filtered VSS cap_cmim w=40u l=40u ; 2.4 pF
 XCF2 filtered VSS cap_cmim w=40u l=40u ; 2.4 pF
 
-* The filter would take 100 us to charge, so a comparator shorts XRF while
-* filtered is more than about 8 mV below replica (power-up and supply steps).
-XMCT ctail ngate VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; 0.1 uA tail
-XMCA cleft replica ctail VSS sg13_hv_nmos w=4u l=2u ng=1 ; input pair
-XMCB cright filtered ctail VSS sg13_hv_nmos w=5u l=2u ng=1 ; 1.25 times wider, 8 mV offset
-XMCL cleft cleft VDD VDD sg13_hv_pmos w=2u l=2u ng=1 ; mirror load
-XMCR cright cleft VDD VDD sg13_hv_pmos w=2u l=2u ng=1 ; mirror load
-XMCO bypass cright VDD VDD sg13_hv_pmos w=2u l=2u ng=1 ; output stage
-XMCS bypass ngate VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; 0.1 uA pull-down
-XMSW filtered bypass replica VDD sg13_hv_pmos w=2u l=0.5u ng=1 ; bypass switch, a few k when on
+* The sequencer shorts XRF until the bias is good and a count has passed (FILT low),
+* so VREF comes up with the core and the filter then starts from replica.
+XMSW filtered FILT replica VDD sg13_hv_pmos w=0.5u l=0.5u ng=1 ; bypass, tens of k on, small so its release moves filtered little
 
 * follower
 XMF VDD filtered VREF VSS sg13_hv_nmos w=8u l=4u ng=2 ; 1.1 uA, area for 1/f
@@ -69,4 +62,34 @@ XMO5 cota ngate VSS VSS sg13_hv_nmos w=20u l=2u ng=2 ; 1 uA unit
 XMO6 csh ngate VSS VSS sg13_hv_nmos w=20u l=2u ng=2 ; 1 uA unit
 XMKO IB_OTA VREF cota VSS sg13_hv_nmos w=20u l=1u ng=2 ; cascode, keeps 0.4 V on the mirror
 XMKS IB_SH VREF csh VSS sg13_hv_nmos w=4u l=1u ng=1 ; cascode, same density as XMKO
+* Supply sense: VDD / 1.28 against replica, about 2.8 V rising and 2.65 V falling. While the
+* supply is too low for the reference branch, replica sits within 0.5 V of VDD, so the sense
+* reads low at every lower VDD.
+XRD1A VDD dtop VSS rhigh w=0.5u l=193u b=0 ; 0.57 M, shorted once good for the hysteresis
+XRD1B dtop vdiv VSS rhigh w=0.5u l=700u b=0 ; 2.1 M
+XRD2 vdiv VSS VSS rhigh w=0.5u l=3164u b=0 ; 9.4 M, about 0.25 uA through the divider
+XMCT ctail ngate VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; 50 nA tail
+XMCA cleft replica ctail VSS sg13_hv_nmos w=4u l=2u ng=1 ; input pair
+XMCB cright vdiv ctail VSS sg13_hv_nmos w=4u l=2u ng=1 ; input pair
+XMCL cleft cleft VDD VDD sg13_hv_pmos w=2u l=2u ng=1 ; mirror load
+XMCR cright cleft VDD VDD sg13_hv_pmos w=2u l=2u ng=1 ; mirror load
+XMCO vok cright VDD VDD sg13_hv_pmos w=2u l=2u ng=1 ; output stage, high when vdiv is above replica
+XMCS vok ngate VSS VSS sg13_hv_nmos w=2u l=2u ng=1 ; 50 nA pull-down, low while the core is off
+XMVN vokb vok VSS VSS sg13_hv_nmos w=0.5u l=1u ng=1 ; inverter
+XMVP vokb vok VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1 ; inverter
+XMHY dtop vokb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 ; hysteresis switch
+
+* Delay: dly rides on VDD through XCDL, so it starts high on any ramp, and a 3 nA sink takes it
+* down to the inverter's threshold some 250 us after the supply is good.
+XCDL VDD dly cap_cmim w=28.285u l=28.285u ; 1.2 pF
+XMDP dly vok VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1 ; holds dly at VDD while the supply is low
+XMDN dly ngate VSS VSS sg13_hv_nmos w=2u l=36u ng=1 ; 1/360 of XMN1, wide and long so the delay spreads less over the corners
+XMJP bgh dly VDD VDD sg13_hv_pmos w=0.5u l=4u ng=1 ; long, limits the crowbar while dly passes slowly
+XMJN bgh dly VSS VSS sg13_hv_nmos w=0.5u l=4u ng=1 ; long
+
+* bias-good to the 1.2 V side: a thick-oxide inverter on VDDL, then a core inverter
+XMKN bgl bgh VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 ; takes the 3.3 V gate
+XMKP bgl bgh VDDL VDDL sg13_hv_pmos w=2u l=0.45u ng=1 ; holds bgl high while VDD is off
+XMLN BGOOD bgl VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; output inverter
+XMLP BGOOD bgl VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 ; output inverter
 .ends fbi_bias

@@ -9,7 +9,8 @@ VSH sh 0 2.0
 * auto-zero store and line on VREF
 XCREF vref 0 cap_cmim w=150u l=150u
 
-XBIAS ota sh vref vdd 0 fbi_bias
+XBIAS ota sh vref bgood vdd vddl vdd 0 fbi_bias
+VDDL vddl 0 {vddl}
 
 .control
 op
@@ -25,8 +26,10 @@ let x = -i(vdd)*1e6
 echo "idd_ua = $&x"
 let x = v(xbias.sense)
 echo "startup_sense_v = $&x"
-let x = v(vdd) - v(xbias.bypass)
-echo "bypass_off_margin_v = $&x"
+let x = v(bgood)
+echo "bgood_v = $&x"
+let x = (v(xbias.vdiv) - v(xbias.replica))*1e3
+echo "sense_margin_mv = $&x"
 
 * compliance from 1.5 V to VDD - 0.3 V, both pins together
 let vtop = v(vdd) - 0.3

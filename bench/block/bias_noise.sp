@@ -8,7 +8,8 @@ XPOTA ota ota vdd vdd sg13_hv_pmos w=8u l=2u ng=2
 XPSH sh sh vdd vdd sg13_hv_pmos w=2u l=2u ng=1
 XCREF vref 0 cap_cmim w=150u l=150u
 
-XBIAS ota sh vref vdd 0 fbi_bias
+XBIAS ota sh vref bgood vdd vddl vdd 0 fbi_bias
+VDDL vddl 0 {vddl}
 
 .control
 noise v(vref) VDD dec 100 1 10meg

@@ -2,7 +2,8 @@
 
 * supplies and bias
 VDD vdd 0 {vdd}
-XBIAS ib_ota ib_sh vref vdd 0 fbi_bias
+XBIAS ib_ota ib_sh vref bgood vdd vddl vdd 0 fbi_bias
+VDDL vddl 0 {vddl}
 
 * switch controls at their integrate levels, range by wide
 .param wide=0

@@ -3,7 +3,7 @@
 * supplies and bias
 VDD vdd 0 {vdd}
 VDDL vddl 0 {vddl}
-XBIAS ib_ota ib_sh vref vdd 0 fbi_bias
+XBIAS ib_ota ib_sh vref bgood vdd vddl vdd 0 fbi_bias
 
 * OTA output stand-in: at VREF through reset, then a 32 us ramp to VREF plus level, held by TRK falling
 .param level=0 tstart=4u tpix=32u

@@ -6,7 +6,7 @@ VDDL vddl 0 {vddl}
 * bias with the OTA's diode on IB_OTA and the store on VREF
 XPOTA ota ota vdd vdd sg13_hv_pmos w=8u l=2u ng=2
 XCREF vref 0 cap_cmim w=150u l=150u
-XBIAS ota ibsh vref vdd 0 fbi_bias
+XBIAS ota ibsh vref bgood vdd vddl vdd 0 fbi_bias
 
 * quiet OTA output stand-in, tracking
 VIN src 0 1.2

@@ -98,6 +98,7 @@ XBRST  rst  s_rst  vddl vss sg13g2_buf_2
 XBSEL  sel  s_sel  vddl vss sg13g2_buf_2
 XBTRK  trk  s_trk  vddl vss sg13g2_buf_2
 XBRNG  rng  s_rng  vddl vss sg13g2_buf_2
+XBFILT filt s_filt vddl vss sg13g2_buf_2
 
 * reference current and skim dump, held at VREF through the ammeter
 IREF iref vss 30u
@@ -173,5 +174,5 @@ VMIM mimk 0 {mimk}
 XLINE col vss cparasitic c=2p
 
 * the column and its next stage
-XCOL col out_h vref iref isk_dump cref az rst sel trk rng vddl vdd vss fbi_column
+XCOL col out_h vref iref isk_dump cref az rst sel trk rng filt bgood vddl vdd vss fbi_column
 XNEXT out_h vss cap_cmim w=25.765u l=25.765u
