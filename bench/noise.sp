@@ -14,6 +14,7 @@ VRST rst 0 0
 VSEL sel 0 {vddl}
 VTRK trk 0 {vddl}
 VRNG rng 0 0
+VFILT filt 0 {vddl}
 VMIM mimk 0 {mimk}
 
 * reference current, skim dump at VREF

@@ -6,7 +6,7 @@
 * bench settings
 .param tclk=250n t0=16.375u tline={275*tclk} tend={34.375u+tshift} tpix_us=32 tshift=0
 .param tramp=0 tskim=10u
-.param vpulse=1.0 rdrv=100 rdrv_meg={rdrv*1e-6}
+.param vpulse=1.0 rdrv=100 rdrv_meg={rdrv*1e-6} vp_sel=0
 .param mimk={cap_carea/1.5e-15}
 .param nline=1
 .param r1=0 r2=0 r3=0 r4=0 r5=0 r6=0 r7=0 r8=0 r9=0 r10=0 r11=0 r12=0
@@ -117,7 +117,7 @@ VHOLD hold_read 0 PWL(0 1 {tskim} 1 {tskim+10n} 0)
 CHOLD isk_held 0 1u
 
 * row driver, VDET = VREF - vpulse, 20 ns edges through its output resistance
-VP vp 0 PWL(0 0
+VP vps 0 PWL(0 0
 + {trs1+250n} 0 {trs1+270n} {a1} {trs1+tend} {a1} {trs1+tend+20n} 0
 + {trs2+250n} 0 {trs2+270n} {a2} {trs2+tend} {a2} {trs2+tend+20n} 0
 + {trs3+250n} 0 {trs3+270n} {a3} {trs3+tend} {a3} {trs3+tend+20n} 0
@@ -130,6 +130,11 @@ VP vp 0 PWL(0 0
 + {trs10+250n} 0 {trs10+270n} {a10} {trs10+tend} {a10} {trs10+tend+20n} 0
 + {trs11+250n} 0 {trs11+270n} {a11} {trs11+tend} {a11} {trs11+tend+20n} 0
 + {trs12+250n} 0 {trs12+270n} {a12} {trs12+tend} {a12} {trs12+tend+20n} 0)
+* From a supply ramp bias-good sets when the lines start, so such a deck (vp_sel=1) takes the pulse
+* from SEL, which the sequencer raises with reset and drops after the hold, instead of from the schedule.
+RVPSEL sel vp_sel_rc 2k
+CVPSEL vp_sel_rc 0 10p
+BVP vp 0 V = {vp_sel} * {vpulse} * V(vp_sel_rc) / {vddl} + (1 - {vp_sel}) * V(vps)
 BDET vdet_s 0 V = V(vref) - V(vp)
 RDRV vdet_s vdet {rdrv}
 
