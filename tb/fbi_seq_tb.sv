@@ -8,11 +8,16 @@ module fbi_seq_tb;
   localparam int RESET_CYCLES = 8;
   localparam int INT_CYCLES = 128;
   localparam int SETTLE_LINES = 1;
+  localparam int FILTER_CYCLES = 256;
   localparam real TOLERANCE = 1e-6;
   localparam real FLOOR = 1e-9;  // V, for the pulse at zero net current
   localparam int PULSES = 12;
-  localparam int COMPLETE_LINES = 10;
+  localparam int LINE_STARTS = 22;
+  localparam int COMPLETE_LINES = 17;
   localparam int CUT_LINES = 2;
+  localparam int FLAG_CUT_LINES = 2;
+  localparam string FLAG_FALLS = "integrate, auto-zero with VALID, reset, gap with VALID";
+  localparam int FLAG_WAIT = 300;
 
   // switch vector {CREF, AZ, RST, TRK, SEL}
   localparam logic [4:0] OPEN = 5'b00000;
@@ -25,14 +30,15 @@ module fbi_seq_tb;
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic range_in = 1'b0;
-  logic cref, az, rst, sel, trk, rng, valid, sync;
+  logic bgood = 1'b0;
+  logic cref, az, rst, sel, trk, rng, valid, sync, filt;
   real i_bolo, v_held, t_pix;
   int holds;
-  int unsigned failures = 0, lines = 0, cut_lines = 0;
+  int unsigned failures = 0, lines = 0, cut_lines = 0, flag_cut_lines = 0;
 
   fbi_seq dut (
-      .clk_i(clk), .rst_ni(rst_n), .range_i(range_in), .cref_o(cref), .az_o(az), .rst_o(rst),
-      .sel_o(sel), .trk_o(trk), .rng_o(rng), .valid_o(valid), .sync_o(sync)
+      .clk_i(clk), .rst_ni(rst_n), .range_i(range_in), .bgood_i(bgood), .cref_o(cref), .az_o(az),
+      .rst_o(rst), .sel_o(sel), .trk_o(trk), .rng_o(rng), .valid_o(valid), .sync_o(sync), .filt_o(filt)
   );
 
   fbi_column_model model (
@@ -140,8 +146,13 @@ module fbi_seq_tb;
   bit integrating = 1'b0;
   logic range_latched = 1'b0, line_range;
   int line_pulse = 0, holds_at_start = 0;
-  logic expected_range[PULSES];
-  event autozero_started, integrate_started, idle_stop_started;
+  logic expected_range[LINE_STARTS];
+  logic [1:0] synchronizer = 2'b00;
+  bit flag_last = 1'b0;
+  bit leaving = 1'b0;
+  string flag_falls = "";
+  logic filt_expected = 1'b0;
+  event autozero_started, integrate_started, idle_stop_started, reset_started;
 
   task automatic check_hold();
     real expected;
@@ -154,7 +165,7 @@ module fbi_seq_tb;
                      expected, net_current[line_pulse % PULSES] * 1e9, line_range));
     if (rng !== line_range)
       fail($sformatf("pulse %0d: RNG is %b at the hold, latched %b", line_pulse, rng, line_range));
-    wanted = expected_range[line_pulse % PULSES];
+    wanted = expected_range[line_pulse];
     if (!$isunknown(wanted) && line_range !== wanted)
       fail($sformatf("pulse %0d took range %b, expected %b", line_pulse, line_range, wanted));
     lines++;
@@ -171,30 +182,66 @@ module fbi_seq_tb;
     first_autozero = 1'b1;
     last_closed = CREF | AZ;
     phase_edges = 0;
+    synchronizer = 2'b00;
+    flag_last = 1'b0;
+    leaving = 1'b0;
+    filt_expected = 1'b0;
   end
 
   // Outputs are compared 1 ns after each rising edge against their values just before it.
   always @(posedge clk) begin
     logic [4:0] before_edge, after_edge, closed, opened;
-    logic [7:0] outputs;
-    logic rng_before, range_sampled;
-    bit in_reset;
+    logic [8:0] outputs;
+    logic rng_before, range_sampled, flag_sampled;
+    bit in_reset, flag, waiting, cutting;
     int cycles;
     in_reset = !rst_n;
     before_edge = {cref, az, rst, trk, sel};
     rng_before = rng;
     range_sampled = range_in;
+    flag_sampled = bgood;
     #1;
     after_edge = {cref, az, rst, trk, sel};
     closed = after_edge & ~before_edge;
     opened = before_edge & ~after_edge;
-    outputs = {cref, az, rst, trk, sel, rng, valid, sync};
+    outputs = {cref, az, rst, trk, sel, rng, valid, sync, filt};
 
     if ($isunknown(outputs)) fail("an output is unknown");
     else if (in_reset) begin
-      if (outputs !== {CREF | AZ, 3'b000}) fail("outputs left the reset state in reset");
+      if (outputs !== {CREF | AZ, 4'b0000}) fail("outputs left the reset state in reset");
     end else begin
-      phase_edges++;
+      // The sequencer sees the flag through two flops. flag is its view during the cycle that this edge
+      // ends, so an edge with flag low neither counts in the first auto-zero nor lets a line go on.
+      flag = synchronizer[1];
+      synchronizer = {synchronizer[0], flag_sampled};
+      waiting = !flag && before_edge == (CREF | AZ);
+      cutting = leaving || (!flag && before_edge != (CREF | AZ));
+      leaving = cutting;
+      if (waiting) begin
+        first_autozero = 1'b1;
+        phase_edges = 0;
+        if (|closed || |opened) fail("the auto-zero ends while the flag is low");
+      end else begin
+        phase_edges++;
+      end
+      if (cutting && !(|closed || |opened)) fail("a phase goes on after the flag fell");
+
+      // where each fall of the flag lands
+      if (flag_last && !flag) begin
+        string phase;
+        if (before_edge != OPEN) phase = phase_name(before_edge);
+        else if (last_closed == SEL) phase = "idle stop";
+        else phase = "gap";
+        if (valid_expected) phase = {phase, " with VALID"};
+        if (flag_falls != "") flag_falls = {flag_falls, ", "};
+        flag_falls = {flag_falls, phase};
+      end
+      flag_last = flag;
+
+      // filter release
+      if (!flag) filt_expected = 1'b0;
+      else if (first_autozero && before_edge == (CREF | AZ) && phase_edges == FILTER_CYCLES) filt_expected = 1'b1;
+      if (filt !== filt_expected) fail($sformatf("FILT is %b, expected %b", filt, filt_expected));
 
       // edge rule
       if (|closed && |opened) fail($sformatf("switches %b close while %b open", closed, opened));
@@ -214,7 +261,8 @@ module fbi_seq_tb;
         if (rng !== range_sampled)
           fail($sformatf("RNG is %b after the first auto-zero cycle, range input %b", rng, range_sampled));
       end else if (rng !== rng_before) begin
-        fail(before_edge == (CREF | AZ) ? "RNG moves after the first auto-zero cycle" : "RNG moves outside auto-zero");
+        if (waiting) fail("RNG moves while the flag is low");
+        else fail(before_edge == (CREF | AZ) ? "RNG moves after the first auto-zero cycle" : "RNG moves outside auto-zero");
       end
       if (rng !== rng_before && (|closed || |opened)) fail("RNG moves with a switch");
 
@@ -226,18 +274,25 @@ module fbi_seq_tb;
           RST | TRK | SEL: cycles = RESET_CYCLES;
           TRK | SEL: cycles = INT_CYCLES;
         endcase
-        if (phase_edges != cycles)
+        if (phase_edges != cycles && !cutting)
           fail($sformatf("%s lasted %0d cycles, expected %0d", phase_name(before_edge), phase_edges, cycles));
         case ({before_edge, after_edge})
           {CREF | AZ, OPEN}, {RST | TRK | SEL, TRK | SEL}, {TRK | SEL, SEL}: ;
           {SEL, OPEN}: last_closed = SEL;
-          {OPEN, RST | TRK | SEL}: if (last_closed != (CREF | AZ)) fail("reset starts without an auto-zero before it");
-          {OPEN, CREF | AZ}: if (last_closed != SEL) fail("auto-zero starts without a line before it");
+          {OPEN, RST | TRK | SEL}: begin
+            if (cutting) fail("a reset starts after the flag fell");
+            else if (last_closed != (CREF | AZ)) fail("reset starts without an auto-zero before it");
+          end
+          {OPEN, CREF | AZ}: if (last_closed != SEL && !cutting) fail("auto-zero starts without a line before it");
           default: fail($sformatf("%s goes to %s", phase_name(before_edge), phase_name(after_edge)));
         endcase
         if (before_edge == (CREF | AZ)) begin
           first_autozero = 1'b0;
           last_closed = CREF | AZ;
+        end
+        if (after_edge == (CREF | AZ) && cutting) begin
+          first_autozero = 1'b1;
+          leaving = 1'b0;
         end
         phase_edges = 0;
       end
@@ -254,17 +309,26 @@ module fbi_seq_tb;
       end
       if ((opened & TRK) && integrating) begin
         integrating = 1'b0;
-        check_hold();
+        if (cutting) flag_cut_lines++;
+        else check_hold();
       end
       if (closed & CREF) ->autozero_started;
+      if (closed & RST) ->reset_started;
       if (opened & SEL) ->idle_stop_started;
 
       // VALID rises one cycle after TRK opens, with SEL, and falls when RST closes. The first SETTLE_LINES
-      // holds after a reset are never valid.
+      // holds after a reset or after the flag's fall are never valid, and VALID falls on the first edge
+      // that sees the flag low.
       if (valid_due) valid_expected = 1'b1;
       if (closed & RST) valid_expected = 1'b0;
-      valid_due = |(opened & TRK) && holds_since_reset >= SETTLE_LINES;
-      if (opened & TRK) holds_since_reset++;
+      valid_due = |(opened & TRK) && holds_since_reset >= SETTLE_LINES && !cutting;
+      if ((opened & TRK) && !cutting) holds_since_reset++;
+      if (!flag) begin
+        valid_due = 1'b0;
+        valid_expected = 1'b0;
+        holds_since_reset = 0;
+        if (valid === 1'b1) fail("VALID is high while the flag is low");
+      end
       if (valid !== valid_expected) fail($sformatf("VALID is %b, expected %b", valid, valid_expected));
 
       if (sync !== |(closed & RST)) fail("SYNC is not high for exactly the first reset cycle");
@@ -289,6 +353,9 @@ module fbi_seq_tb;
   task automatic report();
     if (lines != COMPLETE_LINES) fail($sformatf("%0d lines complete, expected %0d", lines, COMPLETE_LINES));
     if (cut_lines != CUT_LINES) fail($sformatf("%0d lines cut by reset, expected %0d", cut_lines, CUT_LINES));
+    if (flag_cut_lines != FLAG_CUT_LINES)
+      fail($sformatf("%0d lines cut by the flag, expected %0d", flag_cut_lines, FLAG_CUT_LINES));
+    if (flag_falls != FLAG_FALLS) fail($sformatf("the flag fell in %s, expected %s", flag_falls, FLAG_FALLS));
     $display("lines = %0d", lines);
     $display("failures = %0d", failures);
     $finish;
@@ -297,9 +364,15 @@ module fbi_seq_tb;
   initial begin
     $timeformat(-9, 1, " ns", 0);
 
-    // power-up reset, released mid-cycle
+    // power-up reset, released mid-cycle with the flag still low, and a range request that must wait for it
     #1 rst_n = 1'b0;
     #(2 * PERIOD + 60) rst_n = 1'b1;
+    repeat (FLAG_WAIT / 3) @(posedge clk);
+    #(PERIOD / 3) range_in = 1'b1;
+    repeat (FLAG_WAIT / 3) @(posedge clk);
+    #(PERIOD / 3) range_in = 1'b0;
+    repeat (FLAG_WAIT / 3) @(posedge clk);
+    #(PERIOD / 2) bgood = 1'b1;
 
     // a change while pulse 0 integrates waits for pulse 1
     expected_range[0] = 1'b0;
@@ -342,14 +415,55 @@ module fbi_seq_tb;
     do @(idle_stop_started); while (pulse != 9);
     #(PERIOD / 3) range_in = 1'b1;
 
-    // run until pulse 12 starts, so that VALID of pulse 11 is seen to its end
-    wait (pulses == 13);
+    // The flag falls for 40 cycles while pulse 12 integrates, with a range request while it is low. Pulse 13
+    // restarts after the first auto-zero and is not valid, pulse 14 is.
+    expected_range[13] = 1'b0;
+    expected_range[14] = 1'b0;
+    wait_integrate(12);
+    repeat (60) @(posedge clk);
+    #(PERIOD / 3) bgood = 1'b0;
+    repeat (20) @(posedge clk);
+    #(PERIOD / 3) range_in = 1'b0;
+    repeat (20) @(posedge clk);
+    #(PERIOD / 3) bgood = 1'b1;
+
+    // the flag falls for 30 cycles in the auto-zero after pulse 14, while VALID is high
+    expected_range[15] = 1'b0;
+    do @(idle_stop_started); while (pulse != 14);
+    repeat (20) @(posedge clk);
+    #(PERIOD / 3) bgood = 1'b0;
+    repeat (30) @(posedge clk);
+    #(PERIOD / 3) bgood = 1'b1;
+
+    // The flag is low for 1.5 cycles in the reset of pulse 16 and high again before the line has closed.
+    expected_range[17] = 1'b0;
+    wait (pulses == 17);
+    @(reset_started);
+    @(posedge clk);
+    #(PERIOD / 4) bgood = 1'b0;
+    #(1.5 * PERIOD) bgood = 1'b1;
+
+    // The flag falls so that the sequencer sees it low in the gap after pulse 18, while VALID is high. The
+    // edge that ends the auto-zero is the 136th after CREF closes, and the flag reaches the sequencer two
+    // edges after it falls.
+    expected_range[18] = 1'b0;
+    expected_range[19] = 1'b0;
+    expected_range[20] = 1'b0;
+    do @(idle_stop_started); while (pulse != 18);
+    @(autozero_started);
+    repeat (AZ_CYCLES - 2) @(posedge clk);
+    #(PERIOD / 3) bgood = 1'b0;
+    repeat (10) @(posedge clk);
+    #(PERIOD / 3) bgood = 1'b1;
+
+    // run until pulse 21 starts, so that VALID of pulse 20 is seen to its end
+    wait (pulses == 22);
     repeat (4) @(posedge clk);
     report();
   end
 
   initial begin
-    #(3000 * PERIOD + 3 * AZ_FIRST_CYCLES * PERIOD);
+    #((6000 + 10 * AZ_FIRST_CYCLES) * PERIOD);
     fail("the run did not reach its end");
     report();
   end

@@ -21,7 +21,33 @@ MUTATIONS = [
      "auto-zero lasted 136 cycles, expected 1024"),
     ("settling_lines_valid", "      settling_q    <= 3'(SETTLE_LINES);", "      settling_q    <= 3'(SETTLE_LINES - 1);",
      "VALID is 1, expected 0"),
+
+    # bias-good and the filter release
+    ("flag_ignored", "bgood_meta_q <= bgood_i;", "bgood_meta_q <= 1'b1;", "VALID is high while the flag is low"),
+    ("one_synchroniser_flop", "bgood_q      <= bgood_meta_q;", "bgood_q      <= bgood_i;",
+     "auto-zero lasted 1023 cycles, expected 1024"),
+    ("first_autozero_from_reset", "        if (!bgood_q) begin\n          count_d = '0;\n", "        if (!bgood_q) begin\n",
+     "auto-zero lasted 722 cycles, expected 1024"),
+    ("filter_early", "count_q == COUNT_BITS'(FILTER_CYCLES - 1)", "count_q == COUNT_BITS'(FILTER_CYCLES - 2)",
+     "FILT is 1, expected 0"),
+    ("filter_never", "filt_d = 1'b1;", "filt_d = 1'b0;", "FILT is 0, expected 1"),
+    ("filter_kept_on_fall", "      filt_d        = 1'b0;\n", "", "FILT is 1, expected 0"),
+    ("valid_kept_on_fall", "      have_sample_d = 1'b0;\n", "", "VALID is high while the flag is low"),
+    ("fall_not_to_first_autozero", "      first_d       = 1'b1;\n", "", "auto-zero lasted 136 cycles, expected 1024"),
+    ("fall_keeps_settling", "      settling_d    = 3'(SETTLE_LINES);\n", "", "VALID is 1, expected 0"),
+    ("gap_ignores_fall", "        if (leave) phase_d = AUTOZERO;\n", "", "a reset starts after the flag fell"),
+    ("integrate_ignores_fall", "      INTEGRATE: begin\n        if (leave) begin", "      INTEGRATE: begin\n        if (1'b0) begin",
+     "a phase goes on after the flag fell"),
+    ("cut_reset_opens_trk", "        if (leave || count_q == COUNT_BITS'(RESET_CYCLES - 1)) begin",
+     "        if (leave) phase_d = IDLE_TRACK;\n        else if (count_q == COUNT_BITS'(RESET_CYCLES - 1)) begin",
+     "TRK does not open alone"),
+    ("short_dip_resumes_line", "assign leave = first_q || !bgood_q;", "assign leave = !bgood_q;",
+     "a phase goes on after the flag fell"),
 ]
+
+# Listed misses. The synchroniser resets low, and a low flag sets the first auto-zero, the settling count and
+# no sample itself, so these reset values no longer show at any output.
+EQUIVALENT = {"valid_kept_over_reset", "short_autozero_after_reset", "settling_lines_valid"}
 
 
 def run(bench, tmp_path, root=ROOT):
@@ -49,11 +75,18 @@ def test_reset_leaves_no_unknown_output(tmp_path):
 
 def test_sequencer_bench_checks_every_complete_line(tmp_path):
     text = run("seq", tmp_path)
-    assert figure(text, "lines") == 10
+    assert figure(text, "lines") == 17
     assert "FAIL" not in text
 
 
-@pytest.mark.parametrize("name, original, mutated, message", MUTATIONS, ids=[m[0] for m in MUTATIONS])
+def listed(mutation):
+    if mutation[0] in EQUIVALENT:
+        return pytest.param(*mutation, id=mutation[0], marks=pytest.mark.xfail(
+            strict=True, reason="equivalent mutation: the low flag after every reset sets the same state"))
+    return pytest.param(*mutation, id=mutation[0])
+
+
+@pytest.mark.parametrize("name, original, mutated, message", [listed(mutation) for mutation in MUTATIONS])
 def test_sequencer_bench_catches_rtl_fault(tmp_path, name, original, mutated, message):
     copy = tmp_path / "project"
     for folder in ("tb", "rtl", "model"):
