@@ -19,11 +19,11 @@ build/rtl/fbi_seq.vvp: rtl/fbi_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# The column decks start from a solved operating point, with the store already at its null, so their
-# sequencer keeps a 64-cycle first auto-zero and the decks keep their line timing.
+# The column decks start from a solved operating point, with the store already at its null and the bias
+# filter in, so their sequencer keeps a 64-cycle first auto-zero and raises FILT after 8 cycles.
 build/rtl/fbi_seq_deck.vvp: rtl/fbi_seq.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -P fbi_seq.AZ_FIRST_CYCLES=64 -o $@ $<
+	iverilog -g2012 -P fbi_seq.AZ_FIRST_CYCLES=64 -P fbi_seq.FILTER_CYCLES=8 -o $@ $<
 
 # drawn blocks, the core that places them, then the shifter and bias that sit outside it; the GDS goes to
 # build/layout, never into git

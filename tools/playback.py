@@ -40,7 +40,7 @@ def parse(text):
     for line in text.splitlines():
         if line.startswith(("0 ", "tb/")) or not line.strip() or "$finish" in line:
             continue
-        match = re.fullmatch(r"(\d+) (cref|az|rst|sel|trk|rng) ([01])", line.strip())
+        match = re.fullmatch(r"(\d+) (cref|az|rst|sel|trk|rng|filt) ([01])", line.strip())
         if not match:
             raise PlaybackError(f"unreadable trace line: {line!r}")
         changes.append((int(match[1]) * 1e-12, match[2], int(match[3])))
@@ -77,6 +77,12 @@ def sources(changes):
                       f"{{r{line}*vddl}}")
         before = f"{{r{line}*vddl}}"
     text.append("VPRNG s_rng 0 PWL(\n" + "\n".join(points) + ")")
+
+    filt = [level for _, output, level in changes if output == "filt"]
+    if 1 not in filt or 0 in filt[filt.index(1):]:
+        raise PlaybackError("FILT does not rise once and stay high in the trace")
+    # From a solved operating point the filter is in, so FILT is high from t = 0 over the deck build's own rise.
+    text.append("VPFILT s_filt 0 {vddl}")
     return text
 
 

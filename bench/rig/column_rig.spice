@@ -4,7 +4,7 @@
 * against the line's start of integration).
 
 * bench settings
-.param tclk=250n t0=16.375u tline={275*tclk} tend={34.375u+tshift} tpix_us=32 tshift=0
+.param tclk=250n t0=16.875u tline={275*tclk} tend={34.375u+tshift} tpix_us=32 tshift=0
 .param tramp=0 tskim=10u
 .param vpulse=1.0 rdrv=100 rdrv_meg={rdrv*1e-6}
 .param mimk={cap_carea/1.5e-15}
