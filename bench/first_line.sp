@@ -4,7 +4,7 @@
 .include ../spice/fbi_column.spice
 
 * 10 us supply ramp from zero; the skim current is read late in the 1024-cycle first auto-zero
-.param tramp=10u tskim=240u t0=256.375u
+.param tramp=10u tskim=240u t0=256.375u tfiltpor=0
 .param nline=4 r1=0 f1=0 r2=0 f2=0 r3=0 f3=0 r4=0 f4=0
 .options method=gear reltol=1e-4 rshunt=1e12
 

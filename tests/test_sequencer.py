@@ -98,3 +98,23 @@ def test_sequencer_bench_catches_rtl_fault(tmp_path, name, original, mutated, me
     text = run("seq", tmp_path / "out", root=copy)
     assert figure(text, "failures") > 0
     assert message in text
+
+
+# d_cosim maps the instance's input and output vectors onto the module's ports in declaration order.
+RIG_NETS = {"clk_i": "d_clk", "rst_ni": "d_rstn", "range_i": "d_rng", "bgood_i": "d_bgood", "cref_o": "d_cref",
+            "az_o": "d_az", "rst_o": "d_rst", "sel_o": "d_sel", "trk_o": "d_trk", "rng_o": "d_rngo",
+            "valid_o": "d_valid", "sync_o": "d_sync", "filt_o": "d_filt"}
+
+
+def test_rig_vectors_follow_the_module_ports():
+    header = (ROOT / "rtl" / "fbi_seq.sv").read_text().split(");", 1)[0]
+    ports = re.findall(r"(?m)^\s*(input|output)\s+logic\s+(\w+)", header)
+    rig = re.sub(r"\n\+", " ", (ROOT / "bench" / "rig" / "sequencer.spice").read_text())
+    match = re.search(r"(?m)^aseq \[([^\]]*)\] \[([^\]]*)\] seq_rtl$", rig)
+    assert match, "the rig's d_cosim instance has changed its form"
+    assert match[1].split() == [RIG_NETS[name] for direction, name in ports if direction == "input"]
+    assert match[2].split() == [RIG_NETS[name] for direction, name in ports if direction == "output"]
+    bridge = re.search(r"(?m)^aout \[([^\]]*)\] \[([^\]]*)\] seq_out$", rig)
+    assert bridge and bridge[1].split() == match[2].split()
+    assert bridge[2].split()[-1] == "q_filt"
+

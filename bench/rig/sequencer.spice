@@ -22,9 +22,9 @@ RRNG rng_s rng_in 1k
 * ngspice cuts trtol to 1 when XSPICE devices are present. The sequencer's edges are breakpoints anyway, so
 * xtrtol restores the default of 7, which moved held values by at most 30 uV and saved 10 to 20 % of the time.
 .options xtrtol=7
-ain [clk rstn rng_in] [d_clk d_rstn d_rng] seq_in
+ain [clk rstn rng_in bgood] [d_clk d_rstn d_rng d_bgood] seq_in
 .model seq_in adc_bridge in_low={vddl/2} in_high={vddl/2} rise_delay=50p fall_delay=50p
-aseq [d_clk d_rstn d_rng] [d_cref d_az d_rst d_sel d_trk d_rngo d_valid d_sync] seq_rtl
+aseq [d_clk d_rstn d_rng d_bgood] [d_cref d_az d_rst d_sel d_trk d_rngo d_valid d_sync d_filt] seq_rtl
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["fbi_seq.vvp"]
 
 * ngspice lowercases d_cosim's file name, so a checkout under a path with capitals would lose the
@@ -34,7 +34,8 @@ aseq [d_clk d_rstn d_rng] [d_cref d_az d_rst d_sel d_trk d_rngo d_valid d_sync] 
 .control
 shell ln -sf $ROOT/build/rtl/fbi_seq_deck.vvp fbi_seq.vvp
 .endc
-aout [d_cref d_az d_rst d_sel d_trk d_rngo d_valid d_sync] [q_cref q_az s_rst s_sel s_trk s_rng valid sync] seq_out
+aout [d_cref d_az d_rst d_sel d_trk d_rngo d_valid d_sync d_filt] [q_cref q_az s_rst s_sel s_trk s_rng valid sync
++ q_filt] seq_out
 .model seq_out dac_bridge out_low=0 out_high={vddl} t_rise=200p t_fall=200p
 
 * XSPICE gives d_cosim's outputs as 0 at the operating point, before Icarus has applied the reset. The
@@ -43,3 +44,8 @@ aout [d_cref d_az d_rst d_sel d_trk d_rngo d_valid d_sync] [q_cref q_az s_rst s_
 VPOR por 0 PWL(0 {vddl} 300n {vddl} 302n 0)
 BPORC s_cref 0 V = max(V(q_cref), V(por))
 BPORA s_az 0 V = max(V(q_az), V(por))
+
+* Decks that start from a solved operating point hold the filter in until the deck build has raised FILT,
+* 2.63 us in when bias-good is high from t = 0. A deck that ramps the supply sets tfiltpor=0.
+.param tfiltpor=3u
+BPORF s_filt 0 V = max(V(q_filt), (time < {tfiltpor}) ? {vddl} : 0)
