@@ -8,14 +8,15 @@ module fbi_model_bench;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
   logic range_in = 1'b0;
-  logic cref, az, rst, sel, trk, rng, valid, sync;
+  logic cref, az, rst, sel, trk, rng, valid, sync, filt;
   real i_bolo = 0.0;
   real v_held, t_pix;
   int holds;
 
+  // bias-good is high from the start
   fbi_seq sequencer (
-      .clk_i(clk), .rst_ni(rst_n), .range_i(range_in), .cref_o(cref), .az_o(az), .rst_o(rst),
-      .sel_o(sel), .trk_o(trk), .rng_o(rng), .valid_o(valid), .sync_o(sync)
+      .clk_i(clk), .rst_ni(rst_n), .range_i(range_in), .bgood_i(1'b1), .cref_o(cref), .az_o(az),
+      .rst_o(rst), .sel_o(sel), .trk_o(trk), .rng_o(rng), .valid_o(valid), .sync_o(sync), .filt_o(filt)
   );
 
   // parameters come from the fit, by defparam in a file that model/bench.py writes
