@@ -877,3 +877,50 @@ Against the previous clean-clone run (227 CPU-minutes, 116.4 minutes on two core
 CPU-minutes although each line is 1.8 times longer: ratio from 4500 to 1900 s, offset from 3019 to 1660 s with
 a fourth line and three more runs, and model from 1816 to 506 s. The startup bench, which keeps the RTL and its
 1024-cycle first auto-zero, is now the second largest.
+
+## Power-up in the sequencer
+
+The sequencer runs on VDDL, which can be up long before VDD, so it now waits for the bias block's bias-good
+flag before it starts a line. The flag arrives at VDDL on `bgood_i` and passes through two flops reset low.
+While the synchronised flag is low the sequencer sits in its reset state, the first auto-zero, with CREF and AZ
+closed, its count held at zero, VALID and FILT low and the range left as it is. The first auto-zero counts its
+cycles from the edge on which the synchronised flag rises, so the flag has been high for the whole first
+auto-zero before the first gap, and the range is latched on the first counted cycle as after a reset. With the
+flag already high when reset lifts, the two synchroniser cycles come on top, and the first gap comes 1026
+cycles after the release.
+
+`filt_o` goes to the bias block through one of the column's 1.2 V to 3.3 V shifters. FILT high means the
+filter is in and its bypass released. It rises on the edge that completes FILTER_CYCLES cycles of the first
+auto-zero with the flag high (64 us with the product's values) and stays high as long as the flag does.
+
+| Parameter | Product | Deck build | Meaning |
+|---|---|---|---|
+| AZ_FIRST_CYCLES | 1024 | 64 | first auto-zero, counted from the synchronised rise of the flag |
+| FILTER_CYCLES | 256 | 8 | cycles of that count before FILT rises, at least 1 and below AZ_FIRST_CYCLES |
+
+An elaboration-time `$error` rejects a FILTER_CYCLES outside that range, in Icarus and in Yosys alike, so the
+deck build must set both parameters.
+
+If the flag falls later, for example in a supply dip, VALID and FILT fall on the first edge that sees the
+synchronised flag low, two to three cycles after `bgood_i` falls. The running line is left by the usual edge
+rules. A reset passes through one cycle of integration so that TRK opens alone, an integration goes on to idle
+with TRK open, then SEL falls and CREF and AZ close, and the gap goes straight back to auto-zero. A cut line is
+never marked valid. When the flag returns, the first auto-zero and the unmarked first line start over as after
+a reset. A dip that is over before the line has closed still ends the line, because the fall sets the
+first-auto-zero state and that state closes any line it finds.
+
+The column decks start from a solved operating point with the filter in. The deck build raises FILT 2.63 us
+into a deck whose flag is high from t = 0, so the rig's BPORF holds `s_filt` high until `tfiltpor` (3 us), and
+the playback holds FILT high from t = 0. A deck that ramps the supply sets `tfiltpor=0`. The two synchroniser
+cycles move every edge of the deck build 500 ns later, so the rig's `t0` went from 16.375 to 16.875 us.
+
+tb/fbi_seq_tb.sv models the synchroniser and holds the flag low for 300 cycles after the power-up reset, with a
+range request in that time that must not move RNG. It then drops the flag for 40 cycles in an integration, for
+30 cycles in an auto-zero while VALID is high, for 1.5 cycles in a reset, and so that the sequencer sees it
+low in the gap. It checks the count of the first auto-zero, the cycle on which FILT rises, VALID, and the edge
+rules on every way back. tests/test_sequencer.py adds thirteen mutations for the flag and FILT, and the bench
+catches each one with its own message. The three older mutations of reset values (VALID kept over a reset, a
+short first auto-zero, one unmarked line fewer) can no longer be seen at any output, because the synchronised
+flag is low after every reset and sets the same state. They stay in the list as expected failures. With `bgood_i`
+budgeted like the other inputs, `bash flow/run.sh` gave no routing violation and 0.3258 ns of slack at the slow
+corner and 0.1077 ns at the fast one.
