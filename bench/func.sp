@@ -9,7 +9,7 @@
 
 .control
 save v(out_h) v(rst) v(trk) v(cref) v(vref) v(vdet_s) v(gsch) v(fsch) v(mimk) v(rng) v(isk_held) i(vidd) v(iref)
-tran 20n 189u 0 40n
+tran 20n 189.5u 0 40n
 
 * lowest level of the IREF pin over the run, which a real reference sink must hold
 let iref_v = vecmin(v(iref))

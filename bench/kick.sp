@@ -8,7 +8,7 @@
 
 .control
 save v(xcol.azn) v(vref) v(xcol.az_h) v(xcol.xcore.xota.casc_n)
-tran 20n 189u 0 20n
+tran 20n 189.5u 0 20n
 linearize v(xcol.azn) v(vref) v(xcol.az_h) v(xcol.xcore.xota.casc_n)
 set wr_singlescale
 set wr_vecnames

@@ -912,7 +912,8 @@ first-auto-zero state and that state closes any line it finds.
 The column decks start from a solved operating point with the filter in. The deck build raises FILT 2.63 us
 into a deck whose flag is high from t = 0, so the rig's BPORF holds `s_filt` high until `tfiltpor` (3 us), and
 the playback holds FILT high from t = 0. A deck that ramps the supply sets `tfiltpor=0`. The two synchroniser
-cycles move every edge of the deck build 500 ns later, so the rig's `t0` went from 16.375 to 16.875 us.
+cycles move every edge of the deck build 500 ns later, so the rig's `t0` went from 16.375 to 16.875 us and
+every column deck that plays back or runs the deck build stops 0.5 us later, to read its last hold as before.
 
 tb/fbi_seq_tb.sv models the synchroniser and holds the flag low for 300 cycles after the power-up reset, with a
 range request in that time that must not move RNG. It then drops the flag for 40 cycles in an integration, for
