@@ -20,6 +20,8 @@ when the bolometer current exceeds the skim current. Full scale is 1.5 V, centre
 | IREF | input | analog | 30 uA reference current, sunk by the bench or chip bias |
 | ISK_DUMP | inout | analog | skim current outside integration; hold it at VREF |
 | CREF, AZ, RST, SEL, TRK, RNG | input | 1.2 V logic | switch controls from fbi_seq |
+| FILT | input | 1.2 V logic | bias filter in when high (from fbi_seq); low shorts the follower's gate filter during start-up |
+| BGOOD | output | 1.2 V logic | bias-good, to fbi_seq; high once VDD is above about 2.8 V and the bias has settled |
 | VDDL | supply | | 1.08 to 1.32 V logic supply of the level shifters' input side |
 | VDD | supply | | 3.0 to 3.6 V analog supply |
 | VSS | ground | | |
@@ -31,9 +33,11 @@ when the bolometer current exceeds the skim current. Full scale is 1.5 V, centre
 | clk_i | input | line clock, 4 MHz |
 | rst_ni | input | asynchronous reset, active low; the reset state is auto-zero |
 | range_i | input | range of the next line, latched during auto-zero |
+| bgood_i | input | bias-good from the column, asynchronous, synchronised by two flip-flops |
 | cref_o, az_o, rst_o, sel_o, trk_o, rng_o | output | switch controls, each from a flip-flop |
 | valid_o | output | high while OUT_H holds a sample in steady state |
 | sync_o | output | high for the first cycle of reset |
+| filt_o | output | bias filter in, 256 cycles into the first auto-zero after bias-good |
 
 | Phase | Cycles | Closed or selected | SEL |
 |---|---|---|---|
@@ -65,12 +69,32 @@ RNG moves only at the X, on the edge after CREF closes, to the range that range_
 The auto-zero window is long because the store's time constant is 20 to 30 us: in 34 us the store keeps only
 about 0.3 of its error, so any line's zero reading is within 0.03 mV of the next one's by the third line after
 a start (`make settling`, tt, extracted core). After rst_ni is released, or after a reset in the middle of a
-line, the first auto-zero lasts 1024 cycles (256 us), about ten time constants, so the store settles from a
-supply ramp. The first line after it still reads apart at -40 C (2.1 mV at ss from a 10 us ramp), and the
-second within 0.11 mV of the steady state at every corner (startup bench, `first_valid_line`) and within
-0.3 mV over 20 mismatch samples at ss, where the first line read up to 44 mV off. VALID therefore
-stays low over the first line after a reset and first rises on the second, 359 us after the start of a 10 us
-supply ramp.
+line, the first auto-zero lasts 1024 cycles (256 us), about ten time constants, counted from bias-good (see
+Power-up). The first line after it still reads apart at -40 C (2.1 mV at ss from a 10 us ramp), and over 20
+mismatch samples at ss it read up to 44 mV off, so VALID stays low over the first line after a reset and first
+rises on the second.
+
+## Power-up
+
+VDD and VDDL may come up in any order, and rst_ni may be released at any time. The bias block starts by
+itself, and its bias-good (BGOOD) holds the sequencer in its first auto-zero until the analog side has
+settled. FILT keeps the follower's gate filter bypassed until the bias has been good for 64 us, so VREF comes
+up with the bias core and not with the filter's 100 us.
+
+| Step | Event | 10 us ramp (ss / tt / ff) |
+|---|---|---|
+| 1 | VDD rises; the bias starts; BGOOD low, VALID low, FILT low | 0 |
+| 2 | VDD passes about 2.8 V (2.70 to 2.83 V); the supply sense reads high | during the ramp |
+| 3 | BGOOD rises, VREF and the OTA bias within 1 % of their final values | 370 / 264 / 198 us |
+| 4 | fbi_seq sees BGOOD two cycles later and counts its first auto-zero | |
+| 5 | FILT rises after 256 cycles (64 us); the filter is in | |
+| 6 | first auto-zero ends after 1024 cycles; the first line runs unmarked | |
+| 7 | VALID rises on the second line's hold | 730 / 623 / tbd us |
+
+On a 1 ms ramp BGOOD rises after the ramp has ended at ss and tt, and at 938 us (VDD 3.38 V) at ff. BGOOD
+falls when VDD drops below 2.54 to 2.69 V, and the sequencer then drops VALID and FILT, closes the running
+line and starts over from its first auto-zero. Figures are from the start-up bench's bias deck and column run
+and from `bench/block/bias_sense.sp` (schematic).
 
 ## System requirements
 

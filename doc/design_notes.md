@@ -925,3 +925,62 @@ short first auto-zero, one unmarked line fewer) can no longer be seen at any out
 flag is low after every reset and sets the same state. They stay in the list as expected failures. With `bgood_i`
 budgeted like the other inputs, `bash flow/run.sh` gave no routing violation and 0.3258 ns of slack at the slow
 corner and 0.1077 ns at the fast one.
+
+## Bias-good and the filter release
+
+fbi_bias now tells the sequencer when the analog side is up, and the sequencer tells it when to put the
+follower's gate filter in. Both replace the millivolt comparator that used to short the filter resistor XRF
+while `filtered` sat more than some 8 mV below `replica`.
+
+The supply sense is the old comparator with new inputs. A divider of rhigh (XRD1A, XRD1B, XRD2, about 12 MOhm,
+0.25 uA) puts VDD / 1.28 on `vdiv`, and the pair compares it with `replica`, the follower replica's gate at
+about 2.2 V. XMHY shorts XRD1A once the sense reads high, so it lets go some 150 mV lower. While the supply is
+too low for the reference branch, `replica` sits within 0.5 V of VDD, far above VDD / 1.28, so the sense reads
+low at every lower VDD. A slow ramp up to the corner's supply and back down to 2.0 V
+(`python3 tools/run_deck.py bench/block/bias_sense.sp CORNER`, schematic) gives:
+
+| | ss_3v0_m40 | tt_3v3_27 | ff_3v6_85 |
+|---|---|---|---|
+| Sense rises at VDD | 2.83 V | 2.77 V | 2.70 V |
+| Sense and bias-good fall at VDD | 2.69 V | 2.61 V | 2.54 V |
+| Bias-good after the sense rises | 364 us | 254 us | 165 us |
+
+Bias-good itself is delayed. `dly` hangs on VDD through the 1.2 pF XCDL, so it rises with any ramp, and XMDP
+holds it there while the sense is low. Once the sense is high, a 3 nA sink (XMDN, a 1/360 copy of the core's
+diode) takes `dly` down to the long inverter XMJP/XMJN, whose output goes to VDDL through a thick-oxide inverter
+on VDDL (XMKN/XMKP) and a core inverter. With VDD off, `bgh` is low and BGOOD stays low on VDDL.
+
+The delay is long because the bias is not stiff against VDD. A DC sweep of the bias block at tt gives VREF
+1.6 % per volt and the OTA bias 3.4 % per volt, and both fall faster below about 2.6 V. On a 1 ms ramp the
+OTA bias is only within 1 % of its final value once VDD is above about 3.3 V at ff. The delay of some 190 us at
+ff covers that: the start-up bench's bias deck gives bias-good at 938 us, with VDD at 3.38 V and the OTA bias
+0.62 % low (`signoff sim signoff/fbi_column.toml startup --corner ff_3v6_85 --schematic`). At tt and ss the ramp
+has ended when bias-good rises.
+
+Three tries came before this design.
+
+- The sense first compared VDD / 2.33 with VREF. At ss on the 1 ms ramp bias-good rose at VDD = 1.54 V, with
+  VREF 46 % low. A starved VREF follows VDD at about 0.45 V per volt, just below the divider's line, and once
+  the sense had tripped its hysteresis held it there. Comparing with `replica` fixed it.
+- The first sink (w 0.5 um, l 3 um) gave only 95 us at tt. A narrow one (w 0.3 um, l 5 um) gave 288, 524 and
+  186 us at tt, ss and ff, a spread of 2.8, which made the ss start-up long. The wide and long XMDN (w 2 um,
+  l 36 um) gives 264, 370 and 198 us on the 10 us ramp (start-up bench, schematic).
+
+The filter bypass XMSW is now 0.5 by 0.5 um, with its gate on FILT. The sequencer raises FILT 256 cycles after
+bias-good, so the bypass holds `filtered` on `replica` while VREF comes up, and then lets go for good with its
+gate at VDD, some 1.1 V above its source. Nothing can turn it part-way on. The small switch puts little charge
+on the 4.8 pF filter when it lets go. From the 10 us ramp the first valid line reads -0.013 mV at tt and
+-0.025 mV at ss against its steady state (start-up bench, schematic), and VALID first rises 623 and 730 us
+after the start of the ramp.
+
+The 0.3 nA that held `filtered` 5.7 mV low at ss came from the noise deck's `rshunt=1e11`, the 100 GOhm that
+ngspice puts from every node to ground. The CI run's noise deck at ss with the extracted bias of the old
+design gives filtered - replica = -5.67 mV at its operating point with 1e11, and -0.063 mV with 1e13, where
+the old comparator then left the bypass off. Every copy of the bias in that deck gave the same figure. The old
+comparator's threshold at -40 C (5.8 mV) was so small that the deck's own shunt was enough to turn the bypass
+part-way on. With the bypass driven by FILT, the noise bench's bias term at ss is 49.8 uV on the schematic
+(`signoff sim signoff/fbi_column.toml noise --corner ss_3v0_m40 --schematic`) against 58 uV before.
+
+The bias block's own mismatch bench (bias_mc in signoff/fbi_bias.toml, 20 samples) prints how far the bypass
+gate sits above its source (`bypass_off_v`) and how far the sense input sits above `replica` at the corner's
+supply (`sense_margin_mv`).
