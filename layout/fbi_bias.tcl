@@ -1,4 +1,4 @@
-# fbi_bias layout: capacitors on top, PMOS row, NMOS row, resistor field, every net on a Metal4 trunk at the left
+# fbi_bias layout: capacitors on top, PMOS row, NMOS row, resistor field, nets on Metal4 trunks at the left or risers
 
 # Magic carries on after an error in a script and still exits with 0, so the file runs itself under catch.
 if {![info exists building]} {
@@ -18,12 +18,27 @@ set prow {
     XMSP  sg13_hv_pmos 0.3 30  1 sense    VSS      VDD
     XMCL  sg13_hv_pmos 2   2   1 cleft    cleft    VDD
     XMCR  sg13_hv_pmos 2   2   1 cright   cleft    VDD
-    XMCO  sg13_hv_pmos 2   2   1 bypass   cright   VDD
-    XMSW  sg13_hv_pmos 2   0.5 1 filtered bypass   replica
+    XMCO  sg13_hv_pmos 2   2   1 vok      cright   VDD
+    XMSW  sg13_hv_pmos 0.5 0.5 1 filtered FILT     replica
     XMPC1 sg13_hv_pmos 4   4   1 replica  pgate    srcc
     XMPA  sg13_hv_pmos 4   4   1 ngate    pgate    srca
     XMPB  sg13_hv_pmos 4   4   1 pgate    pgate    srcb
     XMPC2 sg13_hv_pmos 4   4   1 replica  pgate    srcc
+}
+
+# bias-good logic, right of the rhigh well in the PMOS row, each inverter's two devices side by side
+# The PMOS on VDDL sit between NMOS, so their wells keep NW.b1's 1.8 um from the wells on VDD.
+set logic {
+    XMVN  sg13_hv_nmos 0.5 1    1 vokb     vok      VSS
+    XMVP  sg13_hv_pmos 0.5 1    1 vokb     vok      VDD
+    XMHY  sg13_hv_pmos 1   0.5  1 dtop     vokb     VDD
+    XMDP  sg13_hv_pmos 0.5 1    1 dly      vok      VDD
+    XMJP  sg13_hv_pmos 0.5 4    1 bgh      dly      VDD
+    XMJN  sg13_hv_nmos 0.5 4    1 bgh      dly      VSS
+    XMKN  sg13_hv_nmos 1   0.45 1 bgl      bgh      VSS
+    XMKP  sg13_hv_pmos 2   0.45 1 bgl      bgh      VDDL
+    XMLP  sg13_lv_pmos 1   0.13 1 BGOOD    bgl      VDDL
+    XMLN  sg13_lv_nmos 0.5 0.13 1 BGOOD    bgl      VSS
 }
 
 # NMOS row, in two parts with XR1 between them. The 8:1 pair is common centroid, XMN1 between four units of XMN2 on each side, with XR1
@@ -54,9 +69,14 @@ set nrow_right {
     XMRB  sg13_hv_nmos 4  4 2 replica  replica  ptat
     XMCT  sg13_hv_nmos 2  2 1 ctail    ngate    VSS
     XMCA  sg13_hv_nmos 4  2 1 cleft    replica  ctail
-    XMCB  sg13_hv_nmos 5  2 1 cright   filtered ctail
-    XMCS  sg13_hv_nmos 2  2 1 bypass   ngate    VSS
+    XMCB  sg13_hv_nmos 4  2 1 cright   vdiv     ctail
+    XMCS  sg13_hv_nmos 2  2 1 vok      ngate    VSS
     XMF   sg13_hv_nmos 4  4 2 VDD      filtered VREF
+}
+
+# the delay's long sink, under the divider in the resistor field
+set under {
+    XMDN  sg13_hv_nmos 2  36 1 dly     ngate    VSS
 }
 
 # resistors: name, type, w, l, legs, the two ends, and the row they sit in
@@ -66,32 +86,48 @@ set resistors {
     XRPB  rhigh 1   220  16 VDD     srcb     p
     XRPC2 rhigh 1   220  16 VDD     srcc     p
     XR1   rppd  1   246  16 core    VSS      n
-    XR2   rppd  1   985  24 ptat    vbe      r
-    XRS   rhigh 1   770  20 VREF    VSS      r
+    XR2   rppd  1   985  18 ptat    vbe      r
+    XRS   rhigh 1   770  14 VREF    VSS      r
     XRF   rhigh 0.5 6760 120 replica filtered r
+    XRD1A rhigh 0.5 193  4   VDD     dtop     r
+    XRD1B rhigh 0.5 700  14  dtop    vdiv     r
+    XRD2  rhigh 0.5 3164 64  vdiv    VSS      r
 }
 
-# MIM capacitors: name, w = l, top plate, bottom plate
+# MIM capacitors in two rows, the lower first: name, w = l, top plate, bottom plate
 # The generator draws at most 30 um a side, so each 40 um square of the schematic is two of 800 um2.
-set capacitors {
+# The kit's cap_cmim takes its top plate first, so XCDL has VDD on top and dly on Metal5.
+set capacitors {{
     XCPG  20     pgate    VDD
     XCF1a 28.285 filtered VSS
     XCF1b 28.285 filtered VSS
     XCF2a 28.285 filtered VSS
     XCF2b 28.285 filtered VSS
     XCD1a 28.285 VREF     VSS
+    XCDL  28.285 VDD      dly
+} {
     XCD1b 28.285 VREF     VSS
     XCD2a 28.285 VREF     VSS
     XCD2b 28.285 VREF     VSS
     XCD3a 28.285 VREF     VSS
     XCD3b 28.285 VREF     VSS
-}
+}}
 
 # Order of the tracks in every band and of the trunks, which lie 1.2 um apart. At 0.4 um apart and in
 # alphabetical order, pgate and ngate shared 49 fF, and the start-up at ss took 20.7 us against 16.7 us
 # on the schematic. The core's two gates now lie far apart, with the supplies next to them.
-set order {pgate VDD srca srcb srcc cleft cright bypass filtered VREF IB_OTA IB_SH cota csh ctail core ptat
-    vbe replica sense VSS ngate}
+set order {pgate VDD VDDL srca srcb srcc cleft cright vok vokb dtop dly bgh bgl BGOOD FILT filtered VREF vdiv
+    IB_OTA IB_SH cota csh ctail core ptat vbe replica sense VSS ngate}
+
+# The supply sense and the bias-good logic sit at the right end of the rows, and their tracks take the
+# heights of tracks that end further left: band, then net and the net whose height it takes. The script
+# stops if two of them come closer than 1 um along the band.
+set shared {
+    res   {VDD ptat dtop vbe vdiv VREF}
+    ngate {vdiv VREF}
+    plead {vokb sense dtop cleft dly cright bgh filtered bgl replica BGOOD ngate VDDL srca VSS srcb}
+    pgate {vok pgate vokb cleft dly cright bgh FILT bgl VSS}
+}
 
 # spacing (um)
 set gap 1.2
@@ -109,9 +145,12 @@ set res_space 0.48
 proc make_mos {name device w l nf} {
     global dev sizes
     set spot [expr {1000 + 200 * [array size dev]}]
+    set options [list conn_gates 0 guard 1 viagl 100 viagr 100 set_y_to_guard 0.6 topc 1 botc 0]
+    if {[string match sg13_lv_* $device]} {
+        lappend options viagate 0
+    }
     box ${spot}um 0um ${spot}um 0um
-    magic::gencell sg13g2::$device $name w $w l $l nf $nf \
-        conn_gates 0 guard 1 viagl 100 viagr 100 set_y_to_guard 0.6 topc 1 botc 0
+    magic::gencell sg13g2::$device $name w $w l $l nf $nf {*}$options
     set key $device/$w/$l/$nf
     if {![info exists sizes($key)]} {
         set sizes($key) [box values]
@@ -129,6 +168,14 @@ proc put {name cx cy} {
     select clear
     dict set dev($name) cx $cx
     dict set dev($name) cy $cy
+}
+
+# ring and tied sources: NMOS on VSS, PMOS on the supply of their source
+proc body_of {device source} {
+    if {[string match *nmos $device]} {
+        return VSS
+    }
+    expr {$source eq "VDDL" ? "VDDL" : "VDD"}
 }
 
 proc gatey {name} {
@@ -219,7 +266,7 @@ gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 load fbi_bias
 drc off
 
-foreach {name device w l nf drain control source} [concat $prow $nrow $nrow_right] {
+foreach {name device w l nf drain control source} [concat $prow $logic $nrow $nrow_right $under] {
     make_mos $name $device $w $l $nf
 }
 foreach {name type w l legs one two where} $resistors {
@@ -232,11 +279,10 @@ foreach {name type w l legs one two where} $resistors {
 # floor plan, bottom up
 
 # nets that each band of tracks carries
-proc band_nets {rowlist body} {
-    set nets [list $body]
+proc band_nets {rowlist} {
+    set nets {}
     foreach {name device w l nf drain control source} $rowlist {
-        lappend nets $drain
-        if {$source ne $body} { lappend nets $source }
+        lappend nets $drain [body_of $device $source] $source
     }
     return $nets
 }
@@ -264,18 +310,25 @@ foreach {name type w l legs one two where} $resistors {
     }
 }
 dict set bands res [ordered $res_nets]
-dict set bands nlead [ordered [concat [band_nets [concat $nrow $nrow_right] VSS] $n_res_nets]]
+dict set bands nlead [ordered [concat [band_nets [concat $nrow $nrow_right]] $n_res_nets]]
 dict set bands ngate [ordered [gate_nets [concat $nrow $nrow_right]]]
-dict set bands plead [ordered [concat [band_nets $prow VDD] $p_res_nets]]
-dict set bands pgate [ordered [gate_nets $prow]]
+dict set bands plead [ordered [concat [band_nets [concat $prow $logic]] $p_res_nets]]
+dict set bands pgate [ordered [gate_nets [concat $prow $logic]]]
 
 # y of every track, band by band
 proc lay_band {band base} {
-    global bands tracks track band_margin
+    global bands tracks track band_margin shared
     set y [expr {$base + $band_margin}]
     foreach net [dict get $bands $band] {
-        dict set tracks $band $net $y
-        set y [expr {$y + $track}]
+        if {![dict exists $shared $band $net]} {
+            dict set tracks $band $net $y
+            set y [expr {$y + $track}]
+        }
+    }
+    if {[dict exists $shared $band]} {
+        dict for {net other} [dict get $shared $band] {
+            dict set tracks $band $net [dict get $tracks $band $other]
+        }
     }
     return [expr {$y - $track + $band_margin}]
 }
@@ -315,7 +368,7 @@ set n_half [expr {max([row_height [concat $nrow $nrow_right]], [row_resistor_hei
 set n_cy [expr {$y + $n_half + 0.5}]
 set y [lay_band ngate [expr {$n_cy + $n_half + 0.5}]]
 set y [lay_band plead $y]
-set p_half [expr {max([row_height $prow], [row_resistor_height p] / 2.0 + 2.5)}]
+set p_half [expr {max([row_height [concat $prow $logic]], [row_resistor_height p] / 2.0 + 2.5)}]
 set p_cy [expr {$y + $p_half + 0.5}]
 set y [lay_band pgate [expr {$p_cy + $p_half + 0.5}]]
 set cap_base [expr {$y + 2.0}]
@@ -342,10 +395,18 @@ proc lead {band name k net} {
     via 2 $x $y
     drop_at $band $net $x
 }
+# On the thin-oxide devices the gate pad's own via would sit too close to the drain's Metal2, so the
+# pad climbs 0.3 um on Metal1 first.
 proc gate {band name k net} {
     set x [finger $name $k]
     set y [ty $band $net]
-    vwire m2 $x [pady $name] [expr {$y + 0.15}] 0.28
+    set from [pady $name]
+    if {[string match sg13_lv_* [prop $name device]]} {
+        vwire m1 $x $from [expr {$from + 0.3}] 0.3
+        set from [expr {$from + 0.3}]
+        via 1 $x $from
+    }
+    vwire m2 $x $from [expr {$y + 0.15}] 0.28
     via 2 $x $y
     drop_at $band $net $x
 }
@@ -361,7 +422,7 @@ proc ring_down {band name net} {
 
 # resistor heads to their tracks, up or down
 proc res_heads {band name x0 y0 up} {
-    global res resistors
+    global res resistors head
     foreach {n type w l legs one two where} $resistors {
         if {$n eq $name} break
     }
@@ -376,14 +437,16 @@ proc res_heads {band name x0 y0 up} {
         }
         via 2 $x $y
         drop_at $band $net $x
+        set head($name,$net) $x
     }
 }
 
 # one row of transistors, left to right from x0; returns the x where the next one would go
-proc lay_row {rowlist cy x0 leadband gateband body} {
+proc lay_row {rowlist cy x0 leadband gateband} {
     global gap
     set x $x0
     foreach {name device w l nf drain control source} $rowlist {
+        set body [body_of $device $source]
         put $name [expr {$x + [prop $name hx]}] $cy
         set x [expr {$x + 2 * [prop $name hx] + $gap}]
         for {set k 0} {$k <= $nf} {incr k} {
@@ -404,17 +467,17 @@ proc lay_row {rowlist cy x0 leadband gateband body} {
 }
 
 set x0 2.0
-set x [lay_row $nrow $n_cy $x0 nlead ngate VSS]
+set x [lay_row $nrow $n_cy $x0 nlead ngate]
 
 # XR1 beside the pair, heads down into the NMOS lead band
 lassign $res(XR1) width height
 set xr1 [expr {$x + 1.0}]
 drop $rescell(XR1) $xr1 [expr {$n_cy - $height / 2.0}]
 res_heads nlead XR1 $xr1 [expr {$n_cy - $height / 2.0}] 0
-lay_row $nrow_right $n_cy [expr {$xr1 + $width + $gap + 1.0}] nlead ngate VSS
+lay_row $nrow_right $n_cy [expr {$xr1 + $width + $gap + 1.0}] nlead ngate
 
 # PMOS row: the transistors, then the four rhigh in one well tied to VDD
-set p_end [lay_row $prow $p_cy $x0 plead pgate VDD]
+set p_end [lay_row $prow $p_cy $x0 plead pgate]
 set well_left [expr {$p_end + 1.5}]
 set x [expr {$well_left + 1.5}]
 set heads_bottom 1e9
@@ -439,13 +502,13 @@ via 1 $tap_x $tap_y
 vwire m2 $tap_x $tap_y [expr {[ty plead VDD] - 0.15}] 0.3
 via 2 $tap_x [ty plead VDD]
 drop_at plead VDD $tap_x
-set p_end [expr {$well_right + $gap}]
+lay_row $logic $p_cy [expr {$well_right + $gap}] plead pgate
 
 # ---------------------------------------------------------------------------------------------------
 # resistor field and the HBT
 
 set x $x0
-foreach name {XR2 HBT XRS XRF} {
+foreach name {XR2 HBT XRS XRF XRD1A XRD1B XRD2} {
     if {$name eq "HBT"} {
         # npn13G2 cell centred on its emitter; base below, collector above, both on vbe
         set qx [expr {$x + 3.35}]
@@ -470,12 +533,37 @@ foreach name {XR2 HBT XRS XRF} {
     set y [expr {$res_top - $height}]
     drop $rescell($name) $x $y
     res_heads res $name $x $y 1
+    set res_left($name) $x
     set x [expr {$x + $width + 2.0}]
 }
 set r_end $x
 
+# XMDN under XRD2, its source on the ring; drain, gate and ring climb on Metal4 over the resistor, from
+# Metal3 pads large enough for M3.d
+set climbs {}
+proc climb {band net x y} {
+    global climbs
+    set top [ty $band $net]
+    via 2 $x $y
+    via 3 $x $y
+    rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    vwire m4 $x [expr {$y - 0.15}] [expr {$top + 0.15}] 0.3
+    via 3 $x $top
+    drop_at $band $net $x
+    lappend climbs $net $x
+}
+lassign $res(XRD2) width height
+put XMDN [expr {$res_left(XRD2) + $width / 2.0}] [expr {$res_bottom + [prop XMDN hy]}]
+if {[prop XMDN cy] + [prop XMDN hy] + 1.0 > $res_top - $height} {
+    error "XMDN does not fit under XRD2"
+}
+tie XMDN 0
+climb plead dly [strip XMDN 1] [gatey XMDN]
+climb ngate ngate [finger XMDN 0] [pady XMDN]
+climb res VSS [ringl XMDN] [prop XMDN cy]
+
 # ---------------------------------------------------------------------------------------------------
-# capacitors in one row on top, each plate to a Metal3 line at its own height
+# capacitors in two rows on top, each plate to a Metal3 line at its own height
 
 proc cap_stack {x y} {
     rect m5 [expr {$x - 0.7}] [expr {$y - 0.7}] [expr {$x + 0.7}] [expr {$y + 0.7}]
@@ -487,7 +575,7 @@ proc cap_stack {x y} {
 # east to its own line across the row.
 set cap_lines {}
 set base $cap_base
-foreach row [list [lrange $capacitors 0 23] [lrange $capacitors 24 end]] {
+foreach row $capacitors {
     set x $x0
     set count [expr {[llength $row] / 4}]
     set line_y [expr {$base + 1.0}]
@@ -519,40 +607,106 @@ foreach row [list [lrange $capacitors 0 23] [lrange $capacitors 24 end]] {
 }
 
 # ---------------------------------------------------------------------------------------------------
-# trunks at the left: one Metal4 line per net, joined to every track and capacitor line of that net
+# trunks and risers
 
-set trunk_nets {}
-dict for {band list} $bands {
-    foreach net $list { lappend trunk_nets $net }
-}
-foreach {net x y} $cap_lines { lappend trunk_nets $net }
-set trunk_nets [ordered $trunk_nets]
-set trunk_x [dict create]
-set k 0
-set pins {VDD VSS VREF IB_OTA IB_SH}
-foreach net $trunk_nets {
-    set count 0
+# Nets of the supply sense and the bias-good logic join their tracks on a Metal4 riser over their own devices
+# instead of a trunk: net, x, bands joined. A net with a trunk as well keeps the riser's last band on it, and
+# a port without a trunk has its pin at the foot of its riser.
+set risers [dict create \
+    VDD  [list $head(XRD1A,VDD)  {res nlead}] \
+    dtop [list $head(XRD1A,dtop) {res plead}] \
+    vdiv [list $head(XRD1B,vdiv) {res ngate}] \
+    vok  [list [strip XMCS 1]    {plead nlead pgate}] \
+    vokb [list [strip XMVN 1]    {plead pgate}] \
+    dly  [list [strip XMDN 1]    {plead pgate cap}] \
+    bgh  [list [strip XMJN 1]    {plead pgate}] \
+    bgl  [list [strip XMKN 1]    {plead pgate}] \
+    VSS  [list [ringl XMVN]      {plead nlead}] \
+    BGOOD [list [strip XMLN 1]   {plead}] \
+    VDDL [list [ringl XMKP]      {plead}]]
+
+# bands of a net, with "cap" for its capacitor lines
+proc net_bands {net} {
+    global bands cap_lines
+    set joined {}
     dict for {band list} $bands {
-        if {$net in $list} { incr count }
+        if {$net in $list} { lappend joined $band }
     }
     foreach {n x y} $cap_lines {
-        if {$n eq $net} { incr count }
+        if {$n eq $net && "cap" ni $joined} { lappend joined cap }
     }
-    if {$count > 1 || $net in $pins} {
-        dict set trunk_x $net [expr {-1.0 - $k * $track}]
-        incr k
+    return $joined
+}
+
+set pins {VDD VSS VREF IB_OTA IB_SH BGOOD FILT VDDL}
+set spines {}
+dict for {net riser} $risers {
+    lappend spines $net {*}$riser
+}
+set all_nets {}
+dict for {band list} $bands {
+    lappend all_nets {*}$list
+}
+foreach {net x y} $cap_lines {
+    lappend all_nets $net
+}
+set trunk_x [dict create]
+set k 0
+foreach net [ordered $all_nets] {
+    set joined [net_bands $net]
+    set count [llength [lsearch -all -exact -not $joined cap]]
+    incr count [llength [lsearch -all -exact $cap_lines $net]]
+    if {[dict exists $risers $net]} {
+        set local [lindex [dict get $risers $net] 1]
+        set rest {}
+        foreach band $joined {
+            if {$band ni $local} { lappend rest $band }
+        }
+        if {$rest eq {}} {
+            continue
+        }
+        set joined [concat $rest [lindex $local end]]
+    } elseif {$count < 2 && $net ni $pins} {
+        continue
+    }
+    set x [expr {-1.0 - $k * $track}]
+    dict set trunk_x $net $x
+    lappend spines $net $x $joined
+    incr k
+}
+
+# risers clear of each other and of XMDN's climbs, and of the capacitor stacks where they reach them
+set stacks {}
+foreach {net x y} $cap_lines {
+    lappend stacks $x
+}
+set metal4 $climbs
+dict for {net riser} $risers {
+    lappend metal4 $net [lindex $riser 0]
+}
+dict for {net riser} $risers {
+    lassign $riser x joined
+    foreach {other xo} $metal4 {
+        if {$other ne $net && abs($x - $xo) < 0.6} {
+            error "risers of $net and $other lie [expr {abs($x - $xo)}] um apart"
+        }
+    }
+    if {"cap" in $joined} {
+        foreach xs $stacks {
+            if {abs($x - $xs) < 0.7} { error "riser of $net on a capacitor stack" }
+        }
     }
 }
-set left [expr {-1.0 - $k * $track}]
 
 dict for {band list} $bands {
     foreach net $list {
         set xs [expr {[dict exists $drops $band,$net] ? [dict get $drops $band,$net] : {}}]
-        if {[dict exists $trunk_x $net]} {
-            lappend xs [dict get $trunk_x $net]
+        foreach {n x joined} $spines {
+            if {$n eq $net && $band in $joined} { lappend xs $x }
         }
         set xs [lsort -real $xs]
         hwire m3 [ty $band $net] [expr {[lindex $xs 0] - 0.2}] [expr {[lindex $xs end] + 0.2}]
+        set extent($band,$net) [list [lindex $xs 0] [lindex $xs end]]
         if {$net ni $pins && ![info exists labelled($net)]} {
             set labelled($net) 1
             set x [lindex $xs end]
@@ -561,29 +715,41 @@ dict for {band list} $bands {
         }
     }
 }
-foreach {net x y} $cap_lines {
-    hwire m3 $y [expr {[dict get $trunk_x $net] - 0.2}] [expr {$x + 0.2}]
+dict for {band pairs} $shared {
+    dict for {net other} $pairs {
+        lassign $extent($band,$net) a0 a1
+        lassign $extent($band,$other) b0 b1
+        if {$a0 < $b1 + 1.4 && $b0 < $a1 + 1.4} {
+            error "$net and $other share a height in $band but overlap"
+        }
+    }
 }
-set trunk_low [dict create]
-dict for {net x} $trunk_x {
+
+set spine_low [dict create]
+foreach {net x joined} $spines {
     set ys {}
-    dict for {band list} $bands {
-        if {$net in $list} { lappend ys [ty $band $net] }
+    foreach band $joined {
+        if {$band ne "cap"} { lappend ys [ty $band $net] }
     }
     foreach {n cx cy} $cap_lines {
-        if {$n eq $net} { lappend ys $cy }
+        if {$n eq $net && "cap" in $joined} {
+            hwire m3 $cy [expr {min($x, $cx) - 0.2}] [expr {max($x, $cx) + 0.2}]
+            lappend ys $cy
+        }
     }
     set ys [lsort -real $ys]
     vwire m4 $x [expr {[lindex $ys 0] - 0.15}] [expr {[lindex $ys end] + 0.15}] 0.3
     foreach y $ys { via 3 $x $y }
-    dict set trunk_low $net [lindex $ys 0]
+    if {![dict exists $trunk_x $net] || [dict get $trunk_x $net] == $x} {
+        dict set spine_low $net [list $x [lindex $ys 0]]
+    }
 }
 
-# ports on the trunks' lower ends
+# ports on the lower ends of their trunks or risers, in two staggered rows
 foreach net $pins {
-    set x [dict get $trunk_x $net]
-    set bottom [expr {$res_bottom - 1.0 - [lsearch $pins $net] * $track}]
-    vwire m4 $x $bottom [expr {[dict get $trunk_low $net] + 0.15}] 0.3
+    lassign [dict get $spine_low $net] x low
+    set bottom [expr {$res_bottom - 1.0 - [lsearch $pins $net] % 2 * $track}]
+    vwire m4 $x $bottom [expr {$low + 0.15}] 0.3
     pin $net m4 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$bottom + 0.6}]
 }
 
