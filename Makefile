@@ -60,12 +60,13 @@ test: rtl layout
 	$(PYTHON) -m pytest -q tests
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# datasheet plots from the last signoff run of the column, and the drawn core from its GDS
+# datasheet plots from the last signoff run of the column, and the drawn core and bias from their GDS
 PYTHON_EXE ?= python3
 plots: layout
 	$(PYTHON) -m pip install -q matplotlib
 	$(PYTHON) doc/plots/make_plots.py build/signoff/fbi_column/spec
 	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/fbi_core.gds doc/plots/core_layout.png 600
+	$(PYTHON_EXE) doc/plots/layout_png.py build/layout/fbi_bias.gds doc/plots/bias_layout.png 600
 
 # skim source and bias at the crossings of the specification's ranges, outside CI
 CROSSINGS := x_ss_3v6_m40 x_ff_3v0_85 x_ss_bcs_3v0_m40 x_ff_wcs_3v6_85
