@@ -197,7 +197,7 @@ own script and signed off on its own.
 | fbi_switches | 19.0 x 20.6 | 391 | 2.65 fC on COL at ff (at most 4) | clean, match |
 | fbi_capbank | 118.3 x 482.8 | 57,116 | (C_A + C_B) / C_A 3.0257 at ff (3.008 to 3.038) | clean, match |
 | fbi_core | 425.6 x 499.5 | 212,448 | capacitive range ratio 3.0232 (3.008 to 3.038) | clean, match |
-| fbi_bias | 262.6 x 273.7 | 71,867 | VREF 1.1792 V at ss (1.16 to 1.24) | clean, match |
+| fbi_bias | 285.1 x 272.1 | 77,642 | VREF 1.1791 V at ss (1.16 to 1.24) | clean, match |
 | fbi_lvlshift | 46.5 x 16.4 | 760 | slowest edge 1.85 ns at ss (at most 10) | clean, match |
 
 Figures from `signoff run signoff/CELL.toml` for each cell. The core carries 11.0 fF of wiring from COL to OUT,
@@ -206,6 +206,8 @@ stands in a 4 x 12 array on top of the C_A and C_B array; folding C_az over the 
 area.
 
 ![The drawn core: OTA (lower left), switches, capacitor bank with C_az above it](plots/core_layout.png)
+
+![The drawn bias block: MIM rows on top, PMOS row with the bias-good logic at its right end, NMOS row, resistor field with the supply divider and XMDN at the right](plots/bias_layout.png)
 
 ## Sequencer layout
 

@@ -669,6 +669,26 @@ lies inside either cell, so none was dropped. Failures met on the way:
   (`extracted = ...`) would need that netlist before `signoff extract` can make it, so the extracted model is
   used as it comes.
 
+When the supply sense, the delayed bias-good and the FILT pin came in, we redrew the bias with the same
+script. The new inverters sit at the right end of the PMOS row, each pair side by side, and XMKP and XMLP
+have their own wells on VDDL with NMOS on both sides, so NW.b1's 1.8 um to the VDD wells holds. The divider
+lies in one field after XRF, XMDN (2 by 36 um) sits under XRD2, and XCDL ends the lower MIM row. The new nets
+join their tracks on Metal4 risers over their own devices instead of on trunks at the left, and their tracks
+take the heights of tracks that end further left. The block is now 285.1 by 272.1 um (77,642 um2, 8 % more
+than before). XR2 and XRS now fold to the field's full height. Magic extracts every serpentine at its drawn length,
+so their values are unchanged. Results from `signoff run signoff/fbi_bias.toml` (mismatch rows at tt) and
+`signoff sim ... bias_mc --samples 20` at ss and ff:
+
+| Row | tt_3v3_27 | ss_3v0_m40 | ff_3v6_85 |
+|---|---|---|---|
+| vref (V) | 1.2034 | 1.1791 | 1.2203 |
+| bypass_off, 20 samples (V) | 1.103 to 1.155 | 0.761 to 0.811 | 1.442 to 1.496 (19 samples) |
+| sense_margin, 20 samples (mV) | 502.6 to 554.6 | 215.8 to 266.1 | 786.6 to 840.6 (19 samples) |
+
+Sample 5 at ff found no operating point, with a NaN in the npn's thermal node, because signoff's own
+extraction runs the HBT with self-heating. With selft=0 put back on that deck by hand it gave 1.454 V and
+801.9 mV. `signoff run` samples these rows at tt only, so this sample lies outside the signed-off run.
+
 
 ## First auto-zero and VALID after a reset
 
