@@ -234,14 +234,22 @@ run exists but the row is not met yet, and the row stands in ``signoff/pending``
        5.8 mV at -40 C against about 4.6 mV of random offset, and the nominal die at ss sits part-way on (bias
        noise term 347 uV against 58 on the schematic).
      - serious
-     - Not fixed yet.
-     - ``noise`` at ss (bias term); a mismatch bench on fbi_bias is still to come.
+     - The comparator is gone from the filter. The bypass PMOS (0.5 by 0.5 um) takes its gate from FILT, which
+       the sequencer raises 256 cycles after bias-good, so after the start-up its gate sits at VDD, some 1.1 V
+       above its source. The 0.3 nA that held ``filtered`` 5.7 mV low at ss was the noise deck's own
+       ``rshunt=1e11`` (0.063 mV with 1e13). fbi_bias is redrawn.
+     - ``bias_mc`` in signoff/fbi_bias.toml (20 samples; rows ``bypass_off`` and ``sense_margin``); ``noise``
+       at ss (bias term); design notes, Bias-good and the filter release.
    * - W2
      - The sequencer can mark samples before the analog supply is up: on a 1 ms VDD ramp started with reset,
        VALID rose with VDD near 1.5 V and the bias not started.
      - serious
-     - Not fixed yet.
-     - ``startup`` runs the column from a 10 us ramp only.
+     - fbi_bias gives BGOOD on VDDL: a supply sense (VDD / 1.28 against the follower replica, about 2.8 V
+       rising and 2.6 V falling) and a delay of 200 to 370 us. fbi_seq synchronises it, holds its first
+       auto-zero until BGOOD has been high for 1024 cycles, and starts over when it falls.
+     - ``startup``: bias-good on the 10 us and 1 ms ramps (rows ``bgood_vref`` and ``bgood_bias``), the
+       column run from the 10 us ramp through bias-good (``first_valid_line``); ``seq`` (cases with the flag
+       low, rising and falling, and thirteen mutations); ``flow``; ``bench/block/bias_sense.sp``.
    * - W3
      - The store moved 13.5 % of its error a line, so the offset read -8.7 to +5.0 mV, the first valid line
        missed 1 mV at tt, and both figures rested on settling ratios typed in from an outside run.

@@ -84,7 +84,7 @@ Rows with limits are the specification's (locked in `signoff/fbi_column.limits.t
 sink at its physical noise floor for the pin's level, at most 650 uV), `range_ratio_corners` (nominal ratio at
 ss and ff), `model_range_ratio` (the model's range ratio from block decks, which the planted bank fault moves),
 `first_valid_line` (from a supply ramp, the first line that VALID marks within 1 mV of steady state),
-`first_line_time` (reported), `offset_6mv` (the offset's mean and 3 sigma within 6 mV), `offset_settled` (the
+`first_line_time` (reported), `bgood_vref` and `bgood_bias` (VREF and the OTA bias within 1 % of their final values when bias-good rises, on a 10 us and a 1 ms supply ramp), `bgood_time` (reported), `offset_6mv` (the offset's mean and 3 sigma within 6 mV), `offset_settled` (the
 third zero line after the operating point within 0.1 mV of the steady state of its run) and `zcol_*` (COL's
 impedance at most R_bolo / 40). The stretch row `reset_az_stretch` is missed by design: the auto-zero window is
 34 us so that the store settles within the line. Two sets of rows are unmet and stand in `signoff/pending`,
@@ -92,7 +92,7 @@ which CI prints: the `zcol_*` rows, out of reach, with the analysis in the desig
 of three attempts in `doc/attempts`; and `noise_4p_sink` at ff, after three attempts recorded in the design
 notes (The noise budget and the reference sink). The drawn blocks have their own configurations
 (`signoff/fbi_ota.toml`, `fbi_switches.toml`, `fbi_capbank.toml`, `fbi_core.toml`, `fbi_bias.toml`,
-`fbi_lvlshift.toml`), each with DRC, LVS and one row on the block alone. The plots in `doc/plots` (`make plots`)
+`fbi_lvlshift.toml`), each with DRC, LVS and one row on the block alone; `fbi_bias.toml` also holds the filter bypass off and bias-good high over 20 mismatch samples (`bypass_off`, `sense_margin`). The plots in `doc/plots` (`make plots`)
 come from the same run and from the GDS.
 
 Noise is an estimate from .noise of the frozen integrate and auto-zero phases (budget/noise.py), because
