@@ -56,10 +56,10 @@ def build(lines, supply_ua=50.0, gain_error=0.0, offset=0.0, swap_edges=False):
     return time, wave
 
 
-def write(folder, time, wave, name="waves.txt"):
-    names = ["time", *column.COLUMNS]
+def write(folder, time, wave, name="waves.txt", extra=()):
+    names = ["time", *column.COLUMNS, *extra]
     rows = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row)
-                                for row in zip(time, *(wave[name] for name in column.COLUMNS))]
+                                for row in zip(time, *(wave[name] for name in names[1:]))]
     (folder / name).write_text("\n".join(rows) + "\n")
 
 
@@ -223,18 +223,6 @@ def test_offset_method_matches_a_long_run_of_one_sample():
     assert abs(held[0] - tail) > 0.1
 
 
-def test_ripple_peak_from_quadrature_phases_in_either_order():
-    held = {"none": 0.1, "f1_p0": 0.1 + 0.003, "f1_p90": 0.1 - 0.004, "f2_p0": 0.1 + 0.001, "f2_p90": 0.1}
-    assert column.ripple_shift(held) == pytest.approx(0.005)
-    swapped = held | {"f1_p0": 0.101, "f1_p90": 0.1, "f2_p0": 0.103, "f2_p90": 0.096}
-    assert column.ripple_shift(swapped) == pytest.approx(0.005)
-
-
-def test_ripple_needs_every_run():
-    with pytest.raises(column.BenchError, match="f2_p90"):
-        column.ripple_shift({"none": 0, "f1_p0": 0, "f1_p90": 0, "f2_p0": 0})
-
-
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(column.BenchError, match="no waveform"):
         column.func(tmp_path)
@@ -255,9 +243,93 @@ def test_missing_column_fails(tmp_path):
         column.read_waves(tmp_path / "waves.txt")
 
 
-def test_ripple_bench_reads_six_lines(tmp_path):
-    write(tmp_path, *build([(0, 0.25)] * 6))
-    assert column.ripple(tmp_path)["shift_mv"] == pytest.approx(0.0, abs=1e-3)
+def pairs(level, shifts):
+    """Held values of the ripple lines: {tone: (in phase, quadrature)} around a shared level, which may be one
+    value or one a line."""
+    levels = dict(zip(column.RIPPLE_LINES, np.broadcast_to(level, len(column.RIPPLE_LINES))))
+    held = {}
+    for tone, (in_phase, quadrature) in shifts.items():
+        for phase, shift in ((0, in_phase), (180, -in_phase), (90, quadrature), (270, -quadrature)):
+            held[f"{tone}_p{phase}"] = levels[f"{tone}_p{phase}"] + shift
+    return held
+
+
+def test_ripple_peak_from_phase_pairs_at_the_worse_frequency_in_either_order():
+    worse, better = (0.003, -0.004), (0.001, 0.0)
+    assert column.ripple_shift(pairs(0.1, {"f1": worse, "f2": better})) == pytest.approx(0.005)
+    assert column.ripple_shift(pairs(0.1, {"f1": better, "f2": worse})) == pytest.approx(0.005)
+
+
+def test_ripple_pair_reads_half_its_difference():
+    held = pairs(0.0, {"f1": (0.002, 0.0), "f2": (0.0, 0.0)})
+    assert held["f1_p0"] - held["f1_p180"] == pytest.approx(0.004)
+    assert column.ripple_components(held)["f1"] == pytest.approx((0.002, 0.0))
+    assert column.ripple_shift(held) == pytest.approx(0.002)
+
+
+def test_level_shared_by_a_pair_cancels():
+    # a large common level, and a store that still drifts 0.3 mV a pair, leave the shift alone
+    drift = 0.0075 + 0.0003 * np.repeat(np.arange(4), 2)
+    held = pairs(drift, {"f1": (0.0006, 0.0008), "f2": (0.0, 0.0002)})
+    assert column.ripple_shift(held) == pytest.approx(0.001)
+    assert column.ripple_shift(pairs(drift, {"f1": (0.0, 0.0), "f2": (0.0, 0.0)})) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_swapped_pair_gives_the_opposite_component():
+    held = pairs(0.1, {"f1": (0.002, 0.001), "f2": (0.0, 0.0)})
+    swapped = held | {"f1_p0": held["f1_p180"], "f1_p180": held["f1_p0"]}
+    assert column.ripple_components(held)["f1"] == pytest.approx((0.002, 0.001))
+    assert column.ripple_components(swapped)["f1"] == pytest.approx((-0.002, 0.001))
+
+
+def test_ripple_needs_every_line():
+    held = pairs(0.0, {"f1": (0.0, 0.0), "f2": (0.0, 0.0)})
+    del held["f2_p270"]
+    with pytest.raises(column.BenchError, match="f2_p270"):
+        column.ripple_shift(held)
+
+
+def ripple_waves(held, iref):
+    """Waves of the ripple bench: a first line at +I_FS/4 reading 5 mV off, the ripple lines with the given
+    offsets, and an IREF pin at a fixed level."""
+    offsets = [0.005, *(held[name] for name in column.RIPPLE_LINES)]
+    time, wave = build([(0, 0.25)] * len(offsets), offset=offsets)
+    wave["v(iref)"] = np.full_like(time, iref)
+    return time, wave
+
+
+def test_ripple_bench_reads_nine_lines(tmp_path):
+    time, wave = ripple_waves(pairs(0.0002, {"f1": (0.0003, -0.0004), "f2": (0.0006, 0.0008)}), 0.4)
+    write(tmp_path, time, wave, extra=["v(iref)"])
+    figures = column.ripple(tmp_path)
+    assert figures["shift_mv"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["iref_v"] == pytest.approx(0.4)
+
+
+def test_iref_low_reads_the_ripple_lines_only(tmp_path):
+    time, wave = ripple_waves(pairs(0.0, {"f1": (0.0, 0.0), "f2": (0.0, 0.0)}), 0.4)
+    found = column.lines(wave | {"time": time})
+    ripple = time > found[0].end
+    wave["v(iref)"][ripple] -= 0.05 * np.sin(2 * np.pi * 1e6 * time[ripple]) ** 2
+    # a dip before the first line is read belongs to no ripple line
+    wave["v(iref)"][time < found[0].start] = 0.2
+    write(tmp_path, time, wave, extra=["v(iref)"])
+    assert column.ripple(tmp_path)["iref_v"] == pytest.approx(0.35, abs=1e-3)
+
+
+def test_ripple_needs_the_iref_column(tmp_path):
+    time, wave = ripple_waves(pairs(0.0, {"f1": (0.0, 0.0), "f2": (0.0, 0.0)}), 0.4)
+    write(tmp_path, time, wave)
+    with pytest.raises(column.BenchError, match="v\\(iref\\)"):
+        column.ripple(tmp_path)
+
+
+def test_ripple_with_a_line_missing_fails(tmp_path):
+    time, wave = build([(0, 0.25)] * len(column.RIPPLE_LINES))
+    wave["v(iref)"] = np.full_like(time, 0.4)
+    write(tmp_path, time, wave, extra=["v(iref)"])
+    with pytest.raises(column.BenchError, match="9 expected"):
+        column.ripple(tmp_path)
 
 
 def test_wrong_line_count_fails(tmp_path):

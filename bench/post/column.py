@@ -322,21 +322,43 @@ def first_line(folder):
             "first_valid_error_mv": 1e3 * (first.held - steady)}
 
 
-RIPPLE_RUNS = ("none", "f1_p0", "f1_p90", "f2_p0", "f2_p90")
+# ripple lines after the first, each a frequency and a phase against the start of integration
+RIPPLE_LINES = ("f1_p0", "f1_p180", "f1_p90", "f1_p270", "f2_p0", "f2_p180", "f2_p90", "f2_p270")
+RIPPLE_TONES = {"f1": "1 MHz", "f2": "1.015625 MHz"}
+
+
+def ripple_components(held):
+    """In-phase and quadrature shift at each frequency. The shift is odd in the ripple, so a pair 180 degrees
+    apart moves by twice the shift, and the level that both lines share cancels."""
+    if missing := [name for name in RIPPLE_LINES if name not in held]:
+        raise BenchError(f"no ripple line {', '.join(missing)}")
+    return {tone: (0.5 * (held[f"{tone}_p0"] - held[f"{tone}_p180"]),
+                   0.5 * (held[f"{tone}_p90"] - held[f"{tone}_p270"])) for tone in RIPPLE_TONES}
 
 
 def ripple_shift(held):
-    """Peak shift over ripple phase, from two quadrature phases at each frequency; the worse frequency."""
-    if missing := [name for name in RIPPLE_RUNS if name not in held]:
-        raise BenchError(f"no ripple run {', '.join(missing)}")
-    peaks = [math.hypot(held[f"{tone}_p0"] - held["none"], held[f"{tone}_p90"] - held["none"]) for tone in ("f1", "f2")]
-    return max(peaks)
+    """Peak shift over ripple phase at the worse frequency."""
+    return max(math.hypot(*pair) for pair in ripple_components(held).values())
+
+
+def iref_low(waves, found):
+    """Lowest IREF pin level from the first line's hold to the last line's, over every ripple line."""
+    if "v(iref)" not in waves:
+        raise BenchError("no column v(iref)")
+    time = waves["time"]
+    inside = (time >= found[0].end) & (time <= found[-1].end)
+    return float(np.min(waves["v(iref)"][inside]))
 
 
 def ripple(folder):
-    found = expect(read_waves(folder / "waves.txt"), 1 + len(RIPPLE_RUNS))
-    held = {name: line.held for name, line in zip(RIPPLE_RUNS, found[1:])}
-    return {"shift_mv": 1e3 * ripple_shift(held)}
+    waves = read_waves(folder / "waves.txt")
+    found = expect(waves, 1 + len(RIPPLE_LINES))
+    held = {name: line.held for name, line in zip(RIPPLE_LINES, found[1:])}
+    for tone, (in_phase, quadrature) in ripple_components(held).items():
+        shared = [0.5 * (held[f"{tone}_p{a}"] + held[f"{tone}_p{b}"]) for a, b in ((0, 180), (90, 270))]
+        print(f"{RIPPLE_TONES[tone]}: in phase {in_phase * 1e3:.4f} mV, quadrature {quadrature * 1e3:.4f} mV, "
+              f"pair levels {shared[0] * 1e3:.4f} and {shared[1] * 1e3:.4f} mV")
+    return {"shift_mv": 1e3 * ripple_shift(held), "iref_v": iref_low(waves, found)}
 
 
 BENCHES = {"func": func, "inl": inl, "ratio": ratio, "offset": offset, "ripple": ripple, "settle": settle,
