@@ -13,14 +13,18 @@ XRR3 ref2 sref VDD rppd w=8u l=375.7u b=0 ; 12.2 k unit
 XM1A dref gate sref VDD sg13_hv_pmos w=320u l=8u ng=32 ; one output unit, gate area for 1/f
 XM1B dref gate sref VDD sg13_hv_pmos w=320u l=8u ng=32 ; one output unit
 XM1C dref gate sref VDD sg13_hv_pmos w=320u l=8u ng=32 ; one output unit
-XM3A gate IREF dref VDD sg13_hv_pmos w=80u l=1u ng=8 ; cascode unit, moderate inversion for headroom
-XM3B gate IREF dref VDD sg13_hv_pmos w=80u l=1u ng=8 ; cascode unit
-XM3C gate IREF dref VDD sg13_hv_pmos w=80u l=1u ng=8 ; cascode unit
+XM3A gate IREF dref VDD sg13_hv_pmos w=60u l=0.5u ng=6 ; cascode unit, short for a low VSG (see XRC)
+XM3B gate IREF dref VDD sg13_hv_pmos w=60u l=0.5u ng=6 ; cascode unit
+XM3C gate IREF dref VDD sg13_hv_pmos w=60u l=0.5u ng=6 ; cascode unit
 
-* The 30 uA through XRC sets the cascode gates 0.12 V below the mirror gate, so the
-* IREF pin sits at 0.31 V at ss_3v0_m40 where a real sink can hold it. XM2 keeps
-* 0.15 V, about 7 U_T at -40 C in weak inversion, and the cascode takes the rest.
-XRC gate IREF VDD rppd w=2u l=30u b=0 ; 3.9 k, 0.12 V level shift
+* The IREF pin sits one cascode VSG and XM2's VSD below XM2's source, and it follows
+* VDD, so 50 mV of supply ripple takes it 50 mV lower. At 0.5 um, the shortest length
+* rated for 3.3 V, the cascodes' threshold roll-off takes 75 mV off their VSG at
+* ss_3v0_m40, and the smaller XRC hands it to the pin: 0.38 V at ss_3v0_m40 while XM2
+* keeps 0.156 V (0.149 V before). The cascodes are 60 um wide rather than 80 um because
+* XM4's drain capacitance to the VDD well and to its gate carries supply ripple into
+* OUT (skim_ripple at ss_3v0_m40: 9.3 nA against 10.0 nA before, 10.7 nA at 80 um).
+XRC gate IREF VDD rppd w=2u l=14u b=0 ; 1.9 k, 0.06 V level shift
 
 * output degeneration
 XRO1 VDD out1 VDD rppd w=4u l=188u b=0 ; 12.2 k unit, nine for the 3:1 ratio
@@ -35,7 +39,7 @@ XRO9 out8 sout VDD rppd w=4u l=188u b=0 ; 12.2 k unit
 
 * output pair
 XM2 dout gate sout VDD sg13_hv_pmos w=320u l=8u ng=32 ; 10 uA, same density as XM1, area for 1/f
-XM4 steer IREF dout VDD sg13_hv_pmos w=80u l=1u ng=8 ; cascode, same density as XM3
+XM4 steer IREF dout VDD sg13_hv_pmos w=60u l=0.5u ng=6 ; cascode, same density as XM3
 
 * steering
 XSO OUT SELB steer steer sg13_hv_pmos w=10u l=0.45u ng=2 ; 15 mV drop at 10 uA
