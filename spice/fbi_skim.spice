@@ -17,14 +17,14 @@ XM3A gate IREF dref VDD sg13_hv_pmos w=60u l=0.5u ng=6 ; cascode unit, short for
 XM3B gate IREF dref VDD sg13_hv_pmos w=60u l=0.5u ng=6 ; cascode unit
 XM3C gate IREF dref VDD sg13_hv_pmos w=60u l=0.5u ng=6 ; cascode unit
 
-* The IREF pin sits one cascode VSG and XM2's VSD below XM2's source, and it follows
-* VDD, so 50 mV of supply ripple takes it 50 mV lower. At 0.5 um, the shortest length
-* rated for 3.3 V, the cascodes' threshold roll-off takes 75 mV off their VSG at
-* ss_3v0_m40, and the smaller XRC hands it to the pin: 0.38 V at ss_3v0_m40 while XM2
-* keeps 0.156 V (0.149 V before). The cascodes are 60 um wide rather than 80 um because
-* XM4's drain capacitance to the VDD well and to its gate carries supply ripple into
-* OUT (skim_ripple at ss_3v0_m40: 9.3 nA against 10.0 nA before, 10.7 nA at 80 um).
-XRC gate IREF VDD rppd w=2u l=14u b=0 ; 1.9 k, 0.06 V level shift
+* The IREF pin sits one cascode VSG and XM2's VSD below XM2's source and follows VDD,
+* so supply ripple takes it lower. The cascodes are at 0.5 um, the shortest length
+* rated for 3.3 V, where threshold roll-off lowers their VSG by 75 mV against 1 um at
+* ss_3v0_m40, and the small XRC hands that to the pin (0.38 V at ss_3v0_m40 while XM2
+* keeps 0.156 V). They are only 60 um wide because XM4's drain capacitance to the VDD
+* well and to its gate couples supply ripple into OUT (9.3 nA at 1 MHz at ss_3v0_m40,
+* 10.7 nA at 80 um).
+XRC gate IREF VDD rppd w=2u l=14u b=0 ; 1.8 k, 0.05 to 0.06 V level shift
 
 * output degeneration
 XRO1 VDD out1 VDD rppd w=4u l=188u b=0 ; 12.2 k unit, nine for the 3:1 ratio

@@ -877,3 +877,105 @@ Against the previous clean-clone run (227 CPU-minutes, 116.4 minutes on two core
 CPU-minutes although each line is 1.8 times longer: ratio from 4500 to 1900 s, offset from 3019 to 1660 s with
 a fourth line and three more runs, and model from 1816 to 506 s. The startup bench, which keeps the RTL and its
 1024-cycle first auto-zero, is now the second largest.
+
+## IREF headroom under supply ripple
+
+The IREF pin sits one cascode VSG and XM2's VSD below XM2's source, which is VDD less the 1.2 V of
+degeneration, and the gate bypass makes the whole stack follow VDD. At ss_3v0_m40 the pin sat at 0.311 V in
+func, and the ripple bench's 50 mV took it to 0.264 V. The mirror's own VSG does not enter the pin's level
+once XM2's VSD is held, and less degeneration costs noise, so the headroom has to come from XM2's VSD or from
+the cascodes' VSG. XM2 had 0.149 V at ss (PSP's vdss 0.129 V) and was already in triode at ff, so we took it
+from the cascodes. At 0.5 um their threshold roll-off lowers VSG by about 75 mV at ss, and XRC went from 3.9 k
+to 1.8 k to hand that to the pin. 0.45 um would give 20 mV more, but the process specification rates the hv
+PMOS for 3.3 V only from 0.5 um (SG13G2 Process Specification Rev. 1.2, section 2.5). Width matters for
+ripple, because XM4's drain capacitance to the VDD well and to its gate couples the supply into OUT.
+Candidates, each on a copy of the tree with `tools/run_deck.py bench/block/skim_dc.sp CORNER` and
+`bench/block/skim_ripple.sp`:
+
+| Cascode units | XRC | IREF at ss | XM2 VSD at ss | 1 MHz ripple current, ss / tt / ff |
+|---|---|---|---|---|
+| 80 um / 1 um (before) | 3.9 k | 0.314 V | 0.149 V | 10.05 / 9.35 / 8.98 nA |
+| 80 um / 0.5 um | l 10 um | 0.399 V | 0.153 V | 10.76 / 10.65 / 10.64 nA |
+| 70 um / 0.5 um | l 12 um | 0.390 V | 0.155 V | 10.29 / 10.16 / 10.16 nA |
+| 60 um / 0.5 um (kept) | l 14 um, 1.8 k | 0.382 V | 0.156 V | 9.33 / 9.23 / 9.27 nA |
+| 40 um / 0.5 um | 3.9 k | 0.314 V | 0.190 V | 7.96 / 7.79 nA at ss / tt |
+
+The 40 um cascodes gain only 41 mV of VSG, too little for the pin. With the kept sizes XM2's VSD is 0.156,
+0.161 and 0.167 V at ss, tt and ff (0.149, 0.146 and 0.144 V before), and it rose at the four crossings too
+(0.130 to 0.144 V at x_ss_bcs_3v0_m40, the skim_dc deck of `make crossings` on both trees). The output
+resistance (skim_dc) fell from 8.0 to 3.2 GOhm at ss and rose from 0.17 to 0.52 GOhm at ff. The column figures
+before (commit afe49fd, and 9a6623c for the ripple bench) and after (3f7b77c), each `signoff sim
+signoff/fbi_column.toml BENCH --corner CORNER --samples 0` on the extracted core:
+
+| Figure | ss before | ss after | tt before | tt after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| func.iref_v | 0.311 V | 0.378 V | 0.869 V | 0.931 V | 1.427 V | 1.483 V |
+| ripple.iref_v | 0.264 V | 0.331 V | 0.822 V | 0.884 V | 1.379 V | 1.438 V |
+| func.err_pct | 3.1149 | 3.1151 | 2.9034 | 2.9035 | 2.7132 | 2.7135 |
+| func.idd_ua | | | 85.718 | 85.719 | | |
+| noise skim term | 327.1 uV | 327.2 uV | | | 534.3 uV | 535.0 uV |
+| noise.noise_4p_uv | 520.08 uV | 519.96 uV | | | 631.34 uV | 631.86 uV |
+| noise.noise_4p_sink_uv | 617.11 uV | 601.00 uV | | | 674.67 uV | 673.54 uV |
+
+The noise bench was not run at tt. In the skim term the cascodes and XRC now give less (XM4 20 against 30 uV
+at ff) and the resistors and XM2 a little more, since XM2 out of triode passes the resistors' noise more
+fully, so the term rose by 0.7 uV at ff. The sink's floor falls with the higher pin, so `noise_4p_sink_uv`
+fell at both corners and still misses 650 uV at ff. The pin keeps 31 mV above 0.3 V under ripple at ss.
+
+## Ripple read in phase pairs
+
+The ripple bench read each ripple line against line 2, the one line without ripple, while the store was still
+settling after the operating point. In a run of the same nine lines without ripple at ss, line 2 reads 0.16 mV
+below the lines after it, and that error entered every phase. The bench now runs a first line that no figure
+reads, and then each frequency at 0, 180, 90 and 270 degrees against the start of integration (1 MHz first,
+then 1.015625 MHz). The shift is odd in the ripple, so each pair 180 degrees apart moves by twice the shift:
+half the 0/180 difference is the in-phase component, half the 90/270 difference the quadrature one, and their
+root-sum-square is the peak over phase. The level that both lines of a pair share cancels, so no reference
+line is needed. A reference line beside each ripple line costs as many lines unless two ripple lines share
+one, and it takes a whole line of drift where a pair takes half. The post prints both components and both pair
+levels for each frequency, and `iref_v`, the IREF pin's lowest level from the first line's hold to the last
+line's hold (project row `iref_level_ripple`, at least 0.3 V).
+
+What is left is the drift between the two lines of a pair. The same deck with every amplitude at zero (a copy
+of 3f7b77c, `signoff sim ... ripple`) reads 0.055 mV at ss, all in the 1 MHz in-phase component, because lines
+2 and 3 are still 0.11 mV apart there. The 1.015625 MHz pairs, which set the figure, read 0.005 mV, and tt
+reads 0.009 mV in all. A shift that is the same at every phase cancels as well. Against the run without ripple
+the pair levels sit 0.024 to 0.045 mV lower at ss and tt, so the figure leaves out a common shift of that
+size.
+
+Nine lines run to 601 us against 395 us for six. One run took 210 to 225 s against 143 to 148 s (wall time of
+`signoff sim`, three runs side by side on this machine), 1.47 to 1.52 times as long. shift_mv per corner, with
+the old bench and skim source (afe49fd), the new bench and old skim source (9a6623c), and both new (3f7b77c):
+
+| Corner | Old bench | Pairs, old skim | Pairs, new skim | Worse frequency |
+|---|---|---|---|---|
+| ss_3v0_m40 | 0.808 mV | 0.783 mV | 0.722 mV | 1.015625 MHz |
+| tt_3v3_27 | 0.864 mV | 0.883 mV | 0.849 mV | 1.015625 MHz |
+| ff_3v6_85 | 1.045 mV | 1.051 mV | 1.036 mV | 1.015625 MHz |
+
+## Break resistors and the jmax warning
+
+Every noise and column run prints "Irb current density is greater than specified by jmax" for the two rsil
+break resistors of the core, RBOUT (OTA_OUT to OUT) and RBAZN (OTA_AZN to AZN), which the extraction names
+X123 and X13. Each is drawn 2 um wide and 2 um long (11.4 Ohm at tt) with six contacts and five Via1 cuts at
+each end. The kit's rmod_rsil card sets no jmax, so r3_cmc's default of 100 A/um applies
+(libs.tech/verilog-a/r3_cmc/r3_cmc.va), about 200 A for this width. A resistor alone at tt warned at 300 A and
+not at 100 A, 1 A or 1 mA (a one-resistor deck through `tools/run_deck.py`). In the func run at tt all 90
+warnings (61 for RBOUT, 29 for RBAZN) come during the operating point's gmin stepping, from Newton iterates
+far from the solution, and none during the transient.
+
+The currents themselves come from the voltage across each resistor in a copy of the func deck that saves both
+ends (commit 3f7b77c, `signoff sim signoff/fbi_column.toml func --corner tt_3v3_27 --samples 0`, extracted
+core):
+
+| Resistor | Largest current | Where | Mean of the magnitude, 20 to 189 us | Largest density |
+|---|---|---|---|---|
+| RBOUT | 161 uA | 16.378 us, first reset edge; 131 uA at line 2's range edge | 0.15 uA (0.91 uA rms) | 0.08 mA/um |
+| RBAZN | 19 uA | 16.129 us, end of the first auto-zero; 6.6 uA later | 3 nA (0.07 uA rms) | 0.01 mA/um |
+
+Each peak stays above a tenth of its height for about 4 to 5 ns, while a switch edge pulls OUT or AZN and the
+OTA's output capacitance follows through the resistor. The process specification gives rsil no current density
+of its own and says its current is limited by its contacts (SG13G2 Process Specification Rev. 1.2, section
+2.7), at 0.3 mA per contact for 11 years at 105 C (section 2.15, which also gives Via1 0.4 mA per cut and
+Metal1 1 mA/um). Six contacts carry 1.8 mA, so the largest peak is 9 % of the rating and the mean current some
+1e-4 of it. The warning does not matter, and nothing was changed.
