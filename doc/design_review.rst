@@ -271,14 +271,19 @@ run exists but the row is not met yet, and the row stands in ``signoff/pending``
    * - W5
      - The IREF pin falls below its 0.3 V floor under the specified ripple at ss (0.311 V without ripple).
      - minor
-     - Not fixed yet.
-     - ``func`` reads ``iref_level`` without ripple only.
+     - The skim source's cascodes are 60 by 0.5 um and XRC 1.8 k, so the pin sits 67 mV higher at ss (0.378 V)
+       with XM2 keeping 0.156 V; the ripple bench reads the pin's lowest level under ripple.
+     - ``ripple`` prints ``iref_v`` (project row ``iref_level_ripple``, at least 0.3 V); ``func``
+       (``iref_level``); design notes, IREF headroom under supply ripple; the datasheet gives the sink's
+       compliance with ripple.
    * - W6
      - The ripple bench's reference line drifted with the store by 0.08 to 0.27 mV a line.
      - minor
-     - Not fixed yet as such. With the store settled within the line, the zero lines of the settling record
-       move 0.02 to 0.03 mV from the second line to the third and about 0.01 mV a line after.
-     - ``ripple`` at three corners.
+     - The ripple bench reads phase pairs 180 degrees apart (0/180 and 90/270 at each frequency), so the level
+       that both lines of a pair share, the store's drift included, cancels and no reference line is needed.
+       With every amplitude at zero the same deck reads 0.005 mV at the frequency that sets the figure.
+     - ``ripple`` at three corners; tests of the pair method in tests/test_column_post.py; design notes,
+       Ripple read in phase pairs.
    * - W7
      - CI took 230 CPU-minutes on a clean clone and 116.4 minutes on two cores against a 120-minute limit.
      - serious
@@ -289,5 +294,8 @@ run exists but the row is not met yet, and the row stands in ``signoff/pending``
    * - W8
      - Every noise and column run prints r3_cmc's jmax warning for the two rsil break resistors.
      - minor
-     - Not fixed yet.
-     - The design notes do not give the current yet.
+     - No change. The largest current is 161 uA in RBOUT for some 5 ns at a reset edge (0.15 uA mean), 9 % of
+       the 1.8 mA that its six contacts are rated for; the warnings all come from Newton iterates in the
+       operating point's gmin stepping, against r3_cmc's default jmax, as the kit's rsil card sets none.
+     - A copy of ``func`` at tt saving both ends of each break resistor; design notes, Break resistors and the
+       jmax warning.

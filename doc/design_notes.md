@@ -1106,3 +1106,11 @@ of its own and says its current is limited by its contacts (SG13G2 Process Speci
 2.7), at 0.3 mA per contact for 11 years at 105 C (section 2.15, which also gives Via1 0.4 mA per cut and
 Metal1 1 mA/um). Six contacts carry 1.8 mA, so the largest peak is 9 % of the rating and the mean current some
 1e-4 of it. The warning does not matter, and nothing was changed.
+
+## Device lengths against the 3.3 V rating
+
+While sizing the skim cascodes we read in the kit's process specification (SG13G2 Process Specification Rev.
+1.2, section 2.5) that the hv devices are rated for 3.3 V from 0.6 um (NMOS) and 0.5 um (PMOS). Thirteen hv
+NMOS and ten hv PMOS in spice/ are shorter: the switches, the shifters, the S/H's track switch, the OTA's
+steering switches, the skim source's steering pair and the bias block's thick-oxide inverter to VDDL. This is
+not assessed or redrawn yet, and it stands in signoff/pending as `reliability:hv_rated_length`.
