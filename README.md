@@ -19,8 +19,9 @@ Its main figure is its own output noise.
                                +-- INN  fbi_ota  OUT ---------------------------------+---+-- TRK -- C_h 1 pF
                       VREF ------- INP       AZN --- C_az 48 pF to VREF                        |
                                      (nulling pair reads AZN against VREF)           PMOS follower -- OUT_H
- fbi_bias: beta multiplier, start-up, OTA and follower bias, VREF 1.20 V
- fbi_seq (4 MHz, 1.2 V) drives CREF, AZ, RST, SEL, TRK and RNG through six fbi_lvlshift to 3.3 V
+ fbi_bias: beta multiplier, start-up, OTA and follower bias, VREF 1.20 V, supply sense and bias-good
+ fbi_seq (4 MHz, 1.2 V) drives CREF, AZ, RST, SEL, TRK, RNG and FILT through seven fbi_lvlshift to 3.3 V,
+ and waits for BGOOD from fbi_bias
 ```
 
 The held output is V(OUT_H) in hold minus V(OUT_H) just before RST opens, and equals
@@ -37,50 +38,54 @@ bank with their wiring), the bias block and the level shifters are simulated fro
 the skim source and the sample-and-hold from their schematics; the last column says so, and names the rows that
 judge the real-number model, the RTL or the routed sequencer instead. Mismatch rows give the range of 20 samples
 at tt (for the offset, mean minus and plus 3 sigma). The table is made by `python3 tools/results_table.py` from
-the `.ci/run` of commit 9cf3273 on a clean clone (6 cores).
+the `.ci/run` of commit a12e079 on a clean clone (6 cores).
 
 | Row | Limit | Unit | tt_3v3_27 | ss_3v0_m40 | ff_3v6_85 | Netlist |
 |---|---|---|---|---|---|---|
-| func_typ | max 5 | % | 2.903 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| func | max 10 | % | 2.903 | 3.115 | 2.713 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| inl_4p | max 0.2 | % | 0.006586 | 0.003879 | 0.009863 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| inl_12p | max 0.2 | % | 0.01566 | 0.01731 | 0.01055 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| func_typ | max 5 | % | 2.904 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| func | max 10 | % | 2.904 | 3.113 | 2.714 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| inl_4p | max 0.2 | % | 0.00649 | 0.00423 | 0.00985 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| inl_12p | max 0.2 | % | 0.01563 | 0.01702 | 0.01055 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
 | gain_4p | reported | mV/nA | 7.762 | 7.039 | 8.644 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
 | gain_12p | reported | mV/nA | 2.588 | 2.348 | 2.881 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| range_ratio | min 2.97, max 3.03 |  | 2.997 to 3.001 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| offset | min -10, max 10 | mV | -1.39 to 1.892 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| noise_4p | max 650 | uV | 502.7 | 520.1 | 631.3 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| noise_4p_typ_stretch | max 520 (stretch) | uV | 502.7 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| ripple | max 2 | mV | 0.8641 | 0.8077 | 1.045 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| supply | max 90 | uA | 85.72 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| pm_integrate | min 60 | deg | 63.33 | 64.55 | 60.55 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| pm_autozero | min 60 | deg | 96.46 | 96.93 | 95.76 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| startup | max 20 | us | 10.19 | 15.53 | 6.042 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| range_ratio | min 2.97, max 3.03 |  | 2.997 to 3 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| offset | min -10, max 10 | mV | -1.833 to 2.394 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| noise_4p | max 650 | uV | 502.5 | 390.9 | 631.6 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| noise_4p_typ_stretch | max 520 (stretch) | uV | 502.5 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| ripple | max 2 | mV | 0.8403 | 0.698 | 1.068 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| supply | max 90 | uA | 85.98 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| pm_integrate | min 60 | deg | 63.32 | 64.53 | 60.54 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| pm_autozero | min 60 | deg | 96.46 | 97.02 | 95.76 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| startup | max 20 | us | 10.18 | 15.29 | 6.061 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
 | reset_az_stretch | max 2 (stretch) | us | 36.24 | 36.24 | 36.24 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| model | max 2 | % | 0.0651 | 0.0835 | 0.0801 | model against the column (drawn blocks extracted) |
+| model | max 2 | % | 0.065 | 0.0824 | 0.0803 | model against the column (drawn blocks extracted) |
 | seq_bench | max 0 |  | 0 |  |  | RTL and model |
 | seq_reset | max 0 |  | 0 |  |  | RTL |
 | flow_route | max 0 |  | 0 |  |  | routed sequencer |
-| flow_slack_slow | min 0 | ns | 0.3136 |  |  | routed sequencer |
-| flow_slack_fast | min 0 | ns | 0.1009 |  |  | routed sequencer |
-| zcol_4p_10k | max 2500 | ohm | 2759 | 3066 | 2505 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| zcol_4p_100k | max 2500 | ohm | 2851 | 3207 | 2551 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| zcol_12p_10k | max 2500 | ohm | 2772 | 3062 | 2503 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| zcol_12p_100k | max 2500 | ohm | 2795 | 3099 | 2516 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| noise_4p_sink | max 650 | uV | 561.4 | 617.1 | 674.7 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| gm_integrate | min 10 | dB | 11.11 | 10.75 | 11.41 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| first_valid_line | min -1, max 1 | mV | 0.08635 | -0.1037 | 0.0255 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| first_line_time | reported | us | 359.4 | 359.4 | 359.4 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| pm_reset | min 45 | deg | 59.31 | 60.75 | 56.32 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| iref_level | min 0.3 | V | 0.869 | 0.3109 | 1.427 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| flow_slack_slow | min 0 | ns | 0.3258 |  |  | routed sequencer |
+| flow_slack_fast | min 0 | ns | 0.1077 |  |  | routed sequencer |
+| zcol_4p_10k | max 2500 | ohm | 2759 | 3051 | 2505 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| zcol_4p_100k | max 2500 | ohm | 2851 | 3206 | 2551 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| zcol_12p_10k | max 2500 | ohm | 2772 | 3060 | 2503 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| zcol_12p_100k | max 2500 | ohm | 2795 | 3098 | 2516 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| noise_4p_sink | max 650 | uV | 557.5 | 493.6 | 673.3 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| gm_integrate | min 10 | dB | 11.09 | 10.74 | 11.39 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| first_valid_line | min -1, max 1 | mV | -0.09154 | -0.1345 | -0.03808 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| first_line_time | reported | us | 619.9 | 725.6 | 555.1 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| bgood_vref | max 1 | % | 0.0001169 | 4.593e-05 | 0.3121 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| bgood_bias | max 1 | % | 0.06969 | 0.09019 | 0.4455 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| bgood_time | reported | us | 260.3 | 366.1 | 195.5 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| pm_reset | min 45 | deg | 59.3 | 60.74 | 56.32 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| iref_level | min 0.3 | V | 0.9285 | 0.377 | 1.482 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| iref_level_ripple | min 0.3 | V | 0.8845 | 0.3329 | 1.438 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
 | range_ratio_corners | min 2.97, max 3.03 |  |  | 2.997 | 3 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| offset_6mv | min -6, max 6 | mV | -1.39 to 1.892 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| offset_settled | min -0.1, max 0.1 | mV | 0.01548 | -0.04117 | -0.000547 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| offset_6mv | min -6, max 6 | mV | -1.833 to 2.394 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| offset_settled | min -0.1, max 0.1 | mV | 0.01523 | -0.04143 | -0.0007061 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
 | model_range_ratio | min 2.97, max 3.03 |  | 2.999 | 2.998 | 3 | model, parameters from block decks (drawn blocks extracted) |
 
 Rows with limits are the specification's (locked in `signoff/fbi_column.limits.toml`). The project adds its own:
 `gm_integrate` (gain margin at least 10 dB), `pm_reset` (phase margin in reset, at least 45 degrees),
-`iref_level` (IREF pin at least 0.3 V for a real sink), `noise_4p_sink` (the noise estimate with the reference
+`iref_level` and `iref_level_ripple` (IREF pin at least 0.3 V for a real sink, without and with 50 mV of supply ripple), `noise_4p_sink` (the noise estimate with the reference
 sink at its physical noise floor for the pin's level, at most 650 uV), `range_ratio_corners` (nominal ratio at
 ss and ff), `model_range_ratio` (the model's range ratio from block decks, which the planted bank fault moves),
 `first_valid_line` (from a supply ramp, the first line that VALID marks within 1 mV of steady state),
@@ -90,7 +95,9 @@ impedance at most R_bolo / 40). The stretch row `reset_az_stretch` is missed by 
 34 us so that the store settles within the line. Two sets of rows are unmet and stand in `signoff/pending`,
 which CI prints: the `zcol_*` rows, out of reach, with the analysis in the design notes (COL impedance) and each
 of three attempts in `doc/attempts`; and `noise_4p_sink` at ff, after three attempts recorded in the design
-notes (The noise budget and the reference sink). The drawn blocks have their own configurations
+notes (The noise budget and the reference sink). The same list holds one open finding of the project's own,
+`reliability:hv_rated_length`: some hv devices are shorter than the length at which the kit's process
+specification rates them for 3.3 V (design notes, Device lengths against the 3.3 V rating). The drawn blocks have their own configurations
 (`signoff/fbi_ota.toml`, `fbi_switches.toml`, `fbi_capbank.toml`, `fbi_core.toml`, `fbi_bias.toml`,
 `fbi_lvlshift.toml`), each with DRC, LVS and one row on the block alone; `fbi_bias.toml` also holds the filter bypass off and bias-good high over 20 mismatch samples (`bypass_off`, `sense_margin`). The plots in `doc/plots` (`make plots`)
 come from the same run and from the GDS.
@@ -112,7 +119,7 @@ Run the whole column with its sequencer at the typical corner and print the held
     make func
 
 Draw the core and run the tests and the sign-off of every configuration, as CI does (Python with numpy and
-pytest, see requirements.txt; about 31 minutes and 145 CPU-minutes on 6 cores):
+pytest, see requirements.txt; about 34 minutes and 158 CPU-minutes on 6 cores):
 
     make test
 

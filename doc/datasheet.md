@@ -81,35 +81,40 @@ itself, and its bias-good (BGOOD) holds the sequencer in its first auto-zero unt
 settled. FILT keeps the follower's gate filter bypassed until the bias has been good for 64 us, so VREF comes
 up with the bias core and not with the filter's 100 us.
 
-| Step | Event | 10 us ramp (ss / tt / ff) |
+| Step | Event | From the start of a 10 us ramp (ss / tt / ff) |
 |---|---|---|
-| 1 | VDD rises; the bias starts; BGOOD low, VALID low, FILT low | 0 |
+| 1 | VDD rises; the bias starts; BGOOD, FILT and VALID low | 0 |
 | 2 | VDD passes about 2.8 V (2.70 to 2.83 V); the supply sense reads high | during the ramp |
-| 3 | BGOOD rises, VREF and the OTA bias within 1 % of their final values | 370 / 264 / 198 us |
-| 4 | fbi_seq sees BGOOD two cycles later and counts its first auto-zero | |
-| 5 | FILT rises after 256 cycles (64 us); the filter is in | |
-| 6 | first auto-zero ends after 1024 cycles; the first line runs unmarked | |
-| 7 | VALID rises on the second line's hold | 730 / 623 / tbd us |
+| 3 | BGOOD rises, with VREF and the OTA bias within 0.1 % of their final values | 366 / 260 / 195 us |
+| 4 | fbi_seq sees BGOOD two cycles later and counts its first auto-zero | 367 / 261 / 196 us |
+| 5 | FILT rises after 256 cycles; the filter is in | 431 / 325 / 260 us |
+| 6 | the first auto-zero ends after 1024 cycles; the first line runs unmarked | 623 / 517 / 452 us |
+| 7 | VALID rises on the second line's hold | 726 / 620 / 555 us |
 
-On a 1 ms ramp BGOOD rises after the ramp has ended at ss and tt, and at 938 us (VDD 3.38 V) at ff. BGOOD
-falls when VDD drops below 2.54 to 2.69 V, and the sequencer then drops VALID and FILT, closes the running
-line and starts over from its first auto-zero. Figures are from the start-up bench's bias deck and column run
-and from `bench/block/bias_sense.sp` (schematic).
+On a 1 ms ramp BGOOD rises after the ramp has ended at ss and tt (1325 and 1111 us), and at 947 us at ff, with
+VDD at 3.41 V and the OTA bias 0.45 % below its final value. BGOOD falls when VDD drops below 2.54 to 2.69 V,
+and the sequencer then drops VALID and FILT, closes the running line and starts over from its first
+auto-zero. Steps 3 and 7 and the 1 ms ramp are from the start-up bench in the `.ci/run` named below
+(extracted bias), steps 4 to 6 follow from step 3 by the sequencer's counts, and the thresholds of step 2 and
+the fall are from `bench/block/bias_sense.sp` (schematic, `python3 tools/run_deck.py
+bench/block/bias_sense.sp CORNER`).
 
 ## System requirements
 
 - The row driver biases the bolometer at VREF - 1.0 V, so VREF's spread and noise cancel across the bolometer.
-- IREF must sink 30 uA at the pin's own level: about 0.31 V at ss_3v0_m40, 0.87 V at tt and 1.43 V at ff
-  (`func.iref_v`). A sink with that voltage across it has at least sqrt(4kT I / V) of white current noise
-  (1.11, 0.76 and 0.64 pA/rtHz), and a ninth of its power reaches COL through the 3:1 mirror. With a sink at
-  that floor the readout noise estimate is in the characteristics below (noise with the sink); each pA/rtHz at
-  IREF adds about 365 uV rms in quadrature at ff. A quieter sink needs more voltage across it.
+- IREF must sink 30 uA at the pin's own level: about 0.38 V at ss_3v0_m40, 0.93 V at tt and 1.48 V at ff
+  (`func.iref_v`). The pin follows VDD, so under 50 mV of supply ripple the sink must keep 30 uA down to
+  0.33, 0.88 and 1.44 V (`ripple.iref_v`). A sink with the pin's voltage across it has at least
+  sqrt(4kT I / V) of white current noise (1.01, 0.73 and 0.63 pA/rtHz), and a ninth of its power reaches COL
+  through the 3:1 mirror. With a sink at that floor the readout noise estimate is in the characteristics below
+  (noise with the sink); each pA/rtHz at IREF adds about 370 uV rms in quadrature at ff. A quieter sink needs
+  more voltage across it.
 - ISK_DUMP must be held at VREF, so the skim source sees the same voltage in and out of integration.
 - Samples that VALID does not mark (the first line after a reset) must be discarded.
 
 ## Characteristics
 
-Figures from `signoff run signoff/fbi_column.toml` as `.ci/run` called it on a clean clone of commit 9cf3273,
+Figures from `signoff run signoff/fbi_column.toml` as `.ci/run` called it on a clean clone of commit a12e079,
 at tt_3v3_27, ss_3v0_m40 and ff_3v6_85, mismatch as 20 samples at tt. The Netlist column says what was
 simulated: "column" is the whole column with every block as transistors, the drawn core (OTA, switches,
 capacitor bank and their wiring), the bias block and the level shifters from their extracted netlists, and the
@@ -122,25 +127,28 @@ its output edges back. Noise is an estimate from .noise of the frozen phases.
 | Transfer error, held output against I_net t_pix / C_int | worst line | 3.11 | 2.90 | 2.71 | 5 (tt), 10 | % | func, column |
 | Gain | 4 pF | 7.04 | 7.76 | 8.64 | reported | mV/nA | inl, column |
 | Gain | 12 pF | 2.35 | 2.59 | 2.88 | reported | mV/nA | inl, column |
-| INL of 1.5 V full scale | 4 pF / 12 pF | 0.004 / 0.017 | 0.007 / 0.016 | 0.010 / 0.011 | 0.2 | % | inl, column |
-| Range gain ratio | 20 samples at tt; nominal at ss and ff | 2.997 | 2.997 to 3.001 | 3.000 | 2.97 to 3.03 | | ratio, column |
-| Output offset in steady state, mean -+ 3 sigma | zero net current, no trim | | -1.39 to 1.89 | | +-10 (+-6 own check) | mV | offset, column |
+| INL of 1.5 V full scale | 4 pF / 12 pF | 0.004 / 0.017 | 0.006 / 0.016 | 0.010 / 0.011 | 0.2 | % | inl, column |
+| Range gain ratio | 20 samples at tt; nominal at ss and ff | 2.997 | 2.997 to 3.000 | 3.000 | 2.97 to 3.03 | | ratio, column |
+| Output offset in steady state, mean -+ 3 sigma | zero net current, no trim | | -1.83 to 2.39 | | +-10 (+-6 own check) | mV | offset, column |
 | Third zero line against the steady state of its run | nominal sample, from the operating point | -0.041 | 0.015 | -0.001 | 0.1 (own check) | mV | offset, column |
-| Readout noise, bolometer excluded (estimate) | 4 pF, ideal reference | 520 | 503 | 631 | 650 (520 stretch at tt) | uV rms | noise, column |
-| Readout noise with a reference sink at its floor (estimate) | 4 pF, sink sqrt(4kT I / V) at the IREF pin | 617 | 561 | 675 | 650 (own check, unmet at ff) | uV rms | noise, column |
-| Held output shift under supply ripple | 50 mV peak, 1 and 1.0156 MHz | 0.81 | 0.86 | 1.05 | 2 | mV | ripple, column |
-| Supply current, skimming included | VDD, mean over a line | 72.0 | 85.7 | 101.6 | 90 (tt) | uA | func, column |
-| Phase margin, integrating | 2 pF line, worse range | 64.6 | 63.3 | 60.5 | 60 | deg | pm, column |
-| Gain margin, integrating | worse range | 10.8 | 11.1 | 11.4 | 10 (own check) | dB | pm, column |
-| Phase margin, auto-zero loop | | 96.9 | 96.5 | 95.8 | 60 | deg | pm, column |
-| Phase margin, reset | worse range | 60.8 | 59.3 | 56.3 | 45 (own check) | deg | pm, column |
-| Bias and VREF start-up | supply ramps of 10 us and 1 ms | 15.5 | 10.2 | 6.0 | 20 | us | startup, column |
-| First line marked valid, against steady state | 10 us supply ramp, zero current | -0.10 | 0.09 | 0.03 | 1 (own check) | mV | startup, column |
-| Supply ramp to the first valid line | | 359.4 | 359.4 | 359.4 | reported | us | startup, column |
+| Readout noise, bolometer excluded (estimate) | 4 pF, ideal reference | 391 | 502 | 632 | 650 (520 stretch at tt) | uV rms | noise, column |
+| Readout noise with a reference sink at its floor (estimate) | 4 pF, sink sqrt(4kT I / V) at the IREF pin | 494 | 558 | 673 | 650 (own check, unmet at ff) | uV rms | noise, column |
+| Held output shift under supply ripple | 50 mV peak, 1 and 1.0156 MHz, phase pairs | 0.70 | 0.84 | 1.07 | 2 | mV | ripple, column |
+| Supply current, skimming included | VDD, mean over a line | 72.2 | 86.0 | 102.1 | 90 (tt) | uA | func, column |
+| Phase margin, integrating | 2 pF line, worse range | 64.5 | 63.3 | 60.5 | 60 | deg | pm, column |
+| Gain margin, integrating | worse range | 10.7 | 11.1 | 11.4 | 10 (own check) | dB | pm, column |
+| Phase margin, auto-zero loop | | 97.0 | 96.5 | 95.8 | 60 | deg | pm, column |
+| Phase margin, reset | worse range | 60.7 | 59.3 | 56.3 | 45 (own check) | deg | pm, column |
+| Bias and VREF start-up | supply ramps of 10 us and 1 ms | 15.3 | 10.2 | 6.1 | 20 | us | startup, column |
+| First line marked valid, against steady state | 10 us supply ramp, zero current | -0.13 | -0.09 | -0.04 | 1 (own check) | mV | startup, column |
+| Supply ramp to the first valid line | | 725.6 | 619.9 | 555.1 | reported | us | startup, column |
+| Supply ramp to bias-good | 10 us ramp | 366.1 | 260.3 | 195.5 | reported | us | startup, block |
+| VREF against its final value at bias-good | worse of the 10 us and 1 ms ramps | 0.00005 | 0.0001 | 0.31 | 1 (own check) | % | startup, block |
+| OTA bias against its final value at bias-good | worse of the 10 us and 1 ms ramps | 0.09 | 0.07 | 0.45 | 1 (own check) | % | startup, block |
 | Reset plus auto-zero time | | 36.24 | 36.24 | 36.24 | 2 (stretch, missed) | us | func, column |
-| IREF pin level, lowest over a run | | 0.311 | 0.869 | 1.427 | 0.3 (own check) | V | func, column |
-| COL impedance while integrating | 4 pF / 12 pF, 10 kHz | 3066 / 3062 | 2759 / 2772 | 2505 / 2503 | 2500 (own check, out of reach) | ohm | noise, column |
-| Model against transistors, held output | five currents across both ranges, worst | 0.084 | 0.065 | 0.080 | 2 | % of 1.5 V | model, model and column |
+| IREF pin level, lowest over a run | no ripple / 50 mV of supply ripple | 0.377 / 0.333 | 0.929 / 0.885 | 1.482 / 1.438 | 0.3 (own check) | V | func / ripple, column |
+| COL impedance while integrating | 4 pF / 12 pF, 10 kHz | 3051 / 3060 | 2759 / 2772 | 2505 / 2503 | 2500 (own check, out of reach) | ohm | noise, column |
+| Model against transistors, held output | five currents across both ranges, worst | 0.082 | 0.065 | 0.080 | 2 | % of 1.5 V | model, model and column |
 | Model range ratio | parameters from block decks | 2.998 | 2.999 | 3.000 | 2.97 to 3.03 (own check) | | model_range, model |
 | OTA g_m in the column | integrating, OUT at VREF | 340 | 376 | 418 | | uS | model (its model_core deck), block |
 | Nulling ratio N | OTA copies on copies of the bias block | 201 | 204 | 208 | | | noise, column |
@@ -154,11 +162,13 @@ The COL impedance rows are the project's own and out of reach: the OTA's g_m in 
 where about 560 uS would be needed, and doc/attempts holds the three attempts that show it within the supply
 and phase margin rows. Its gain error is inside the transfer rows.
 
-The readout noise terms, in uV rms at ss, tt and ff: skim source 327, 423 and 534; core (OTA and switches)
-161, 199 and 235; auto-zero store 115, 154 and 198; bias 347, 64 and 98; hold 61, 75 and 89; reset 27, 32 and
-37; a reference sink at its floor 332, 250 and 238. The bias term at ss is much larger on the extracted bias
-than on its schematic (58 uV): the gate filter's bypass switch sits partly on there (design notes, Bias noise
-at ss).
+The readout noise terms, in uV rms at ss, tt and ff: skim source 327, 423 and 535; core (OTA and switches)
+161, 199 and 235; auto-zero store 115, 154 and 198; bias 49, 59 and 95; hold 61, 75 and 89; reset 27, 32 and
+37; a reference sink at its floor 301, 242 and 233. The bias term at ss fell from 347 uV once the gate filter's
+bypass was driven off by FILT (design notes, Bias-good and the filter release).
+
+The offset's 20 samples are new dies: the bias block's new devices take draws of their own, so every sample's
+mismatch differs from the earlier runs.
 
 The range ratio sits within 0.002 of 3.000 at every corner and over the samples, because C_A's units are
 1.2 % smaller than C_B's, which makes up for the 4 pF range's larger loss to the finite loop gain.

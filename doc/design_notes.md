@@ -726,7 +726,8 @@ filtered sits 5.7 mV below replica, so about 0.3 nA flows in the 20 Mohm gate fi
 comparator that shorts XRF when filtered is some 8 mV low sits part-way, with the bypass PMOS's gate at 1.38 V
 against 2.2 V on its source. The bypass is then partly on and shorts the filter that narrows the follower's
 noise band. Where the 0.3 nA comes from in the drawn bias (a junction or a resistor body on the filtered
-node) is not traced, and the comparator's window needs more margin against it.
+node) is not traced, and the comparator's window needs more margin against it. It was traced later to the deck's own
+shunt conductance, and the comparator is gone (Bias-good and the filter release).
 
 ## CI time with the drawn bias and shifters
 
@@ -974,8 +975,9 @@ The delay is long because the bias is not stiff against VDD. A DC sweep of the b
 1.6 % per volt and the OTA bias 3.4 % per volt, and both fall faster below about 2.6 V. On a 1 ms ramp the
 OTA bias is only within 1 % of its final value once VDD is above about 3.3 V at ff. The delay of some 190 us at
 ff covers that: the start-up bench's bias deck gives bias-good at 938 us, with VDD at 3.38 V and the OTA bias
-0.62 % low (`signoff sim signoff/fbi_column.toml startup --corner ff_3v6_85 --schematic`). At tt and ss the ramp
-has ended when bias-good rises.
+0.62 % low (`signoff sim signoff/fbi_column.toml startup --corner ff_3v6_85 --schematic`), and 947 us, 3.41 V
+and 0.45 % on the extracted bias in the clean-clone `.ci/run` of commit a12e079. At tt and ss the ramp has
+ended when bias-good rises.
 
 Three tries came before this design.
 
@@ -999,7 +1001,9 @@ design gives filtered - replica = -5.67 mV at its operating point with 1e11, and
 the old comparator then left the bypass off. Every copy of the bias in that deck gave the same figure. The old
 comparator's threshold at -40 C (5.8 mV) was so small that the deck's own shunt was enough to turn the bypass
 part-way on. With the bypass driven by FILT, the noise bench's bias term at ss is 49.8 uV on the schematic
-(`signoff sim signoff/fbi_column.toml noise --corner ss_3v0_m40 --schematic`) against 58 uV before.
+(`signoff sim signoff/fbi_column.toml noise --corner ss_3v0_m40 --schematic`) against 58 uV before, and
+49.2 uV on the drawn bias against 347 uV before (clean-clone `.ci/run` of commit a12e079, where the ss
+estimate is 391 uV against 520). At tt and ff the term is 59 and 95 uV.
 
 The bias block's own mismatch bench (bias_mc in signoff/fbi_bias.toml, 20 samples) prints how far the bypass
 gate sits above its source (`bypass_off_v`) and how far the sense input sits above `replica` at the corner's
@@ -1114,3 +1118,35 @@ While sizing the skim cascodes we read in the kit's process specification (SG13G
 NMOS and ten hv PMOS in spice/ are shorter: the switches, the shifters, the S/H's track switch, the OTA's
 steering switches, the skim source's steering pair and the bias block's thick-oxide inverter to VDDL. This is
 not assessed or redrawn yet, and it stands in signoff/pending as `reliability:hv_rated_length`.
+
+## CI time with bias-good
+
+Two clean clones of commit a12e079, each with shared/ beside it, ran `.ci/run` side by side with CI=true, an
+empty HOME and `/usr/bin/time -v`, one pinned to two cores and one to the other six:
+
+| Run | Wall | CPU, user and system | Result |
+|---|---|---|---|
+| `taskset -c 2-7 bash .ci/run` | 33.7 min | 157.8 min | exit 0; 137 tests passed, 3 expected failures (the listed mutants); every drawn cell SIGNOFF PASS; fbi_column SIGNOFF OPEN on its pending rows only |
+| `taskset -c 0,1 bash .ci/run` | 75.8 min | 149.7 min | the same, with the same figures |
+
+Per bench, the sum of the seconds from the first to the last file that each run writes in its run folder,
+six-core run and two-core run:
+
+| Bench | Runs | Six cores | Two cores |
+|---|---|---|---|
+| startup | 3 | 2375 s | 2177 s |
+| ratio | 22 | 1969 s | 1906 s |
+| offset | 23 | 1643 s | 1527 s |
+| ripple | 3 | 817 s | 751 s |
+| inl | 3 | 592 s | 587 s |
+| func | 3 | 518 s | 525 s |
+| model | 3 | 451 s | 427 s |
+| noise | 3 | 281 s | 286 s |
+| pm | 3 | 168 s | 161 s |
+| model_range | 3 | 140 s | 134 s |
+| flow | 1 | 63 s | 64 s |
+
+Against the run of commit 9cf3273 the total rose by 13.5 CPU-minutes. The start-up bench's column run now
+waits for bias-good, some 200 to 370 us, before its first auto-zero, so it simulates 710 to 880 us where it
+simulated 498 us (1689 to 2375 s), and the ripple bench runs nine lines for its phase pairs where it ran six
+(502 to 817 s).
