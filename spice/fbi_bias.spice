@@ -62,7 +62,8 @@ XMO5 cota ngate VSS VSS sg13_hv_nmos w=20u l=2u ng=2 ; 1 uA unit
 XMO6 csh ngate VSS VSS sg13_hv_nmos w=20u l=2u ng=2 ; 1 uA unit
 XMKO IB_OTA VREF cota VSS sg13_hv_nmos w=20u l=1u ng=2 ; cascode, keeps 0.4 V on the mirror
 XMKS IB_SH VREF csh VSS sg13_hv_nmos w=4u l=1u ng=1 ; cascode, same density as XMKO
-* Supply sense: VDD / 1.28 against replica, about 2.8 V rising and 2.65 V falling. While the
+
+* Supply sense: VDD / 1.28 against replica, about 2.8 V rising and 2.6 V falling. While the
 * supply is too low for the reference branch, replica sits within 0.5 V of VDD, so the sense
 * reads low at every lower VDD.
 XRD1A VDD dtop VSS rhigh w=0.5u l=193u b=0 ; 0.57 M, shorted once good for the hysteresis
@@ -80,7 +81,7 @@ XMVP vokb vok VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1 ; inverter
 XMHY dtop vokb VDD VDD sg13_hv_pmos w=1u l=0.5u ng=1 ; hysteresis switch
 
 * Delay: dly rides on VDD through XCDL, so it starts high on any ramp, and a 3 nA sink takes it
-* down to the inverter's threshold some 250 us after the supply is good.
+* down to the inverter's threshold 200 to 370 us after the supply is good.
 XCDL VDD dly cap_cmim w=28.285u l=28.285u ; 1.2 pF
 XMDP dly vok VDD VDD sg13_hv_pmos w=0.5u l=1u ng=1 ; holds dly at VDD while the supply is low
 XMDN dly ngate VSS VSS sg13_hv_nmos w=2u l=36u ng=1 ; 1/360 of XMN1, wide and long so the delay spreads less over the corners
