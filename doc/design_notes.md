@@ -979,7 +979,7 @@ ff covers that: the start-up bench's bias deck gives bias-good at 938 us, with V
 and 0.45 % on the extracted bias in the clean-clone `.ci/run` of commit a12e079. At tt and ss the ramp has
 ended when bias-good rises.
 
-Three tries came before this design.
+Three versions failed before this one, one of the sense and two of the delay.
 
 - The sense first compared VDD / 2.33 with VREF. At ss on the 1 ms ramp bias-good rose at VDD = 1.54 V, with
   VREF 46 % low. A starved VREF follows VDD at about 0.45 V per volt, just below the divider's line, and once
