@@ -71,3 +71,16 @@ proc ringl {name} {
 proc ringr {name} {
     expr {[prop $name cx] + [prop $name hx] - [inset $name]}
 }
+
+# Where a gate's Metal2 riser starts. On the thin-oxide devices the gate pad's own via would sit too close to
+# the drain's Metal2, so the pad climbs 0.3 um on Metal1 first. The script defines pady.
+proc gate_start {name k} {
+    set x [finger $name $k]
+    set from [pady $name]
+    if {[string match sg13_lv_* [prop $name device]]} {
+        vwire m1 $x $from [expr {$from + 0.3}] 0.3
+        set from [expr {$from + 0.3}]
+        via 1 $x $from
+    }
+    return $from
+}

@@ -395,17 +395,10 @@ proc lead {band name k net} {
     via 2 $x $y
     drop_at $band $net $x
 }
-# On the thin-oxide devices the gate pad's own via would sit too close to the drain's Metal2, so the
-# pad climbs 0.3 um on Metal1 first.
 proc gate {band name k net} {
     set x [finger $name $k]
     set y [ty $band $net]
-    set from [pady $name]
-    if {[string match sg13_lv_* [prop $name device]]} {
-        vwire m1 $x $from [expr {$from + 0.3}] 0.3
-        set from [expr {$from + 0.3}]
-        via 1 $x $from
-    }
+    set from [gate_start $name $k]
     vwire m2 $x $from [expr {$y + 0.15}] 0.28
     via 2 $x $y
     drop_at $band $net $x

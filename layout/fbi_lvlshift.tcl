@@ -96,16 +96,9 @@ proc lead {name k y} {
     via 2 $x $y
 }
 
-# On the thin-oxide devices the gate pad's own via would sit too close to the drain's Metal2, so the
-# pad climbs 0.3 um on Metal1 first.
 proc gate {name k y} {
     set x [finger $name $k]
-    set from [pady $name]
-    if {[string match sg13_lv_* [prop $name device]]} {
-        vwire m1 $x $from [expr {$from + 0.3}] 0.3
-        set from [expr {$from + 0.3}]
-        via 1 $x $from
-    }
+    set from [gate_start $name $k]
     vwire m2 $x $from [expr {$y + 0.15}] 0.28
     via 2 $x $y
 }
