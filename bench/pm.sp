@@ -80,7 +80,7 @@ ESTORE store_dc 0 vref 0 1
 
 * Start Newton with OUT at its working point.
 .nodeset v(out)=1.2
-.options method=gear reltol=1e-4 rshunt=1e11 itl1=1000
+.options method=gear reltol=1e-4 rshunt=1e11
 
 .control
 * phases 1 and 2 integrate at 4 pF and 12 pF, phase 3 is auto-zero, phases 4 and 5 reset at 4 and 12 pF

@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
 A second review of the plan added three cases (S1 to S3), a review of the first whole column added eight
-(T1 to T8), a review of the drawn core, the model and the flow added eight more (V1 to V8), and a review of the
-figures in periodic steady state added eight more (W1 to W8). The table keeps each finding with its failing case,
-its severity, the fix that the design carries and the test or run that covers it. "Pending" means the covering
+(T1 to T8), a review of the drawn core, the model and the flow added eight more (V1 to V8), a review of the
+figures in periodic steady state added eight more (W1 to W8), and a stability run at the ends of the
+temperature and supply ranges added one (X1). The table keeps each finding with its failing case, its
+severity, the fix that the design carries and the test or run that covers it. "Pending" means the covering
 run exists but the row is not met yet, and the row stands in ``signoff/pending``.
 
 .. list-table::
@@ -299,3 +300,8 @@ run exists but the row is not met yet, and the row stands in ``signoff/pending``
        operating point's gmin stepping, against r3_cmc's default jmax, as the kit's rsil card sets none.
      - A copy of ``func`` at tt saving both ends of each break resistor; design notes, Break resistors and the
        jmax warning.
+   * - X1
+     - Integrating phase margin 56.3 degrees (12 pF) with fast devices at 3.6 V and -40 C.
+     - serious
+     - XN5 10 by 0.6 um, XP16 and XP17 at 0.5 um: 63.2 degrees there.
+     - ``pm_integrate_extremes``, pm at both temperature and supply ends.

@@ -24,10 +24,12 @@ set XP10 {w 4   l 2   ng 1}
 set XP11 {w 4   l 2   ng 1}
 set XP13 {w 4   l 1   ng 1}
 set XP15 {w 3   l 1   ng 1}
+set XP16 {w 3   l 0.5 ng 1}
 set XP20 {w 1   l 0.5 ng 1}
 set XN1  {w 8   l 4   ng 2}
 set XN2  {w 16  l 4   ng 4}
-set XN5  {w 40  l 2   ng 1}
+set XN5  {w 10  l 0.6 ng 1}
+set XN6  {w 40  l 2   ng 1}
 set XN8  {w 16  l 2   ng 1}
 set XN9  {w 1   l 4   ng 1}
 set XN10 {w 1   l 0.5 ng 1}
@@ -38,12 +40,12 @@ set XC4  {w 16 l 16}
 set XR1  {type rppd w 0.5 l 1190}
 
 # The matched devices repeat these sizes: XP7 and XP8 are XP5 and XP6, XP12 is XP11, XP14 is XP13, XN3
-# and XN4 are XN1 and XN2, XN6 and XN7 are XN5, XN15 is XN14, XP16 and XP17 are XP15, XP18 and XP19 are
+# and XN4 are XN1 and XN2, XN7 is XN6, XN15 is XN14, XP17 is XP16, XP18 and XP19 are
 # XP9 and XP10, XP22 is XP20, XN12 is XN10, XC2 is XC1 and XR2 is XR1.
 
 # Wide single fingers are drawn as parallel fingers of 10 um or less, which LVS adds up. XP11 to XP14
 # are split in two so that each pair can be drawn A B B A, and XP3 is drawn as two halves.
-set fingers {XP11 2 XP13 2 XN5 4 XN8 2 XN14 6}
+set fingers {XP11 2 XP13 2 XN6 4 XN8 2 XN14 6}
 
 # legs of each rppd serpentine (XR1 and XR2)
 set segments 34
@@ -298,10 +300,10 @@ riser [ringl XIN] $cin $u2 $u2
 set load_gates $inn
 place XPL  sg13_hv_pmos 122.6 $cin 0 {*}[drawn $XP13 [dict get $fingers XP13]] nf 4
 place XP15 sg13_hv_pmos 130.5 $cin 0 {*}[drawn $XP15]
-place XP16 sg13_hv_pmos 137.0 $cin 0 {*}[drawn $XP15]
+place XP16 sg13_hv_pmos 136.75 $cin 0 {*}[drawn $XP16]
 place XP20 sg13_hv_pmos 142.2 $cin 0 {*}[drawn $XP20]
 place XP22 sg13_hv_pmos 146.8 $cin 0 {*}[drawn $XP20]
-place XP17 sg13_hv_pmos 152.0 $cin 0 {*}[drawn $XP15]
+place XP17 sg13_hv_pmos 152.25 $cin 0 {*}[drawn $XP16]
 
 tie XPL 1 3
 lead XPL 0 $l5
@@ -443,11 +445,11 @@ set pairs NPpnPN
 set mirror_gate {N 50.5 P 51.5 p 51.5 n 50.5}
 set mirror_drain [list N $fold_left P $fold_right p $l5 n $l6]
 
-place XN5  sg13_hv_nmos 115.6  $cn 1 {*}[drawn $XN5 [dict get $fingers XN5]]
-place XN6  sg13_hv_nmos 128.9  $cn 1 {*}[drawn $XN5 [dict get $fingers XN5]]
+place XN5  sg13_hv_nmos 111.33 $cn 1 {*}[drawn $XN5]
+place XN6  sg13_hv_nmos 128.9  $cn 1 {*}[drawn $XN6 [dict get $fingers XN6]]
 place XN10 sg13_hv_nmos 137.3  $cn 1 {*}[drawn $XN10]
 place XN12 sg13_hv_nmos 141.4  $cn 1 {*}[drawn $XN10]
-place XN7  sg13_hv_nmos 149.75 $cn 1 {*}[drawn $XN5 [dict get $fingers XN5]]
+place XN7  sg13_hv_nmos 149.75 $cn 1 {*}[drawn $XN6 [dict get $fingers XN6]]
 place XN14 sg13_hv_nmos 166.3 $cn 1 {*}[drawn $XN14 [dict get $fingers XN14]]
 place XN15 sg13_hv_nmos 249.7 $cn 1 {*}[drawn $XN14 [dict get $fingers XN14]]
 place XNM  sg13_hv_nmos 208.0 55.4 1 {*}[drawn $XN1] nf [expr {2 * [string length $pairs] + 2}]

@@ -84,7 +84,9 @@ the `.ci/run` of commit a12e079 on a clean clone (6 cores).
 | model_range_ratio | min 2.97, max 3.03 |  | 2.999 | 2.998 | 3 | model, parameters from block decks (drawn blocks extracted) |
 
 Rows with limits are the specification's (locked in `signoff/fbi_column.limits.toml`). The project adds its own:
-`gm_integrate` (gain margin at least 10 dB), `pm_reset` (phase margin in reset, at least 45 degrees),
+`gm_integrate` (gain margin at least 10 dB), `pm_integrate_extremes` (the integrating phase margin at -40 and
+85 C and at 3.0 and 3.6 V with each corner's devices, whose cells give the range over the four),
+`pm_reset` (phase margin in reset, at least 45 degrees),
 `iref_level` and `iref_level_ripple` (IREF pin at least 0.3 V for a real sink, without and with 50 mV of supply ripple), `noise_4p_sink` (the noise estimate with the reference
 sink at its physical noise floor for the pin's level, at most 650 uV), `range_ratio_corners` (nominal ratio at
 ss and ff), `model_range_ratio` (the model's range ratio from block decks, which the planted bank fault moves),

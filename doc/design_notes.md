@@ -1119,6 +1119,50 @@ NMOS and ten hv PMOS in spice/ are shorter: the switches, the shifters, the S/H'
 steering switches, the skim source's steering pair and the bias block's thick-oxide inverter to VDDL. This is
 not assessed or redrawn yet, and it stands in signoff/pending as `reliability:hv_rated_length`.
 
+## Stability with fast devices when cold
+
+The integrating loop missed 60 degrees with fast devices at -40 C. The sign-off corners put fast devices at
+85 C only, and no run combined them with the cold end. `signoff sim signoff/fbi_column.toml pm --at
+temp=-40,85 --at vdd=3.0,3.6` on commit d34c51c (extracted core, bias and shifters) read 56.3 degrees in the
+12 pF range with ff devices at 3.6 V and -40 C, 57.2 at 3.0 V and -40 C, and 60.1 with tt devices at 3.6 V
+and -40 C, against 60.5 at ff_3v6_85. Cold, the input pair's g_m / I_D rises faster than the PTAT bias falls,
+so g_m is about 8 % higher and the crossing moves from 12.6 to 13.3 MHz, while the loop's phase at a given
+frequency lags about 3 degrees more. The project row `pm_integrate_extremes` now reads the margin at -40 and
+85 C and at 3.0 and 3.6 V with each corner's devices.
+
+To find the limiting poles we added 20 fF to each inner node of the extracted OTA in turn (ngspice on copies
+of the pm run's folder at ff, 3.6 V, -40 C). load_gate cost 2.8 degrees, load_right 1.9 and src_pout 1.7, the
+folding nodes 0.4 to 0.5. The mirror-side cascode XN5 had the size of XN6, 40 by 2 um, although its drain is
+the load mirror's diode node, where its output resistance does not count. Its 80 um2 gate loaded fold_left
+and its drain loaded load_gate.
+
+Changes tried on copies of that netlist, each alone unless named (phase margin in the 12 pF range at ff,
+3.6 V, -40 C; gain margin the lower of ss at -40 and 85 C, 3.0 V; noise from the noise bench at ff_3v6_85):
+
+| Change | Phase margin | Gain margin | Noise at ff | Outcome |
+|---|---|---|---|---|
+| none | 56.3 deg | 10.7 dB | 631.6 uV | |
+| XC4 from 0.39 to 0.87 pF | 58.4 deg | 12.0 dB at ff | 629.9 uV | COL impedance 11 % higher at ff |
+| XC3 from 9.6 to 12 um a side | 60.2 deg | 6.8 dB at ff | | gain margin |
+| load mirror XP13 and XP14 at 0.7 um | 58.2 deg | 12.1 dB at ff | 636.7 uV | noise |
+| one input unit a side moved from the direct to the recycled devices | 57.6 deg | 14.2 dB at ff | | supply 88.6 uA at tt (func) |
+| XN5 as two 10 by 2 um fingers, casc_n raised by XN9 at 6 um | 57.7 deg | 11.1 dB at ff | 634.8 uV | noise |
+| XN5 20 by 1 um | 61.2 deg | 11.0 dB | | |
+| XN5 10 by 0.6 um, XP16 and XP17 at 0.5 um | 63.2 deg | 11.5 dB | 630.9 uV | kept |
+
+XN5 is now one 10 by 0.6 um finger, near XN6's W/L, so fold_left keeps its level within 17 mV, and 0.6 um is
+the length from which the kit rates the hv NMOS for 3.3 V. The output cascodes XP16 and XP17 are 3 by 0.5 um,
+which moves the pole at their sources up. On the drawn OTA the 12 runs of the new row read 63.2 degrees at
+worst (ff, 3.6 V, -40 C), 64.1 at 3.0 V there, 66.2 with tt devices and 68.8 with ss devices, and the gain
+margin is 11.5 dB at worst. With OUT held 0.75 V below VREF the worst case reads 62.5 degrees (the same deck
+with a DC source in series with its inductor). The noise bench at ff_3v6_85 reads 629.2 uV where it read
+631.6, because the OTA copies that measure N have the new XN5 too (N 213.7 against 207.9).
+
+The pm deck solved each of its 14 operating points by dynamic gmin stepping after a first Newton attempt of
+1000 iterations (itl1=1000). With ngspice's default of 100 one run took 36 s where it took 64 s, with the same
+figures at ff, 3.6 V, -40 C (ngspice on a copy of the run folder), and every run of the new row still solved by
+gmin stepping, with no transient fallback. The 12 runs of the new row take about 9 CPU-minutes.
+
 ## CI time with bias-good
 
 Two clean clones of commit a12e079, each with shared/ beside it, ran `.ci/run` side by side with CI=true, an
