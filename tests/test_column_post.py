@@ -190,6 +190,25 @@ def test_lines_that_alternate_or_stand_still_are_settled():
     assert column.settled([0.3, 0.3, 0.2]) == (0.0, 0.2)
 
 
+def test_lines_within_the_resolution_stand_still():
+    """Steps of 7 and 9 uV, as the nominal die at ss reads once the store settles within a line."""
+    assert column.settled([0.400e-3, 0.393e-3, 0.384e-3]) == (0.0, 0.384e-3)
+    assert column.settled([-0.400e-3, -0.393e-3, -0.384e-3]) == (0.0, -0.384e-3)
+    assert column.settled([0.384e-3, 0.393e-3, 0.400e-3]) == (0.0, 0.400e-3)
+
+
+def test_steps_past_the_resolution_are_still_judged():
+    with pytest.raises(column.BenchError, match="do not settle"):
+        column.settled([0.0, 12e-6, 23e-6])
+    with pytest.raises(column.BenchError, match="do not settle"):
+        column.settled([0.0, 5e-6, 50e-6])
+    with pytest.raises(column.BenchError, match="do not settle"):
+        column.settled([0.0, -5e-6, -50e-6])
+    ratio, steady = column.settled([0.0, 40e-6, 50e-6])
+    assert ratio == pytest.approx(0.25)
+    assert steady == pytest.approx(50e-6 + 10e-6 / 3)
+
+
 def test_a_slow_store_fails_the_steady_state():
     with pytest.raises(column.BenchError, match="do not settle"):
         column.settled(geometric(0.0, 1.0, 0.85, 3))

@@ -249,6 +249,10 @@ def offset(folder):
 # about half a line at tt, set by the bias block's 100 us gate filter rather than by the store.
 LARGEST_RATIO = 0.8
 
+# Two steps both under this stand still. It is below what a held value resolves in the column decks: two
+# time-step settings moved func's held values by up to 28 uV at tt (design notes, Bench run times).
+STILL_V = 10e-6
+
 
 def settled(held):
     """Settling ratio and periodic steady state from the last three of a run of zero lines.
@@ -260,6 +264,8 @@ def settled(held):
         raise BenchError(f"{len(held)} lines, three or more needed for a steady state")
     first, second, third = held[-3:]
     step, last_step = second - first, third - second
+    if abs(step) < STILL_V and abs(last_step) < STILL_V:
+        return 0.0, third
     ratio = last_step / step if step != 0 else 0.0
     ratio = max(ratio, 0.0)
     if ratio >= LARGEST_RATIO:

@@ -1159,9 +1159,16 @@ with a DC source in series with its inductor). The noise bench at ff_3v6_85 read
 631.6, because the OTA copies that measure N have the new XN5 too (N 213.7 against 207.9).
 
 The pm deck solved each of its 14 operating points by dynamic gmin stepping after a first Newton attempt of
-1000 iterations (itl1=1000). With ngspice's default of 100 one run took 36 s where it took 64 s, with the same
-figures at ff, 3.6 V, -40 C (ngspice on a copy of the run folder), and every run of the new row still solved by
-gmin stepping, with no transient fallback. The 12 runs of the new row take about 9 CPU-minutes.
+1000 iterations (itl1=1000). With ngspice's default of 100 one run took 66 s where it took 84 s, with the same
+figures at ff, 3.6 V, -40 C (ngspice on two copies of the run folder side by side), and every run of the new
+row still solved by gmin stepping, with no transient fallback.
+
+With the new OTA the offset bench failed at ss_3v0_m40 (`.ci/run` on a clean clone of 67f77cc): "the store
+keeps 1.11 of its error a line". Lines 2 to 4 held 0.400, 0.393 and 0.384 mV, where the old OTA held 0.787,
+0.892 and 0.921 mV, so the store now settles within a line and the two steps left are 7 and 9 uV. A ratio of
+two such steps tells nothing, because two time-step settings moved func's held values by up to 28 uV (Bench
+run times). bench/post/column.py now lets two steps that are both under 10 uV stand still (r = 0), and its
+tests hold a run of 7 and 9 uV steps as settled and a step past 10 uV as judged.
 
 ## CI time with bias-good
 
