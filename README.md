@@ -38,49 +38,50 @@ bank with their wiring), the bias block and the level shifters are simulated fro
 the skim source and the sample-and-hold from their schematics; the last column says so, and names the rows that
 judge the real-number model, the RTL or the routed sequencer instead. Mismatch rows give the range of 20 samples
 at tt (for the offset, mean minus and plus 3 sigma). The table is made by `python3 tools/results_table.py` from
-the `.ci/run` of commit a12e079 on a clean clone (6 cores).
+the `.ci/run` of commit 27bb8b0 on a clean clone (6 cores).
 
 | Row | Limit | Unit | tt_3v3_27 | ss_3v0_m40 | ff_3v6_85 | Netlist |
 |---|---|---|---|---|---|---|
-| func_typ | max 5 | % | 2.904 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| func | max 10 | % | 2.904 | 3.113 | 2.714 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| inl_4p | max 0.2 | % | 0.00649 | 0.00423 | 0.00985 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| inl_12p | max 0.2 | % | 0.01563 | 0.01702 | 0.01055 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| gain_4p | reported | mV/nA | 7.762 | 7.039 | 8.644 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| gain_12p | reported | mV/nA | 2.588 | 2.348 | 2.881 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| func_typ | max 5 | % | 2.943 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| func | max 10 | % | 2.943 | 3.141 | 2.739 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| inl_4p | max 0.2 | % | 0.00651 | 0.005348 | 0.009826 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| inl_12p | max 0.2 | % | 0.01585 | 0.01858 | 0.01061 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| gain_4p | reported | mV/nA | 7.759 | 7.034 | 8.642 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| gain_12p | reported | mV/nA | 2.587 | 2.347 | 2.881 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
 | range_ratio | min 2.97, max 3.03 |  | 2.997 to 3 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| offset | min -10, max 10 | mV | -1.833 to 2.394 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| noise_4p | max 650 | uV | 502.5 | 390.9 | 631.6 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| noise_4p_typ_stretch | max 520 (stretch) | uV | 502.5 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| ripple | max 2 | mV | 0.8403 | 0.698 | 1.068 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| supply | max 90 | uA | 85.98 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| pm_integrate | min 60 | deg | 63.32 | 64.53 | 60.54 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| pm_autozero | min 60 | deg | 96.46 | 97.02 | 95.76 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| offset | min -10, max 10 | mV | -2.748 to 2.559 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| noise_4p | max 650 | uV | 500.8 | 389.6 | 629.2 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| noise_4p_typ_stretch | max 520 (stretch) | uV | 500.8 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| ripple | max 2 | mV | 0.8206 | 0.6628 | 1.049 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| supply | max 90 | uA | 85.91 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| pm_integrate | min 60 | deg | 68.79 | 69.95 | 66.38 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| pm_autozero | min 60 | deg | 96.37 | 96.88 | 95.71 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
 | startup | max 20 | us | 10.18 | 15.29 | 6.061 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
 | reset_az_stretch | max 2 (stretch) | us | 36.24 | 36.24 | 36.24 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| model | max 2 | % | 0.065 | 0.0824 | 0.0803 | model against the column (drawn blocks extracted) |
+| model | max 2 | % | 0.0592 | 0.0483 | 0.0751 | model against the column (drawn blocks extracted) |
 | seq_bench | max 0 |  | 0 |  |  | RTL and model |
 | seq_reset | max 0 |  | 0 |  |  | RTL |
 | flow_route | max 0 |  | 0 |  |  | routed sequencer |
 | flow_slack_slow | min 0 | ns | 0.3258 |  |  | routed sequencer |
 | flow_slack_fast | min 0 | ns | 0.1077 |  |  | routed sequencer |
-| zcol_4p_10k | max 2500 | ohm | 2759 | 3051 | 2505 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| zcol_4p_100k | max 2500 | ohm | 2851 | 3206 | 2551 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| zcol_12p_10k | max 2500 | ohm | 2772 | 3060 | 2503 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| zcol_12p_100k | max 2500 | ohm | 2795 | 3098 | 2516 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| noise_4p_sink | max 650 | uV | 557.5 | 493.6 | 673.3 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| gm_integrate | min 10 | dB | 11.09 | 10.74 | 11.39 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| first_valid_line | min -1, max 1 | mV | -0.09154 | -0.1345 | -0.03808 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| zcol_4p_10k | max 2500 | ohm | 2795 | 3111 | 2524 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| zcol_4p_100k | max 2500 | ohm | 2888 | 3267 | 2571 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| zcol_12p_10k | max 2500 | ohm | 2802 | 3109 | 2519 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| zcol_12p_100k | max 2500 | ohm | 2826 | 3149 | 2532 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| noise_4p_sink | max 650 | uV | 555.9 | 492.5 | 671 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| gm_integrate | min 10 | dB | 11.89 | 11.49 | 12.35 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| first_valid_line | min -1, max 1 | mV | -0.09099 | -0.1348 | -0.03743 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
 | first_line_time | reported | us | 619.9 | 725.6 | 555.1 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
 | bgood_vref | max 1 | % | 0.0001169 | 4.593e-05 | 0.3121 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
 | bgood_bias | max 1 | % | 0.06969 | 0.09019 | 0.4455 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
 | bgood_time | reported | us | 260.3 | 366.1 | 195.5 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| pm_reset | min 45 | deg | 59.3 | 60.74 | 56.32 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| pm_integrate_extremes | min 60 | deg | 66.18 to 70.55 | 68.82 to 73.49 | 63.24 to 67.27 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| pm_reset | min 45 | deg | 65.19 | 66.59 | 62.59 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
 | iref_level | min 0.3 | V | 0.9285 | 0.377 | 1.482 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
 | iref_level_ripple | min 0.3 | V | 0.8845 | 0.3329 | 1.438 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
 | range_ratio_corners | min 2.97, max 3.03 |  |  | 2.997 | 3 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| offset_6mv | min -6, max 6 | mV | -1.833 to 2.394 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
-| offset_settled | min -0.1, max 0.1 | mV | 0.01523 | -0.04143 | -0.0007061 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| offset_6mv | min -6, max 6 | mV | -2.748 to 2.559 |  |  | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
+| offset_settled | min -0.1, max 0.1 | mV | 0.01677 | 0.008588 | -0.0004988 | fbi_core, fbi_ota, fbi_bias, fbi_lvlshift extracted, rest schematic |
 | model_range_ratio | min 2.97, max 3.03 |  | 2.999 | 2.998 | 3 | model, parameters from block decks (drawn blocks extracted) |
 
 Rows with limits are the specification's (locked in `signoff/fbi_column.limits.toml`). The project adds its own:
@@ -121,7 +122,8 @@ Run the whole column with its sequencer at the typical corner and print the held
     make func
 
 Draw the core and run the tests and the sign-off of every configuration, as CI does (Python with numpy and
-pytest, see requirements.txt; about 34 minutes and 158 CPU-minutes on 6 cores):
+pytest, see requirements.txt; 55 minutes and 279 CPU-minutes on 6 cores in the last timed run, on a host that
+ran the same decks about 1.7 times slower than the run before it, see the design notes, CI time):
 
     make test
 

@@ -114,7 +114,7 @@ bench/block/bias_sense.sp CORNER`).
 
 ## Characteristics
 
-Figures from `signoff run signoff/fbi_column.toml` as `.ci/run` called it on a clean clone of commit a12e079,
+Figures from `signoff run signoff/fbi_column.toml` as `.ci/run` called it on a clean clone of commit 27bb8b0,
 at tt_3v3_27, ss_3v0_m40 and ff_3v6_85, mismatch as 20 samples at tt. The Netlist column says what was
 simulated: "column" is the whole column with every block as transistors, the drawn core (OTA, switches,
 capacitor bank and their wiring), the bias block and the level shifters from their extracted netlists, and the
@@ -124,21 +124,22 @@ its output edges back. Noise is an estimate from .noise of the frozen phases.
 
 | Parameter | Condition | ss | tt | ff | Limit | Unit | Bench, netlist |
 |---|---|---|---|---|---|---|---|
-| Transfer error, held output against I_net t_pix / C_int | worst line | 3.11 | 2.90 | 2.71 | 5 (tt), 10 | % | func, column |
+| Transfer error, held output against I_net t_pix / C_int | worst line | 3.14 | 2.94 | 2.74 | 5 (tt), 10 | % | func, column |
 | Gain | 4 pF | 7.04 | 7.76 | 8.64 | reported | mV/nA | inl, column |
 | Gain | 12 pF | 2.35 | 2.59 | 2.88 | reported | mV/nA | inl, column |
-| INL of 1.5 V full scale | 4 pF / 12 pF | 0.004 / 0.017 | 0.006 / 0.016 | 0.010 / 0.011 | 0.2 | % | inl, column |
+| INL of 1.5 V full scale | 4 pF / 12 pF | 0.005 / 0.019 | 0.007 / 0.016 | 0.010 / 0.011 | 0.2 | % | inl, column |
 | Range gain ratio | 20 samples at tt; nominal at ss and ff | 2.997 | 2.997 to 3.000 | 3.000 | 2.97 to 3.03 | | ratio, column |
-| Output offset in steady state, mean -+ 3 sigma | zero net current, no trim | | -1.83 to 2.39 | | +-10 (+-6 own check) | mV | offset, column |
-| Third zero line against the steady state of its run | nominal sample, from the operating point | -0.041 | 0.015 | -0.001 | 0.1 (own check) | mV | offset, column |
-| Readout noise, bolometer excluded (estimate) | 4 pF, ideal reference | 391 | 502 | 632 | 650 (520 stretch at tt) | uV rms | noise, column |
-| Readout noise with a reference sink at its floor (estimate) | 4 pF, sink sqrt(4kT I / V) at the IREF pin | 494 | 558 | 673 | 650 (own check, unmet at ff) | uV rms | noise, column |
-| Held output shift under supply ripple | 50 mV peak, 1 and 1.0156 MHz, phase pairs | 0.70 | 0.84 | 1.07 | 2 | mV | ripple, column |
-| Supply current, skimming included | VDD, mean over a line | 72.2 | 86.0 | 102.1 | 90 (tt) | uA | func, column |
-| Phase margin, integrating | 2 pF line, worse range | 64.5 | 63.3 | 60.5 | 60 | deg | pm, column |
-| Gain margin, integrating | worse range | 10.7 | 11.1 | 11.4 | 10 (own check) | dB | pm, column |
-| Phase margin, auto-zero loop | | 97.0 | 96.5 | 95.8 | 60 | deg | pm, column |
-| Phase margin, reset | worse range | 60.7 | 59.3 | 56.3 | 45 (own check) | deg | pm, column |
+| Output offset in steady state, mean -+ 3 sigma | zero net current, no trim | | -2.75 to 2.56 | | +-10 (+-6 own check) | mV | offset, column |
+| Third zero line against the steady state of its run | nominal sample, from the operating point | 0.009 | 0.017 | -0.0005 | 0.1 (own check) | mV | offset, column |
+| Readout noise, bolometer excluded (estimate) | 4 pF, ideal reference | 390 | 501 | 629 | 650 (520 stretch at tt) | uV rms | noise, column |
+| Readout noise with a reference sink at its floor (estimate) | 4 pF, sink sqrt(4kT I / V) at the IREF pin | 493 | 556 | 671 | 650 (own check, unmet at ff) | uV rms | noise, column |
+| Held output shift under supply ripple | 50 mV peak, 1 and 1.0156 MHz, phase pairs | 0.66 | 0.82 | 1.05 | 2 | mV | ripple, column |
+| Supply current, skimming included | VDD, mean over a line | 72.1 | 85.9 | 102.0 | 90 (tt) | uA | func, column |
+| Phase margin, integrating | 2 pF line, worse range | 70.0 | 68.8 | 66.4 | 60 | deg | pm, column |
+| Phase margin, integrating, at the range ends | -40 and 85 C, 3.0 and 3.6 V, each corner's devices, worst | 68.8 | 66.2 | 63.2 | 60 | deg | pm, column |
+| Gain margin, integrating | worse range | 11.5 | 11.9 | 12.4 | 10 (own check) | dB | pm, column |
+| Phase margin, auto-zero loop | | 96.9 | 96.4 | 95.7 | 60 | deg | pm, column |
+| Phase margin, reset | worse range | 66.6 | 65.2 | 62.6 | 45 (own check) | deg | pm, column |
 | Bias and VREF start-up | supply ramps of 10 us and 1 ms | 15.3 | 10.2 | 6.1 | 20 | us | startup, column |
 | First line marked valid, against steady state | 10 us supply ramp, zero current | -0.13 | -0.09 | -0.04 | 1 (own check) | mV | startup, column |
 | Supply ramp to the first valid line | | 725.6 | 619.9 | 555.1 | reported | us | startup, column |
@@ -147,11 +148,11 @@ its output edges back. Noise is an estimate from .noise of the frozen phases.
 | OTA bias against its final value at bias-good | worse of the 10 us and 1 ms ramps | 0.09 | 0.07 | 0.45 | 1 (own check) | % | startup, block |
 | Reset plus auto-zero time | | 36.24 | 36.24 | 36.24 | 2 (stretch, missed) | us | func, column |
 | IREF pin level, lowest over a run | no ripple / 50 mV of supply ripple | 0.377 / 0.333 | 0.929 / 0.885 | 1.482 / 1.438 | 0.3 (own check) | V | func / ripple, column |
-| COL impedance while integrating | 4 pF / 12 pF, 10 kHz | 3051 / 3060 | 2759 / 2772 | 2505 / 2503 | 2500 (own check, out of reach) | ohm | noise, column |
-| Model against transistors, held output | five currents across both ranges, worst | 0.082 | 0.065 | 0.080 | 2 | % of 1.5 V | model, model and column |
+| COL impedance while integrating | 4 pF / 12 pF, 10 kHz | 3111 / 3109 | 2795 / 2802 | 2524 / 2519 | 2500 (own check, out of reach) | ohm | noise, column |
+| Model against transistors, held output | five currents across both ranges, worst | 0.048 | 0.059 | 0.075 | 2 | % of 1.5 V | model, model and column |
 | Model range ratio | parameters from block decks | 2.998 | 2.999 | 3.000 | 2.97 to 3.03 (own check) | | model_range, model |
-| OTA g_m in the column | integrating, OUT at VREF | 340 | 376 | 418 | | uS | model (its model_core deck), block |
-| Nulling ratio N | OTA copies on copies of the bias block | 201 | 204 | 208 | | | noise, column |
+| OTA g_m in the column | integrating, OUT at VREF | 335 | 373 | 416 | | uS | model (its model_core deck), block |
+| Nulling ratio N | OTA copies on copies of the bias block | 206 | 210 | 214 | | | noise, column |
 | VREF | | 1.179 | 1.203 | 1.220 | 1.16 to 1.24 (own check) | V | bias_dc in signoff/fbi_bias.toml, block |
 | Level shifter delay, slowest edge | OUT falling | 1.85 | 1.52 | 1.33 | 10 (own check) | ns | lvl_delay in signoff/fbi_lvlshift.toml, block |
 
@@ -163,12 +164,18 @@ where about 560 uS would be needed, and doc/attempts holds the three attempts th
 and phase margin rows. Its gain error is inside the transfer rows.
 
 The readout noise terms, in uV rms at ss, tt and ff: skim source 327, 423 and 535; core (OTA and switches)
-161, 199 and 235; auto-zero store 115, 154 and 198; bias 49, 59 and 95; hold 61, 75 and 89; reset 27, 32 and
-37; a reference sink at its floor 301, 242 and 233. The bias term at ss fell from 347 uV once the gate filter's
+160, 198 and 234; auto-zero store 111, 149 and 192; bias 51, 60 and 93; hold 61, 75 and 89; reset 27, 32 and
+37; a reference sink at its floor 301, 241 and 233. The bias term at ss fell from 347 uV once the gate filter's
 bypass was driven off by FILT (design notes, Bias-good and the filter release).
 
-The offset's 20 samples are new dies: the bias block's new devices take draws of their own, so every sample's
-mismatch differs from the earlier runs.
+The offset's 20 samples are new dies: the OTA's mirror-side cascode XN5 is one device where it was four, which
+shifts the mismatch draws of every device after it. XN5 itself moves the offset little (its width from 10 to
+7 um moved the nominal offset at tt by 0.07 mV).
+
+The phase margin at the range ends is the lowest of four runs at each corner, at -40 and 85 C and at 3.0 and
+3.6 V with that corner's devices and the logic supply of the corner. With fast devices it is lowest cold and at
+3.6 V (63.2 degrees), and it falls by about 0.8 degrees with OUT held 0.75 V below VREF there (the pm deck with a DC source in series
+with its DC inductor, design notes, Stability with fast devices when cold).
 
 The range ratio sits within 0.002 of 3.000 at every corner and over the samples, because C_A's units are
 1.2 % smaller than C_B's, which makes up for the 4 pF range's larger loss to the finite loop gain.
@@ -198,14 +205,14 @@ Parameters and agreement from the model bench of the same run (block decks on th
 
 | Parameter | ss | tt | ff | Unit | Deck |
 |---|---|---|---|---|---|
-| g_m | 339.8 | 376.1 | 418.0 | uS | model_core |
-| A0 at OUT - VREF = -0.75, 0, +0.75 V | 47,300 / 40,900 / 19,700 | 41,600 / 35,800 / 14,500 | 38,700 / 32,800 / 7,500 | | model_core |
+| g_m | 335.1 | 372.6 | 415.8 | uS | model_core |
+| A0 at OUT - VREF = -0.75, 0, +0.75 V | 45,800 / 39,700 / 19,300 | 40,500 / 34,900 / 14,300 | 37,800 / 32,100 / 7,500 | | model_core |
 | C_A, C_B | 4.361, 8.823 | 3.968, 8.029 | 3.575, 7.233 | pF | model_core |
-| C_L (4 pF range) | 1.778 | 1.638 | 1.500 | pF | model_core |
+| C_L (4 pF range) | 1.775 | 1.636 | 1.498 | pF | model_core |
 | A_sh | 0.9998 | 1.0001 | 1.0003 | | model_sh |
 | V_os | -0.24 | -0.35 | -0.53 | mV | model_sh |
 | I_skim | 10.000 | 10.000 | 10.000 | uA | skim_dc |
-| err_pct_fs | 0.084 | 0.065 | 0.080 | % of 1.5 V | limit 2 |
+| err_pct_fs | 0.048 | 0.059 | 0.075 | % of 1.5 V | limit 2 |
 
 The column's own offset after auto-zero is not in the model, so zero lines differ by it.
 
@@ -227,7 +234,7 @@ own script and signed off on its own.
 
 | Cell | Size (um) | Area (um2) | Own row (extracted, worst corner) | DRC, LVS |
 |---|---|---|---|---|
-| fbi_ota | 260 x 120 | 31,200 | g_m 314.9 uS at ff (at least 300) | clean, match |
+| fbi_ota | 260 x 120 | 31,200 | g_m 312.5 uS at ff (at least 300) | clean, match |
 | fbi_switches | 19.0 x 20.6 | 391 | 2.65 fC on COL at ff (at most 4) | clean, match |
 | fbi_capbank | 118.3 x 482.8 | 57,116 | (C_A + C_B) / C_A 3.0257 at ff (3.008 to 3.038) | clean, match |
 | fbi_core | 425.6 x 499.5 | 212,448 | capacitive range ratio 3.0232 (3.008 to 3.038) | clean, match |

@@ -1201,3 +1201,30 @@ Against the run of commit 9cf3273 the total rose by 13.5 CPU-minutes. The start-
 waits for bias-good, some 200 to 370 us, before its first auto-zero, so it simulates 710 to 880 us where it
 simulated 498 us (1689 to 2375 s), and the ripple bench runs nine lines for its phase pairs where it ran six
 (502 to 817 s).
+
+## CI time with the phase margin at the range ends
+
+Two clean clones of commit 27bb8b0, each with shared/ beside it, ran `.ci/run` side by side with CI=true, an
+empty HOME and `/usr/bin/time -v`, one pinned to six cores and one to the other two. Both passed, with the same
+figures (values.csv identical), 139 tests passed and 3 expected failures, every drawn cell SIGNOFF PASS and
+fbi_column SIGNOFF OPEN on its pending rows only. Both missed the time budget:
+
+| Run | Wall | CPU, user and system |
+|---|---|---|
+| `taskset -c 2-7 bash .ci/run` | 55.2 min | 278.7 min |
+| `taskset -c 0,1 bash .ci/run` | 130.8 min | 259.0 min |
+
+The host ran every deck slower than for the runs of a12e079 (CI time with bias-good). Per bench, the sums of
+the seconds from the first to the last file of each run folder in the six-core run were 1.6 to 1.9 times the
+earlier ones for the benches that this change leaves alone (func 768 s against 518, ratio 3621 against 1969,
+startup 3986 against 2375), and the unchanged func deck of d34c51c, run alone at tt, took 234 s of CPU where a
+run of it took about 173 s in that CI run and 205 s earlier the same day. The OTA change costs nothing in the
+transient decks: func at tt took 205 and 201 s of CPU for d34c51c and for the new OTA, run side by side.
+
+What the change adds is the pm bench's 12 runs for `pm_integrate_extremes`. pm's 15 runs took 1048 s in the
+six-core run against 168 s for its 3 runs before. At the earlier host speed, with itl1 at its default (66 s
+against 84 s side by side), that is about 8 CPU-minutes more, so about 166 CPU-minutes and 80 minutes on two
+cores, against 170 and 90. This is an estimate from scaled runs, not a timed run. The at-row judges only the
+integrate phases, while every run of the deck also solves auto-zero and reset (8 of its 14 operating points),
+so a deck of the integrate phases alone for that row would save about 5 of those 8 minutes.
+
