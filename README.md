@@ -123,7 +123,8 @@ Run the whole column with its sequencer at the typical corner and print the held
 
 Draw the core and run the tests and the sign-off of every configuration, as CI does (Python with numpy and
 pytest, see requirements.txt; 55 minutes and 279 CPU-minutes on 6 cores in the last timed run, on a host that
-ran the same decks about 1.7 times slower than the run before it, see the design notes, CI time with the phase margin at the range ends):
+ran the same decks about 1.7 times slower than the run before it; design notes, CI time with the phase margin
+at the range ends):
 
     make test
 
