@@ -1,13 +1,14 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand.
-A second review of the plan added three cases (S1 to S3), a review of the first whole column added eight
-(T1 to T8), a review of the drawn core, the model and the flow added eight more (V1 to V8), a review of the
-figures in periodic steady state added eight more (W1 to W8), and a stability run at the ends of the
-temperature and supply ranges added one (X1). The table keeps each finding with its failing case, its
-severity, the fix that the design carries and the test or run that covers it. "Pending" means the covering
-run exists but the row is not met yet, and the row stands in ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases by hand. A
+second review of the plan added three cases (S1 to S3), a review of the first whole column added eight (T1 to
+T8), a review of the drawn core, the model and the flow added eight more (V1 to V8), a review of the figures
+in periodic steady state added eight more (W1 to W8), a stability run at the ends of the temperature and
+supply ranges added one (X1) and a reading of the ripple row's reference added one (X2). The table keeps each
+finding with its failing case, its severity, the fix that the design carries and the test or run that covers
+it. "Pending" means the covering run exists but the row is not met yet, and the row stands in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -305,3 +306,9 @@ run exists but the row is not met yet, and the row stands in ``signoff/pending``
      - serious
      - XN5 10 by 0.6 um, XP16 and XP17 at 0.5 um: 63.2 degrees there.
      - ``pm_integrate_extremes``, pm at both temperature and supply ends.
+   * - X2
+     - A sink whose mean IREF current follows the pin's ripple shifts the held output alike at every phase, so
+       the phase pairs cancel it.
+     - serious
+     - The datasheet asks for a stiff sink.
+     - Datasheet, System requirements; no run.

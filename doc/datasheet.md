@@ -104,7 +104,12 @@ bench/block/bias_sense.sp CORNER`).
 - The row driver biases the bolometer at VREF - 1.0 V, so VREF's spread and noise cancel across the bolometer.
 - IREF must sink 30 uA at the pin's own level: about 0.38 V at ss_3v0_m40, 0.93 V at tt and 1.48 V at ff
   (`func.iref_v`). The pin follows VDD, so under 50 mV of supply ripple the sink must keep 30 uA down to
-  0.33, 0.88 and 1.44 V (`ripple.iref_v`). A sink with the pin's voltage across it has at least
+  0.33, 0.88 and 1.44 V (`ripple.iref_v`). The ripple figures hold with a stiff 30 uA reference (the
+  testbench's is an ideal source with 100 MOhm across it). The sink's mean current must not change with the
+  pin's ripple: each nA of it reaches COL as a third of a nA through the 3:1 mirror and moves the held output
+  by about a third of the gain (2.3 mV at 4 pF at ss, against the 2 mV limit), at every ripple phase alike,
+  so the ripple bench's phase pairs do not show it. A plain NMOS mirror as the sink, whose current falls as
+  the pin dips, fails the ripple row at ss_3v0_m40. A sink with the pin's voltage across it has at least
   sqrt(4kT I / V) of white current noise (1.01, 0.73 and 0.63 pA/rtHz), and a ninth of its power reaches COL
   through the 3:1 mirror. With a sink at that floor the readout noise estimate is in the characteristics below
   (noise with the sink); each pA/rtHz at IREF adds about 370 uV rms in quadrature at ff. A quieter sink needs
@@ -133,7 +138,7 @@ its output edges back. Noise is an estimate from .noise of the frozen phases.
 | Third zero line against the steady state of its run | nominal sample, from the operating point | 0.009 | 0.017 | -0.0005 | 0.1 (own check) | mV | offset, column |
 | Readout noise, bolometer excluded (estimate) | 4 pF, ideal reference | 390 | 501 | 629 | 650 (520 stretch at tt) | uV rms | noise, column |
 | Readout noise with a reference sink at its floor (estimate) | 4 pF, sink sqrt(4kT I / V) at the IREF pin | 493 | 556 | 671 | 650 (own check, unmet at ff) | uV rms | noise, column |
-| Held output shift under supply ripple | 50 mV peak, 1 and 1.0156 MHz, phase pairs | 0.66 | 0.82 | 1.05 | 2 | mV | ripple, column |
+| Held output shift under supply ripple | 50 mV peak, 1 and 1.0156 MHz, phase pairs, ideal 30 uA IREF | 0.66 | 0.82 | 1.05 | 2 | mV | ripple, column |
 | Supply current, skimming included | VDD, mean over a line | 72.1 | 85.9 | 102.0 | 90 (tt) | uA | func, column |
 | Phase margin, integrating | 2 pF line, worse range | 70.0 | 68.8 | 66.4 | 60 | deg | pm, column |
 | Phase margin, integrating, at the range ends | -40 and 85 C, 3.0 and 3.6 V, each corner's devices, worst | 68.8 | 66.2 | 63.2 | 60 | deg | pm, column |
