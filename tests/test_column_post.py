@@ -235,9 +235,9 @@ def test_offset_method_matches_a_long_run_of_one_sample():
     held = [float(word) for word in words]
     assert len(held) == 8
     tail = float(np.mean(held[4:]))
-    _, steady = column.settled(held[1:4])
+    _, steady = column.settled([value * 1e-3 for value in held[1:4]])
     assert tail == pytest.approx(-0.486, abs=0.002)
-    assert steady == pytest.approx(tail, abs=0.02)
+    assert steady * 1e3 == pytest.approx(tail, abs=0.02)
     assert abs(held[2] - tail) < 0.1
     assert abs(held[0] - tail) > 0.1
 

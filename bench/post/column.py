@@ -255,7 +255,7 @@ STILL_V = 10e-6
 
 
 def settled(held):
-    """Settling ratio and periodic steady state from the last three of a run of zero lines.
+    """Settling ratio and periodic steady state from the last three of a run of zero lines, held values in volts.
 
     The store moves a fixed share of its error in each auto-zero, so the held values follow y_k = y_inf + a r^k
     and r is the ratio of the last two steps. Steps that alternate or stand still settle faster than
