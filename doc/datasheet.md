@@ -178,9 +178,9 @@ shifts the mismatch draws of every device after it. XN5 itself moves the offset 
 7 um moved the nominal offset at tt by 0.07 mV).
 
 The phase margin at the range ends is the lowest of four runs at each corner, at -40 and 85 C and at 3.0 and
-3.6 V with that corner's devices and the logic supply of the corner. With fast devices it is lowest cold and at
-3.6 V (63.2 degrees), and it falls by about 0.8 degrees with OUT held 0.75 V below VREF there (the pm deck with a DC source in series
-with its DC inductor, design notes, Stability with fast devices when cold).
+3.6 V with that corner's devices and the logic supply of the corner. With fast devices it is lowest cold and
+at 3.6 V (63.2 degrees), and it falls by about 0.8 degrees with OUT held 0.75 V below VREF there (the pm deck
+with a DC source in series with its DC inductor, design notes, Stability with fast devices when cold).
 
 The range ratio sits within 0.002 of 3.000 at every corner and over the samples, because C_A's units are
 1.2 % smaller than C_B's, which makes up for the 4 pF range's larger loss to the finite loop gain.
